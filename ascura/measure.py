@@ -1,0 +1,149 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 1:
+        raise ValueError(f"{name}: expected a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def _time_mean(t, v, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2 / (stop - start))
+
+
+# STORED STEP
+
+def step_error(dark, light, target=0.4):
+    """Worst |dark - light - target| over the cells, and the cell that has it."""
+    dark = _vector(dark, "dark")
+    light = _vector(light, "light")
+    if dark.size != light.size:
+        raise ValueError(f"dark has {dark.size} cells, light has {light.size}")
+
+    # The step keeps its sign on purpose. A swapped pair of bursts then reads as
+    # about 0.8 V of error instead of a small one.
+    error = np.abs(dark - light - target)
+    worst = int(np.argmax(error))
+    return float(error[worst]), worst
+
+
+def fd_gain(mem_step, fd_step):
+    mem_step = float(mem_step)
+    fd_step = float(fd_step)
+    if not (math.isfinite(mem_step) and math.isfinite(fd_step)):
+        raise ValueError("step is NaN or infinite")
+    if mem_step == 0 or fd_step == 0:
+        raise ValueError("zero step")
+    if (mem_step > 0) != (fd_step > 0):
+        raise ValueError(f"memory step {mem_step} and FD step {fd_step} have opposite signs")
+    return mem_step / fd_step
+
+
+# STEP RESPONSE
+
+def overshoot_pct(t, v, t_step, v_before=None, min_step=1e-3):
+    """Overshoot past the final level in percent of the step, or 0 where none overshoots."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples, v has {v.size}")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("t must increase")
+    if not t[0] <= t_step < t[-1]:
+        raise ValueError(f"step time {t_step} is outside the record")
+
+    # Levels are time-weighted because ngspice samples unevenly.
+    span = t[-1] - t[0]
+    if v_before is None:
+        if t_step <= t[0]:
+            raise ValueError("no samples before the step")
+        initial = _time_mean(t, v, max(t[0], t_step - 0.1 * span), t_step)
+    else:
+        initial = float(v_before)
+        if not math.isfinite(initial):
+            raise ValueError("level before the step is NaN or infinite")
+    final = _time_mean(t, v, t[-1] - 0.1 * span, t[-1])
+
+    step = final - initial
+    if not abs(step) >= min_step:
+        raise ValueError(f"step of {step:.3g} V is below {min_step:.3g} V")
+
+    after = v[t >= t_step]
+    excursion = np.max((after - final) * np.sign(step))
+    return max(0.0, float(excursion)) / abs(step) * 100
+
+
+# READBACK DECODE
+
+def decode_levels(readback, pattern, levels=4, min_spacing=0.01):
+    """Decode column-CDS readback against the written pattern.
+
+    Returns the count of frames OK, the decoded level of each frame and each
+    frame's signed error from its written level in units of the spacing.
+    """
+    readback = _vector(readback, "readback")
+    written = _vector(pattern, "pattern")
+    if readback.size != written.size:
+        raise ValueError(f"{readback.size} readback values for {written.size} pattern frames")
+    if np.any(written != np.round(written)) or written.min() < 0 or written.max() > levels - 1:
+        raise ValueError(f"pattern levels must be integers 0 to {levels - 1}")
+    written = written.astype(int)
+    top = levels - 1
+    if not (np.any(written == 0) and np.any(written == top)):
+        raise ValueError(f"pattern must hold level 0 and level {top} for calibration")
+
+    # Two-point calibration
+    offset = readback[written == 0].mean()
+    spacing = (readback[written == top].mean() - offset) / top
+    if not spacing >= min_spacing:
+        raise ValueError(f"level spacing {spacing:.4g} V is below {min_spacing:.4g} V")
+
+    decoded = np.clip(np.round((readback - offset) / spacing), 0, top).astype(int)
+    error = (readback - (offset + written * spacing)) / spacing
+    ok = (decoded == written) & (np.abs(error) <= 0.25)
+    return int(ok.sum()), decoded.tolist(), error.tolist()
+
+
+# NGSPICE VECTORS
+
+def read_vectors(path, names, scale="time"):
+    """Read an ngspice wrdata file (scale and value for each vector) into named arrays."""
+    path = Path(path)
+    if not names:
+        raise ValueError("no vector names")
+    rows = []
+    with path.open() as lines:
+        for number, line in enumerate(lines, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number line") from None
+            if len(row) != 2 * len(names):
+                raise ValueError(f"{path}:{number}: {len(row)} columns, expected {2 * len(names)}")
+            rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite values")
+    scales = data[:, 0::2]
+    if np.any(scales != scales[:, :1]):
+        raise ValueError(f"{path}: vectors do not share one scale")
+
+    vectors = {scale: scales[:, 0]}
+    for index, name in enumerate(names):
+        vectors[name] = data[:, 2 * index + 1]
+    return vectors

@@ -1,0 +1,46 @@
+from . import frames
+
+PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}" for k in range(16))
+         + " wr_en bus_rst_n bias_en col_en trim0 trim1 trim2 trim3 col")
+
+PIN_LEVEL = 1.6      # V, keeps TX in deep cut-off with its gate at vdd, as an empty pinned photodiode does
+PD_CAPACITANCE = 10e-15
+TX_WINDOW = 10e-9    # s, at s = 1
+
+
+def pixel(code):
+    """Supply, trim levels, the pixel and its photodiode model."""
+    trims = [f"Vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4)]
+    return [
+        "* SUPPLY AND TRIM",
+        "Vdd vdd 0 {vdd}",
+        *trims,
+        "",
+        "* PHOTODIODE MODEL",
+        "* The pinned photodiode is held at its pinning level through its capacitance. Its charge",
+        "* packet, q times the frame's level, is drawn from FD while tx is high, so transfer is complete.",
+        f"Vpin pin 0 {PIN_LEVEL}",
+        "Rpin pin pd 1k",
+        f"Cpd pd 0 {PD_CAPACITANCE:g}",
+        f"Bph fd 0 i={{q/(s*{TX_WINDOW:g})}}*v(level)*min(max((v(tx)-0.3*vdd)/(0.4*vdd),0),1)",
+        "",
+        "* PIXEL",
+        f"Xp {PORTS} pixel",
+    ]
+
+
+def level_source(levels):
+    """Light level of each frame, as a PWL voltage stepping at the frame starts. The scene
+    before the burst, which the flush frame clears, is at the level of frame 0."""
+    points = ["0 {l0}"]
+    for frame in range(1, len(levels)):
+        start = f"t0+s*{frame * frames.FRAME * frames.STEP:.4g}"
+        points.append(f"{{{start}}} {{l{frame - 1}}}")
+        points.append(f"{{{start}+{frames.EDGE:g}}} {{l{frame}}}")
+    params = " ".join(f"l{frame}={level}" for frame, level in enumerate(levels))
+    return [f".param {params}", f"Vlevel level 0 pwl({' '.join(points)})"]
+
+
+def buffers(names):
+    """One kit buffer per control line, powered from vdd."""
+    return [f"Xbuf_{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in names]

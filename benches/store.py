@@ -1,0 +1,102 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ascura import frames, measure, pixel_bench, tester
+from ascura.ngspice import run_deck
+
+STEP_TARGET = 0.4
+Q_GUESS = 2.5e-15            # C, charge of the first calibration frame
+SLOW = 4                     # calibration frames run 4 times slower
+START = 120e-9               # frame 0, after the warm-up and flush frames
+SLOW_START = 4 * START
+CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
+NODES = ["v(fd)"] + CELLS
+
+
+def deck(header, netlist, code):
+    calibration_end = SLOW_START + SLOW * (2 * frames.FRAME + 8) * frames.STEP
+    calibration_at = calibration_end - SLOW * frames.STEP
+    burst_end = START + frames.STORED_AT + 1e-9
+    controls = frames.CONTROLS + ["bus_rst_n", "col_en"]
+    lines = [
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/pixel.spice"',
+        f".param t0={SLOW_START:g} s={SLOW} q={Q_GUESS:g}",
+        *pixel_bench.pixel(code),
+        "",
+        "* CONTROLS, KIT BUFFERS",
+        *pixel_bench.level_source([0, 1] + [0] * 14),
+        *[frames.pwl(name) for name in frames.CONTROLS],
+        "Vbus_rst_n bus_rst_n_in 0 {vdd}",
+        "Vcol_en col_en_in 0 0",
+        *pixel_bench.buffers(controls),
+        "",
+        ".control",
+        f"save {' '.join(NODES)}",
+        "",
+        "* two slow frames, dark into cell 0 and light into cell 1",
+        f"tran 0.1n {calibration_end:g}",
+        f"meas tran cal_dark find v(xp.xmem.m0) at={calibration_at:g}",
+        f"meas tran cal_light find v(xp.xmem.m1) at={calibration_at:g}",
+        f"let charge = {Q_GUESS:g} * {STEP_TARGET} / (cal_dark - cal_light)",
+        "print charge",
+        "set charge = $&charge",
+        "",
+        "* dark burst",
+        "alterparam s=1",
+        f"alterparam t0={START:g}",
+        "alterparam l1=0",
+        "reset",
+        f"save {' '.join(NODES)}",
+        f"tran 0.1n {burst_end:g}",
+        f"wrdata dark.txt {' '.join(NODES)}",
+        "",
+        "* light burst",
+        "alterparam q=$charge",
+        *[f"alterparam l{k}=1" for k in range(16)],
+        "reset",
+        f"save {' '.join(NODES)}",
+        f"tran 0.1n {burst_end:g}",
+        f"wrdata light.txt {' '.join(NODES)}",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def sample(vectors, node, time):
+    return float(np.interp(time, vectors["time"], vectors[node]))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    code = tester.search(header, netlist, folder)
+    print(f"trim_code = {code}")
+    run_deck(deck(header, netlist, code), folder, "store")
+
+    dark = measure.read_vectors(folder / "dark.txt", NODES)
+    light = measure.read_vectors(folder / "light.txt", NODES)
+    stored_at = START + frames.STORED_AT
+    dark_cells = [sample(dark, node, stored_at) for node in CELLS]
+    light_cells = [sample(light, node, stored_at) for node in CELLS]
+    error, worst = measure.step_error(dark_cells, light_cells, STEP_TARGET)
+    print(f"step_error_mv = {error * 1000:.4g}")
+    print(f"step_worst_cell = {worst}")
+
+    for frame in range(16):
+        begin = START + frame * frames.FRAME * frames.STEP
+        drop = lambda run: sample(run, "v(fd)", begin + frames.FD_BEFORE_TX) - sample(run, "v(fd)", begin + frames.FD_AFTER_TX)
+        fd_step = drop(light) - drop(dark)
+        print(f"fd_gain = {measure.fd_gain(dark_cells[frame] - light_cells[frame], fd_step):.4g}")
+    print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
+    print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,212 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ascura.measure import decode_levels, fd_gain, overshoot_pct, read_vectors, step_error
+
+CASES = Path(__file__).resolve().parent / "cases"
+ZETA_HALF_OVERSHOOT = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))  # 16.30 %
+
+
+# STEP ERROR
+
+def test_step_error_worst_cell_first_and_last():
+    dark = [0.7] * 16
+    light = [0.3] * 16
+    light[0] = 0.31
+    light[15] = 0.295
+    assert step_error(dark, light) == pytest.approx((0.010, 0), abs=1e-9)
+
+    light[15] = 0.288
+    assert step_error(dark, light) == pytest.approx((0.012, 15), abs=1e-9)
+
+
+def test_step_error_known_answer_and_target():
+    dark = [0.72] * 16
+    light = [0.32] * 16
+    light[7] = 0.323
+    error, cell = step_error(dark, light)
+    assert error == pytest.approx(0.003, abs=1e-9)
+    assert cell == 7
+    assert step_error(dark, light, target=0.2)[0] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_step_error_swapped_bursts_read_large():
+    dark = [0.7] * 16
+    light = [0.3] * 16
+    error, _ = step_error(light, dark)
+    assert error == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("dark, light", [
+    ([0.7] * 16, [0.3] * 15),
+    ([], []),
+    ([0.7] * 16, [0.3] * 15 + [float("nan")]),
+])
+def test_step_error_rejects_bad_input(dark, light):
+    with pytest.raises(ValueError):
+        step_error(dark, light)
+
+
+# FD GAIN
+
+def test_fd_gain_known_answer():
+    assert fd_gain(0.4, 0.23) == pytest.approx(1.7391, rel=1e-4)
+    assert fd_gain(-0.4, -0.23) == pytest.approx(1.7391, rel=1e-4)
+
+
+@pytest.mark.parametrize("mem, fd", [(0.4, 0.0), (0.0, 0.2), (0.4, -0.2), (-0.4, 0.2), (float("nan"), 0.2)])
+def test_fd_gain_rejects_bad_input(mem, fd):
+    with pytest.raises(ValueError):
+        fd_gain(mem, fd)
+
+
+# OVERSHOOT
+
+def second_order(t, t_step, initial, final, zeta=0.5, omega=1e9):
+    elapsed = np.clip(t - t_step, 0, None)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    shape = 1 - np.exp(-zeta * omega * elapsed) * (np.cos(damped * elapsed)
+                                                   + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+    return initial + (final - initial) * shape
+
+
+def test_overshoot_rising_and_falling():
+    t = np.linspace(0, 40e-9, 8001)
+    rising = second_order(t, 5e-9, 0.5, 0.9)
+    falling = second_order(t, 5e-9, 0.9, 0.5)
+    assert overshoot_pct(t, rising, 5e-9) == pytest.approx(ZETA_HALF_OVERSHOOT, abs=0.05)
+    assert overshoot_pct(t, falling, 5e-9) == pytest.approx(ZETA_HALF_OVERSHOOT, abs=0.05)
+
+
+def test_overshoot_uneven_samples():
+    t = np.unique(np.concatenate((np.linspace(0, 40e-9, 401), np.linspace(5e-9, 12e-9, 3001))))
+    v = second_order(t, 5e-9, 0.0, 0.2, zeta=0.7)
+    expected = 100 * math.exp(-math.pi * 0.7 / math.sqrt(1 - 0.49))
+    assert overshoot_pct(t, v, 5e-9) == pytest.approx(expected, abs=0.05)
+
+
+def test_overshoot_zero_for_first_order():
+    t = np.linspace(0, 40e-9, 4001)
+    v = 1.2 - 0.3 * np.exp(-np.clip(t - 5e-9, 0, None) / 1e-9)
+    assert overshoot_pct(t, v, 5e-9) == pytest.approx(0, abs=1e-6)
+
+
+def test_overshoot_with_level_before():
+    t = np.linspace(5e-9, 40e-9, 7001)
+    v = second_order(t, 5e-9, 0.3, 0.7)
+    assert overshoot_pct(t, v, 5e-9, v_before=0.3) == pytest.approx(ZETA_HALF_OVERSHOOT, abs=0.05)
+    with pytest.raises(ValueError):
+        overshoot_pct(t, v, 5e-9)
+
+
+def test_overshoot_rejects_bad_input():
+    t = np.linspace(0, 40e-9, 401)
+    v = second_order(t, 5e-9, 0.5, 0.9)
+    with pytest.raises(ValueError):
+        overshoot_pct(t, second_order(t, 5e-9, 0.5, 0.5005), 5e-9)
+    with pytest.raises(ValueError):
+        overshoot_pct(t[::-1], v, 5e-9)
+    with pytest.raises(ValueError):
+        overshoot_pct([], [], 5e-9)
+    with pytest.raises(ValueError):
+        overshoot_pct(t, v[:-1], 5e-9)
+    with pytest.raises(ValueError):
+        overshoot_pct(t, np.where(t > 20e-9, np.nan, v), 5e-9)
+    with pytest.raises(ValueError):
+        overshoot_pct(t, v, 50e-9)
+
+
+def test_overshoot_from_ngspice(tmp_path):
+    shutil.copy(CASES / "rlc_step.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "rlc_step.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    vectors = read_vectors(tmp_path / "rlc_step.txt", ["rise", "fall"])
+    assert vectors["time"][-1] == pytest.approx(40e-9)
+    assert overshoot_pct(vectors["time"], vectors["rise"], 5e-9) == pytest.approx(ZETA_HALF_OVERSHOOT, abs=0.3)
+    assert overshoot_pct(vectors["time"], vectors["fall"], 5e-9) == pytest.approx(ZETA_HALF_OVERSHOOT, abs=0.3)
+
+
+# LEVEL DECODE
+
+PATTERN = [0, 1, 2, 3, 3, 2, 1, 0, 1, 3, 0, 2, 2, 0, 3, 1]
+
+
+def readback(errors=None):
+    levels = 0.05 + 0.05 * np.array(PATTERN, dtype=float)
+    for frame, error in (errors or {}).items():
+        levels[frame] += error
+    return levels
+
+
+def test_decode_clean_pattern():
+    ok, decoded, errors = decode_levels(readback(), PATTERN)
+    assert ok == 16
+    assert decoded == PATTERN
+    assert np.max(np.abs(errors)) < 1e-9
+
+
+def test_decode_error_in_units_of_spacing():
+    ok, decoded, errors = decode_levels(readback({1: 0.01, 2: -0.005}), PATTERN)
+    assert ok == 16
+    assert errors[1] == pytest.approx(0.2, abs=1e-9)
+    assert errors[2] == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_decode_bad_frame_first_and_last():
+    ok, decoded, errors = decode_levels(readback({1: 0.015}), PATTERN)
+    assert ok == 15
+    assert decoded[1] == 1
+    assert errors[1] == pytest.approx(0.3, abs=1e-9)
+
+    ok, decoded, _ = decode_levels(readback({15: 0.04}), PATTERN)
+    assert ok == 15
+    assert decoded[15] == 2
+
+
+def test_decode_rejects_dead_or_inverted_chain():
+    with pytest.raises(ValueError):
+        decode_levels([0.4] * 16, PATTERN)
+    with pytest.raises(ValueError):
+        decode_levels(0.4 - 0.05 * np.array(PATTERN), PATTERN)
+
+
+@pytest.mark.parametrize("values, pattern", [
+    (readback()[:15], PATTERN),
+    (readback({3: float("nan")}), PATTERN),
+    ([0.1, 0.15, 0.2] * 4, [0, 1, 2] * 4),
+    ([0.1, 0.15, 0.2] * 4, [1, 2, 3] * 4),
+    (readback(), PATTERN[:15] + [4]),
+    (readback(), PATTERN[:15] + [1.5]),
+])
+def test_decode_rejects_bad_input(values, pattern):
+    with pytest.raises(ValueError):
+        decode_levels(values, pattern)
+
+
+# NGSPICE VECTORS
+
+def test_read_vectors_known_file():
+    vectors = read_vectors(CASES / "wrdata_two_vectors.txt", ["out", "bus"])
+    assert sorted(vectors) == ["bus", "out", "time"]
+    assert vectors["time"].tolist() == [0.0, 1e-9, 2e-9]
+    assert vectors["out"].tolist() == [0.1, 0.25, 0.4]
+    assert vectors["bus"].tolist() == [-2.0, -1.5, -1.0]
+
+
+@pytest.mark.parametrize("name, names, error", [
+    ("wrdata_missing.txt", ["out", "bus"], FileNotFoundError),
+    ("wrdata_empty.txt", ["out", "bus"], ValueError),
+    ("wrdata_garbled.txt", ["out", "bus"], ValueError),
+    ("wrdata_short_row.txt", ["out", "bus"], ValueError),
+    ("wrdata_nan.txt", ["out", "bus"], ValueError),
+    ("wrdata_scale_mismatch.txt", ["out", "bus"], ValueError),
+    ("wrdata_two_vectors.txt", ["out"], ValueError),
+])
+def test_read_vectors_rejects_bad_file(name, names, error):
+    with pytest.raises(error):
+        read_vectors(CASES / name, names)
