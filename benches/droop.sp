@@ -5,7 +5,7 @@ memory cell droop over a 2 us hold, stored level against the bus level
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Xbias vdd 0 lo lo vdd lo bias_en lo vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd bias_en lo vbn vpre col column_bias
 Vbias_en bias_en 0 {vdd}
 Vcol col 0 0.6
 

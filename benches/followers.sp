@@ -39,7 +39,7 @@ Xcore vdd 0 pd fd off fd_rst_n bias_en vbn sf pixel_core
 Xcds vdd 0 sf clamp_n vpre on bias_en vbn g cds_stage
 Xamp vdd 0 g on on passive_amp
 Xmem vdd 0 g sel0 off off off off off off off off off off off off off off off wr_en bus_rst_n bias_en vbn col memory_bank
-Xbias vdd 0 lo lo vdd lo bias_en on vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd bias_en on vbn vpre col column_bias
 
 .control
 tran 0.02n 300n

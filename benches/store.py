@@ -15,7 +15,10 @@ SLOW = 4                     # calibration frames run 4 times slower
 START = 120e-9               # frame 0, after the warm-up and flush frames
 SLOW_START = 4 * START
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
-NODES = ["v(fd)"] + CELLS
+NODES = ["v(fd)", "v(xp.g)"] + CELLS
+WRITE_SWITCH = "@m.xp.xmem.xmc8.msky130_fd_pr__nfet_01v8"
+PROBED = NODES + [f"{WRITE_SWITCH}[vgs]", f"{WRITE_SWITCH}[vth]"]
+WRITE_AT = 8 * 50e-9 + 55e-9  # middle of the write of frame 8
 
 
 def deck(header, netlist, code):
@@ -53,9 +56,12 @@ def deck(header, netlist, code):
         f"alterparam t0={START:g}",
         "alterparam l1=0",
         "reset",
-        f"save {' '.join(NODES)}",
+        f"save {' '.join(PROBED)}",
         f"tran 0.1n {burst_end:g}",
         f"wrdata dark.txt {' '.join(NODES)}",
+        f"meas tran write_vgs find {WRITE_SWITCH}[vgs] at={START + WRITE_AT:g}",
+        f"meas tran write_vth find {WRITE_SWITCH}[vth] at={START + WRITE_AT:g}",
+        f"meas tran boost_dark find v(xp.g) at={START + WRITE_AT:g}",
         "",
         "* light burst",
         "alterparam q=$charge",
@@ -78,7 +84,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     code = tester.search(header, netlist, folder)
     print(f"trim_code = {code}")
-    run_deck(deck(header, netlist, code), folder, "store")
+    printed = run_deck(deck(header, netlist, code), folder, "store")
 
     dark = measure.read_vectors(folder / "dark.txt", NODES)
     light = measure.read_vectors(folder / "light.txt", NODES)
@@ -86,8 +92,10 @@ def main():
     dark_cells = [sample(dark, node, stored_at) for node in CELLS]
     light_cells = [sample(light, node, stored_at) for node in CELLS]
     error, worst = measure.step_error(dark_cells, light_cells, STEP_TARGET)
+    steps = [d - l for d, l in zip(dark_cells, light_cells)]
     print(f"step_error_mv = {error * 1000:.4g}")
     print(f"step_worst_cell = {worst}")
+    print(f"frame0_offset_mv = {(steps[0] - np.mean(steps[1:])) * 1000:.4g}")
 
     for frame in range(16):
         begin = START + frame * frames.FRAME * frames.STEP
@@ -96,6 +104,8 @@ def main():
         print(f"fd_gain = {measure.fd_gain(dark_cells[frame] - light_cells[frame], fd_step):.4g}")
     print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
+    print(f"boost_dark_v = {printed['boost_dark']:.4g}")
+    print(f"write_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
 
 
 if __name__ == "__main__":

@@ -37,8 +37,8 @@ module burst_sequencer (
         logic        done;
     } controls_t;
 
-    // Outside frames 0 to 15 (idle, reset, tail, readout and done) FD is held in reset and X
-    // clamped (fd_rst_n and clamp_n low), so both nodes sit at a known level when frame 0 begins.
+    // Outside the frames (idle, reset, warm-up, tail, readout and done) FD is held in reset and
+    // X clamped (fd_rst_n and clamp_n low), so both nodes sit at a known level.
     localparam controls_t IDLE_LEVELS = {
         1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1,     // fd_rst_n tx clamp_n sample inv dep_n
         16'h0000,                               // sel
@@ -50,9 +50,17 @@ module burst_sequencer (
     localparam logic [4:0] TAIL_CYCLES  = 5'd4;     // 800 to 820 ns
     localparam logic [4:0] FRAMES       = 5'd16;
 
+    // A burst opens with two slots of one frame each. The warm-up turns the followers on while
+    // FD is still held in reset, and the flush frame is a whole frame that writes no cell, so
+    // frame 0 starts from the state that every later frame starts from.
+    localparam logic [4:0] WARM_UP      = 5'd0;
+    localparam logic [4:0] FLUSH        = 5'd1;
+    localparam logic [4:0] FIRST        = 5'd2;             // slot of frame 0
+    localparam logic [4:0] TAIL         = FIRST + FRAMES;   // slot after frame 15
+
     typedef enum logic [1:0] {
         IDLE     = 2'd0,
-        BURST    = 2'd1,    // frames 0 to 15, then the tail as frame 16
+        BURST    = 2'd1,    // warm-up, flush frame, frames 0 to 15, then the tail
         READOUT  = 2'd2,
         FINISHED = 2'd3
     } phase_t;
@@ -71,13 +79,14 @@ module burst_sequencer (
     // The counters name the clock cycle that begins at the next rising edge, so each
     // output register loads a decode of registered state and no next-state logic.
     phase_t     phase;
-    logic [4:0] index;      // frame (0 to 16) or readout cell (0 to 15)
+    logic [4:0] index;      // burst slot (0 to 18) or readout cell (0 to 15)
     logic [4:0] cycle;      // clock cycle within the frame or cell
     logic       armed;
     logic       trigger;
 
     // start is sampled on the rising edge with no synchronizer, so it must meet setup and hold
-    // there. Frame 0 begins at the next rising edge, 5 ns after the one that sees start high.
+    // there. The warm-up begins at the next rising edge, 5 ns after the one that sees start
+    // high, and frame 0 100 ns after that.
     assign trigger = (phase == IDLE || phase == FINISHED) && start && armed;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -94,7 +103,7 @@ module burst_sequencer (
                         cycle <= '0;
                     end
                 BURST:
-                    if (index == FRAMES && cycle == TAIL_CYCLES - 5'd1) begin
+                    if (index == TAIL && cycle == TAIL_CYCLES - 5'd1) begin
                         phase <= READOUT;
                         index <= '0;
                         cycle <= '0;
@@ -126,17 +135,22 @@ module burst_sequencer (
     function automatic controls_t levels(phase_t at_phase, logic [4:0] at_index, logic [4:0] at_cycle, logic half);
         controls_t  word;
         logic [5:0] step;
+        logic [3:0] frame;
         logic [3:0] previous;
 
         word     = IDLE_LEVELS;
         step     = {at_cycle, half};
-        previous = at_index[3:0] - 4'd1;    // frame 16 (the tail) wraps to 15
+        frame    = at_index[3:0] - FIRST[3:0];
+        previous = frame - 4'd1;    // the tail follows frame 15
 
         case (at_phase)
             BURST: begin
                 word.busy = 1'b1;
 
-                if (at_index < FRAMES) begin
+                if (at_index == WARM_UP) begin
+                    word.wr_en    = 1'b1;
+                    word.bias_en  = 1'b1;
+                end else if (at_index < TAIL) begin
                     word.fd_rst_n = step != 0;
                     word.clamp_n  = step >= 7;
                     word.tx       = step >= 8 && step <= 11;
@@ -146,7 +160,7 @@ module burst_sequencer (
                     word.bias_en  = 1'b1;
                     if (step >= 18) begin
                         word.dep_n = 1'b0;
-                        word.sel   = 16'h0001 << at_index[3:0];
+                        if (at_index != FLUSH) word.sel = 16'h0001 << frame;
                     end
                 end else begin
                     word.wr_en    = step <= 6;
@@ -154,9 +168,9 @@ module burst_sequencer (
                 end
 
                 // write of the previous frame, which runs on into this one
-                if (at_index != 0) begin
-                    if (step <= 5) word.dep_n = 1'b0;
-                    if (step <= 4) word.sel   = 16'h0001 << previous;
+                if (at_index > FLUSH) begin
+                    if (step <= 5)                      word.dep_n = 1'b0;
+                    if (step <= 4 && at_index > FIRST)  word.sel   = 16'h0001 << previous;
                 end
             end
 

@@ -2,19 +2,20 @@
 
 * COUPLING AND CLAMP
 XCc in x sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1  ; 100 fF
-XMcl x clamp_n vpre vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, keeps X under 5 fF
+XMcl x clamp_n vpre vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; switch pfet tt 1.6 V: 11 kOhm, keeps X under 5 fF
 
 * CDS FOLLOWER (own p-well in deep n-well)
-XMf vdd x fo fo sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; gm/ID 17 at 15 uA, Vgs 0.70 V tracked by vpre
+XMf vdd x fo fo sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; gmid nfet tt L=0.5 at 2.5 uA/um: gm/ID 15, Vgs 0.72 V
 
-* WEAK SINK, 3 UNITS
-XMen fo bias_en sink gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 30 mV drop at 15 uA
+* SINK, 3 UNITS
+* The unit sinks run at gm/ID 6.5, so the sink has 0.44 of the follower's gm.
+XMen fo bias_en sink gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch nfet tt: 460 Ohm, 7 mV at 15 uA
 XMs1 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 XMs2 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 XMs3 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 
 * SAMPLE SWITCH
-XMsa out sample fo gnd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 3 kOhm at 0.2 V overdrive, 75 fF settles in 10 ns
+XMsa out sample fo gnd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch nfet tt 0.9 V: 13 kOhm, 100 fF settles in 15 ns
 
 * WIRING
 Cwx x gnd 1f  ; wire estimate

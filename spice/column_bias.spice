@@ -1,3 +1,103 @@
-.subckt column_bias vdd gnd
-r1 vdd gnd 1meg
-.ends
+.subckt column_bias vdd gnd trim0 trim1 trim2 trim3 bias_en col_en vbn vpre col
+
+* BETA MULTIPLIER
+* XMT and XMX carry the same current, so XM1 and XM2 both see n1 on their drains.
+XP1 y pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; gm/ID 17.5 at 0.48 uA (tt op), pg stays 0.17 V over n1 at ss 0 C 1.71 V
+XP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same as XP1
+XMT y y n1 gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lifts y one Vgs over n1 to bias the cascodes and the CTAT follower
+XM1 n1 n1 gnd gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 23 at 0.48 uA (tt op), weak inversion for a CTAT n1
+XM2A m2 n1 s gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; K = 4 units against XM1
+XM2B m2 n1 s gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; K = 4 units against XM1
+XM2C m2 n1 s gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; K = 4 units against XM1
+XM2D m2 n1 s gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; K = 4 units against XM1
+XMX pg y m2 gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; cascode, same as XMT; the reference moved 2.7 % from 1.71 to 1.89 V without it, 0.7 % with it
+XRB s gnd gnd sky130_fd_pr__res_high_po_0p35 l=96.2  ; 47 mV over about 97 kOhm sets the PTAT part, 0.48 uA
+
+* START-UP
+* st is high only while n1 is near gnd. XS1 then pulls current out of pg into n1.
+XSP st n1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, 0.25 uA when running (tt op)
+XSN st n1 gnd gnd sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; W/L four times XM1, so st stays under 20 mV at ff 70 C 1.89 V
+XS1 pg st n1 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off by -0.5 V Vgs once running
+
+* PTAT PLUS CTAT SUM
+* x follows n1 (XMF against XMT), so XRC carries a Vgs/R current with a negative tempco.
+* The XRC to XRB ratio sets the zero tempco point of the sum (sweep 0 to 70 C at tt, ss, ff).
+XMF pb y x gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; follower, gm/ID 23 at 0.86 uA (tt op)
+XRC x gnd gnd sky130_fd_pr__res_high_po_0p35 l=586  ; about 0.57 MOhm, 0.86 uA CTAT part
+XMC mc n1 gnd gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; PTAT copy of XM1
+XMCC pb y mc gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; cascode holds XMC drain at n1, as XMX does for XM2
+XPS pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=59 L=1 ad=17.11 as=17.11 pd=118.58 ps=118.58  ; 1.34 uA at 0.023 uA/um, pb stays 0.19 V over x at ss 0 C 1.71 V
+
+* TRIM
+* Legs are gate switched, so no switch sits in the current path. Each bit is built from
+* identical 8 um units: narrower units fall in another model bin and gave steps 20 % off.
+XLB vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=1 ad=44.95 as=44.95 pd=310.58 ps=310.58  ; 0.70 of nominal, 17.5 units; wide devices give less current per um than the 8 um units
+XL0A vbn gl0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit, 0.04 of nominal (0.2 uA)
+XL1A vbn gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL1B vbn gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL2A vbn gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL2B vbn gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL2C vbn gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL2D vbn gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3A vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3B vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3C vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3D vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3E vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3F vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3G vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XL3H vbn gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XGN0 pb trim0 gl0 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes pb (0.7 to 1.05 V), gate static
+XGP0 gl0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; parks the leg gate at vdd
+XGN1 pb trim1 gl1 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGN0
+XGP1 gl1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGP0
+XGN2 pb trim2 gl2 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGN0
+XGP2 gl2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGP0
+XGN3 pb trim3 gl3 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGN0
+XGP3 gl3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGP0
+
+* COLUMN SINK
+* Wide-swing cascode. XDB is the in-pixel unit sink at its own Vds of about 0.28 V, so
+* vbn is the gate level that gives 5 uA per unit.
+XDB e1 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the pixel unit sink, 5.1 uA at code 8 (tt op)
+XDC vbn vcasc e1 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 21 at 5 uA (tt op), vdsat 65 mV
+XCF vcasc pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.47 uA untrimmed
+XCB vcasc vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; gm/ID 4.4, vcasc 0.96 V puts e1 and e2 at 0.26 to 0.33 V over corners
+XKB1 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
+XKB2 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
+XKC1 cs vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC; col current moves 0.9 % from 0.35 to 1.2 V (tt dc)
+XKC2 cs vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+
+* The sink is switched in its drain, not its gate. Switching the gate took 0.16 us to
+* recharge it at ss, and the first cells of a readout came out wrong.
+XKS col col_en cs gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch nfet tt: 460 Ohm, 5 mV at 10 uA
+
+* VBN
+* vbn is never switched. Each in-pixel sink has its own bias_en switch in its drain, and
+* switching vbn here, with its 1 pF, took 0.4 us to settle at ss. bias_en has no load in
+* this block.
+XCV vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 1 pF, 170 uV above 1 MHz against 206 uV at 0.5 pF (tt noise)
+
+* VPRE REPLICA
+* sr = Vgs of the CDS follower + 0.40 V + varactor threshold, from the untrimmed current,
+* so the level shift is a resistor ratio and does not follow the trim code.
+XR1 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 2.6 uA in weak inversion, keeps its current with 0.09 V across it at ss 0 C 1.71 V
+XCR sr sr a a sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; CDS follower replica, own p-well, 2.1 uA against 15 uA in W=6; W=1 reads 19 mV high, taken out of XRL
+XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=177  ; 0.40 V dark overdrive at tt 27 C (about 0.17 MOhm)
+XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58  ; varactor replica at its 0.1 uA per W=4 density
+XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; one tenth of XPF at one tenth of its current
+XGS g vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of XCB, 0.47 uA
+XRG g gf gnd sky130_fd_pr__res_high_po_0p35 l=430  ; 0.4 MOhm with XCG, 0.4 us
+XCG gf gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; filters replica noise and holds the XPF gate against vpre steps
+
+* VPRE BUFFER
+* pfet follower: vpre = gf + Vsg(XPF). XPO sources the charge that the clamp takes.
+XPO vpre pb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=1 ad=58 as=58 pd=400.58 ps=400.58  ; 4.3 uA, weak inversion so it still sources near vdd at ss
+XPF gnd gf vpre vpre sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; gm 72 uS at 4.3 uA (tt op), own n-well
+XCP vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 1 pF, a 20 fC clamp kick that flows back dips vpre 8.5 mV and leaves 0.14 mV after 15 ns (tt tran)
+
+* WIRE LOAD
+Cwvbn vbn gnd 20f  ; wire estimate
+Cwvpre vpre gnd 20f  ; wire estimate
+Cwcol col gnd 50f  ; wire estimate
+.ends column_bias

@@ -1,16 +1,19 @@
 .subckt pixel_core vdd gnd pd fd tx fd_rst_n bias_en vbn out
 
 * TRANSFER AND RESET
-XMtx fd tx pd gnd sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; L=0.5 to keep TX leakage off FD
-XMrst fd fd_rst_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, FD settles in 2.5 ns with little feedthrough
+XMtx fd tx pd gnd sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; L=0.5, off with the pinned diode above its channel
+XMrst fd fd_rst_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; switch pfet tt 1.8 V: 9 kOhm, least channel charge
 
-XCfd fd gnd sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1  ; 9 fF, keeps reset and TX feedthrough under 30 mV so FD stays near vdd
+* FLOATING DIFFUSION
+* FD is loaded on purpose. With only the junctions, the reset and TX feedthrough left FD
+* 0.2 V above vdd, where the reset pfet leaks and the dark level drifts with frame time.
+XCfd fd gnd sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1  ; 9 fF, feedthrough under 30 mV
 
 * SOURCE FOLLOWER (own p-well in deep n-well)
-XMsf vdd fd out out sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gm/ID 12 at 15 uA, 1/gm 0.55 ns into 100 fF
+XMsf vdd fd out out sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; gmid nfet tt L=0.5 at 5 uA/um: gm/ID 12, 1/gm 0.6 ns into 100 fF
 
 * SWITCHED SINK, 3 UNITS
-XMen out bias_en sink gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 30 mV drop at 15 uA
+XMen out bias_en sink gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch nfet tt: 460 Ohm, 7 mV at 15 uA
 XMs1 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 XMs2 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 XMs3 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA

@@ -4,9 +4,10 @@
 module tb_burst_sequencer;
 
     localparam real STEP      = 2.5;
+    localparam real PRE       = 100.0;  // warm-up and flush frame ahead of frame 0
     localparam real READ_T0   = 820.0;
     localparam real FINISH_T  = 2420.0;
-    localparam int  STEPS     = 1000;   // 2500 ns, past done
+    localparam int  STEPS     = 1040;   // 2600 ns, past done
 
     // Bit positions in the output word
     localparam int FD_RST_N = 27, TX = 26, CLAMP_N = 25, SAMPLE = 24, INV = 23, DEP_N = 22;
@@ -36,7 +37,8 @@ module tb_burst_sequencer;
     endtask
 
     // REFERENCE WAVEFORM
-    // Levels at time t after frame 0 begins, written from the frame and readout tables.
+    // Levels at time t after frame 0 begins, written from the frame and readout tables. The
+    // warm-up is t from -100 to -50 ns and the flush frame, which writes no cell, from -50 to 0.
     function automatic logic [27:0] expected(input real t);
         logic [27:0] w;
         real         u;
@@ -49,8 +51,8 @@ module tb_burst_sequencer;
         w[BIAS_EN] = t < 817.5;
         w[COL_EN] = t >= READ_T0 && t < FINISH_T;
 
-        if (t < 800.0) begin
-            frame = $rtoi(t / 50.0);
+        if (t >= -50.0 && t < 800.0) begin
+            frame = $floor(t / 50.0);
             u = t - 50.0 * frame;
             w[FD_RST_N] = !(u < 2.5);
             w[CLAMP_N] = u >= 17.5;
@@ -59,6 +61,7 @@ module tb_burst_sequencer;
             w[SAMPLE] = u >= 25.0 && u < 40.0;
         end
 
+        if (t >= -5.0 && t < 15.0) w[DEP_N] = 1'b0;
         for (int k = 0; k < 16; k++) begin
             if (t >= 50.0 * k + 45.0 && t < 50.0 * k + 65.0) w[DEP_N] = 1'b0;
             if (t >= 50.0 * k + 45.0 && t < 50.0 * k + 62.5) w[SEL0 + k] = 1'b1;
@@ -100,14 +103,14 @@ module tb_burst_sequencer;
         @(posedge clk) #1 start = 1'b1;
         @(posedge clk) start_edge = $realtime;
         wait (t0 >= 0);
-        if (t0 - start_edge != 5.0) fail($sformatf("frame 0 began %0.1f ns after the edge that saw start", t0 - start_edge));
+        if (t0 - start_edge != 5.0) fail($sformatf("the burst began %0.1f ns after the edge that saw start", t0 - start_edge));
 
         // sample the middle of every step
         #(STEP / 2);
         for (int h = 0; h < STEPS; h++) begin
             steps[h] = word;
-            if (word !== expected(h * STEP + STEP / 2))
-                fail($sformatf("step %0d (%0.1f ns): got %h, expected %h", h, h * STEP, word, expected(h * STEP + STEP / 2)));
+            if (word !== expected(h * STEP + STEP / 2 - PRE))
+                fail($sformatf("step %0d (%0.1f ns): got %h, expected %h", h, h * STEP - PRE, word, expected(h * STEP + STEP / 2 - PRE)));
             #(STEP);
         end
 
@@ -174,7 +177,7 @@ module tb_burst_sequencer;
         // sel15 in the burst
         first = -1;
         last = -1;
-        for (int h = 0; h < 400; h++)
+        for (int h = 0; h < 440; h++)
             if (steps[h][SEL0 + 15]) begin
                 if (first < 0) first = h;
                 last = h;
