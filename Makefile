@@ -6,10 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/burst_sequencer.sv
 IMAGE := build/rtl/burst_sequencer.vvp
 SEQUENCER_TB := build/tests/tb_burst_sequencer.vvp
+RESET_TB := build/tests/tb_sequencer_reset.vvp
 
 .PHONY: all burst test pytest sequencer-tb signoff tables clean
 
-all: $(IMAGE) $(SEQUENCER_TB)
+all: build/deps.stamp $(IMAGE) $(SEQUENCER_TB) $(RESET_TB)
+
+# PYTHON PACKAGES
+build/deps.stamp: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet numpy pytest
+	touch $@
 
 # SEQUENCER
 $(IMAGE): rtl/burst_sequencer_cosim.sv $(RTL)
@@ -20,11 +27,16 @@ $(SEQUENCER_TB): tests/sequencer/tb_burst_sequencer.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s tb_burst_sequencer -o $@ $^
 
-sequencer-tb: $(SEQUENCER_TB)
+$(RESET_TB): tests/sequencer/tb_sequencer_reset.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s tb_sequencer_reset -o $@ $^
+
+sequencer-tb: $(SEQUENCER_TB) $(RESET_TB)
 	vvp -n $(SEQUENCER_TB)
+	vvp -n $(RESET_TB)
 
 # SIZING TABLES
-tables:
+tables: build/deps.stamp
 	$(PYTHON) -m ascura.sizing build/tables
 
 # ONE BURST AT TYPICAL
@@ -33,7 +45,7 @@ burst: all
 	@grep -h "^frame" build/signoff/ascura.sim.burst/spec/burst/tt/command.log
 
 # CI
-pytest:
+pytest: build/deps.stamp
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -17,6 +17,11 @@ REFERENCE_AT = 40e-9         # column samples in each 100 ns readout slot
 SIGNAL_AT = 95e-9
 MIN_SPACING = 0.02           # V between levels at the column, below which the chain is dead
 IMAGE = ROOT / "build/rtl/burst_sequencer.vvp"
+CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
+
+
+def slot(cell):
+    return FRAME0 + frames.BURST_END * frames.STEP + cell * frames.CELL_SLOT * frames.STEP
 
 
 def deck(header, netlist, code):
@@ -40,10 +45,13 @@ def deck(header, netlist, code):
         *pixel_bench.level_source(PATTERN),
         "",
         ".control",
-        "save v(col) i(vdd)",
+        f"save v(col) v(xp.xmem.bus) i(vdd) {' '.join(CELLS)}",
         f"tran 0.1n {end:g}",
         f"meas tran supply avg i(vdd) from={FRAME0:g} to={burst_end:g}",
         f"wrdata column.txt v(col)",
+        *[f"meas tran stored{cell} find {node} at={FRAME0 + frames.STORED_AT:g}" for cell, node in enumerate(CELLS)],
+        *[f"meas tran shared{cell} find {node} at={slot(cell) + SIGNAL_AT:g}" for cell, node in enumerate(CELLS)],
+        *[f"meas tran bus{cell} find v(xp.xmem.bus) at={slot(cell) + SIGNAL_AT:g}" for cell in range(16)],
         ".endc",
     ])
 
@@ -63,18 +71,19 @@ def main():
     print(f"power_uw = {-printed['supply'] * float(os.environ['SIGNOFF_VDD']) * 1e6:.4g}")
 
     column = measure.read_vectors(folder / "column.txt", ["v(col)"])
-    readout = FRAME0 + frames.BURST_END * frames.STEP
     reference, signal = [], []
     for cell in range(16):
-        slot = readout + cell * frames.CELL_SLOT * frames.STEP
-        reference.append(float(np.interp(slot + REFERENCE_AT, column["time"], column["v(col)"])))
-        signal.append(float(np.interp(slot + SIGNAL_AT, column["time"], column["v(col)"])))
+        reference.append(float(np.interp(slot(cell) + REFERENCE_AT, column["time"], column["v(col)"])))
+        signal.append(float(np.interp(slot(cell) + SIGNAL_AT, column["time"], column["v(col)"])))
     readback = [r - s for r, s in zip(reference, signal)]
     ok, decoded, errors = measure.decode_levels(readback, PATTERN, levels=4, min_spacing=MIN_SPACING)
 
     for cell in range(16):
-        print(f"frame{cell}: written {PATTERN[cell]} read {decoded[cell]} "
-              f"cds {readback[cell] * 1000:.1f} mV error {errors[cell]:+.3f} levels")
+        print(f"frame{cell}: written {PATTERN[cell]} stored {printed[f'stored{cell}'] * 1000:.1f} mV "
+              f"read {readback[cell] * 1000:.1f} mV decoded {decoded[cell]} error {errors[cell]:+.3f} levels")
+    # A cell switch that cuts off before the charge is shared leaves the bus above the cell.
+    gap = max(printed[f"bus{cell}"] - printed[f"shared{cell}"] for cell in range(16))
+    print(f"share_gap_mv = {gap * 1000:.4g}")
     print(f"column_reference_v = {min(reference):.4g}")
     print(f"column_signal_min_v = {min(signal):.4g}")
     print(f"frames_ok = {ok}")

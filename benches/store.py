@@ -17,8 +17,10 @@ SLOW_START = 4 * START
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)", "v(xp.g)"] + CELLS
 WRITE_SWITCH = "@m.xp.xmem.xmc8.msky130_fd_pr__nfet_01v8"
-PROBED = NODES + [f"{WRITE_SWITCH}[vgs]", f"{WRITE_SWITCH}[vth]"]
+SAMPLE_SWITCH = "@m.xp.xcds.xmsa.msky130_fd_pr__nfet_01v8"
+PROBED = NODES + [f"{device}[{part}]" for device in (WRITE_SWITCH, SAMPLE_SWITCH) for part in ("vgs", "vth")]
 WRITE_AT = 8 * 50e-9 + 55e-9  # middle of the write of frame 8
+SAMPLED_AT = 8 * 50e-9 + 39.5e-9  # end of the sampling of frame 8
 
 
 def deck(header, netlist, code):
@@ -43,11 +45,22 @@ def deck(header, netlist, code):
         ".control",
         f"save {' '.join(NODES)}",
         "",
-        "* two slow frames, dark into cell 0 and light into cell 1",
+        "* two slow frames, dark into cell 0 and light into cell 1, at the first guess",
+        f"tran 0.1n {calibration_end:g}",
+        f"meas tran guess_dark find v(xp.xmem.m0) at={calibration_at:g}",
+        f"meas tran guess_light find v(xp.xmem.m1) at={calibration_at:g}",
+        f"let guess = {Q_GUESS:g} * {STEP_TARGET} / (guess_dark - guess_light)",
+        "set guess = $&guess",
+        "",
+        "* the same two frames again at the corrected charge, so that the final charge is",
+        "* scaled from a step near 0.4 V and the chain's curvature drops out",
+        "alterparam q=$guess",
+        "reset",
+        f"save {' '.join(NODES)}",
         f"tran 0.1n {calibration_end:g}",
         f"meas tran cal_dark find v(xp.xmem.m0) at={calibration_at:g}",
         f"meas tran cal_light find v(xp.xmem.m1) at={calibration_at:g}",
-        f"let charge = {Q_GUESS:g} * {STEP_TARGET} / (cal_dark - cal_light)",
+        f"let charge = $guess * {STEP_TARGET} / (cal_dark - cal_light)",
         "print charge",
         "set charge = $&charge",
         "",
@@ -62,6 +75,8 @@ def deck(header, netlist, code):
         f"meas tran write_vgs find {WRITE_SWITCH}[vgs] at={START + WRITE_AT:g}",
         f"meas tran write_vth find {WRITE_SWITCH}[vth] at={START + WRITE_AT:g}",
         f"meas tran boost_dark find v(xp.g) at={START + WRITE_AT:g}",
+        f"meas tran sample_vgs find {SAMPLE_SWITCH}[vgs] at={START + SAMPLED_AT:g}",
+        f"meas tran sample_vth find {SAMPLE_SWITCH}[vth] at={START + SAMPLED_AT:g}",
         "",
         "* light burst",
         "alterparam q=$charge",
@@ -106,6 +121,7 @@ def main():
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
     print(f"boost_dark_v = {printed['boost_dark']:.4g}")
     print(f"write_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
+    print(f"sample_overdrive_mv = {(printed['sample_vgs'] - printed['sample_vth']) * 1000:.4g}")
 
 
 if __name__ == "__main__":

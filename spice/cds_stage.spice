@@ -15,7 +15,7 @@ XMs2 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps
 XMs3 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 
 * SAMPLE SWITCH
-XMsa out sample fo gnd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch nfet tt 0.9 V: 13 kOhm, 100 fF settles in 15 ns
+XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; own p-well on fo, so no body effect
 
 * WIRING
 Cwx x gnd 1f  ; wire estimate

@@ -2,7 +2,7 @@
 
 * TRANSFER AND RESET
 XMtx fd tx pd gnd sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; L=0.5, off with the pinned diode above its channel
-XMrst fd fd_rst_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; switch pfet tt 1.8 V: 9 kOhm, least channel charge
+XMrst fd fd_rst_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; L=0.35, leaks 2 pA with FD 80 mV over vdd at ff 70 C, where L=0.15 leaked 0.4 nA
 
 * FLOATING DIFFUSION
 * FD is loaded on purpose. With only the junctions, the reset and TX feedthrough left FD
