@@ -34,6 +34,11 @@ Xb6 sel_in 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2
 Xb7 hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 Xb8 lo 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
+* VPRE BUFFER LOAD STEP
+* The clamp is closed in readout, so vpre carries its real load when a 1 uA step is drawn at
+* 300 ns, about 15 mV through the buffer's output resistance.
+Ivpre vpre 0 pwl(0 0 300n 0 300.2n 1u)
+
 * PIXEL
 Xcore vdd 0 pd fd off fd_rst_n bias_en vbn sf pixel_core
 Xcds vdd 0 sf clamp_n vpre on bias_en vbn g cds_stage
@@ -42,7 +47,7 @@ Xmem vdd 0 g sel0 off off off off off off off off off off off off off off off wr
 Xbias vdd 0 lo lo lo vdd bias_en on vbn vpre col column_bias
 
 .control
-tran 0.02n 300n
+tran 0.02n 450n
 wrdata followers.txt v(sf) v(xcds.fo) v(xmem.wf) v(col) v(vpre)
 .endc
 .end

@@ -37,11 +37,27 @@ Frame 0 out by 12 mV
 
 Gain that depended on frame time
    Calibration frames run four times slower gave a 2 % smaller step than frames at 20 Mfps,
-   which left 9 mV of step error. The reset and TX feedthrough put FD up to 0.2 V above vdd,
-   where the minimum-length reset pfet conducts 70 pA to 0.7 nA back into vdd, so FD drifted
-   for as long as the frame lasted. A 9 fF MIM capacitor on FD keeps the feedthrough under
-   30 mV. The step error at tt fell to 0.9 mV. A longer reset pfet made it worse, since its
-   larger channel charge lifts FD further.
+   which left 9 mV of step error at tt. The reset and TX feedthrough put FD up to 0.2 V above
+   vdd, where the minimum-length reset pfet conducts 70 pA to 0.7 nA back into vdd, so FD
+   drifted for as long as the frame lasted. A 9 fF MIM capacitor on FD keeps the feedthrough
+   under 80 mV. At ff and 70 C the L=0.15 reset pfet still leaked 0.4 nA with FD 40 mV over vdd
+   and left 8.7 mV of step error. At L=0.35 it leaks 2 pA there, although its larger channel
+   charge lifts FD a little further. The step error is now under 1 mV at tt, ss and ff.
+
+Sample switch cut off at ss
+   With its body at gnd, the nfet sample switch had no overdrive at the dark level at ss (g
+   near 0.9 V with the gate at 1.71 V). g came up short of the follower by 22 mV, the sampled
+   step was 125 mV where 148 mV was driven, and each frame's dark level depended on the frames
+   before it: frame 0 of a dark burst at ss sat 27 mV above the rest and the step error was
+   35 mV. The switch now sits in its own p-well tied to the follower output, which removes
+   its body effect. The full step is sampled at ss, and the store bench prints the switch's
+   overdrive at the end of a dark sample (row sample_overdrive, at least 150 mV).
+
+Calibration curvature
+   The first calibration scaled the photo-charge linearly from one pair of slow frames at a
+   fixed charge. Where that charge gave a step far from 0.4 V (0.32 V at ss, 0.49 V at ff), the
+   chain's curvature left 6 to 10 mV of step error. The store bench now repeats the pair at the
+   corrected charge and scales from that step.
 
 Column bias
 -----------

@@ -15,7 +15,7 @@ XMs2 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps
 XMs3 sink vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit sink, 5 uA
 
 * SAMPLE SWITCH
-XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; own p-well on fo, so no body effect
+XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; own p-well on fo, and L=1.5 for a 0.63 V threshold at ss
 
 * WIRING
 Cwx x gnd 1f  ; wire estimate
