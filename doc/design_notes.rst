@@ -49,15 +49,27 @@ Sample switch cut off at ss
    near 0.9 V with the gate at 1.71 V). g came up short of the follower by 22 mV, the sampled
    step was 125 mV where 148 mV was driven, and each frame's dark level depended on the frames
    before it: frame 0 of a dark burst at ss sat 27 mV above the rest and the step error was
-   35 mV. The switch now sits in its own p-well tied to the follower output, which removes
-   its body effect. The full step is sampled at ss, and the store bench prints the switch's
-   overdrive at the end of a dark sample (row sample_overdrive, at least 150 mV).
+   35 mV. The switch now sits in its own p-well tied to the follower output, which removes its
+   body effect, and it is L=1.5, where the threshold at ss is 0.63 V against 0.81 V at L=0.15.
+   The store bench prints the switch's overdrive at the end of a dark sample, which is 167 mV at
+   ss (row sample_overdrive, at least 150 mV). At its larger gate the switch injects more charge
+   as it opens, so the MIM capacitor on g went from 23 fF to 26 fF to hold G.
 
 Calibration curvature
    The first calibration scaled the photo-charge linearly from one pair of slow frames at a
    fixed charge. Where that charge gave a step far from 0.4 V (0.32 V at ss, 0.49 V at ff), the
    chain's curvature left 6 to 10 mV of step error. The store bench now repeats the pair at the
    corrected charge and scales from that step.
+
+Memory headroom at ss (open)
+   At ss the boosted dark level is 1.34 V and the write follower, with its body at gnd, drops
+   0.8 V, so the light level is 128 mV and the write sink is in triode (own row
+   memory_headroom, at least 200 mV). Tying the write follower's body to its source would
+   lift both levels by about 0.15 V, but it raises the write follower's gain from about 0.88
+   to 0.97. The FD-to-memory gain at ff is already 1.98 against its limit of 2.0, and G at ss
+   is 2.05 against its floor of 2.0, so the extra gain must be taken out before the amplifier.
+   A capacitor on X would do it, at the cost of CDS kTC noise referred to FD, which the noise
+   model has to weigh first.
 
 Column bias
 -----------

@@ -102,3 +102,58 @@ First review
      - serious
      - vpre from a replica of the CDS follower and the varactor threshold
      - ``amp`` at every corner; sf and fs crossings *later*
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome here
+     - Covered by
+   * - S1
+     - The bus reset noise of the charge-sharing readout does not cancel when the plain
+       reference sample is subtracted, because the cell spreads the same charge over a larger
+       capacitance. About 213 uV at FD is left, and a model that drops the term passes at
+       598 uV while the pixel misses 600 uV.
+     - serious
+     - Not built yet. The rule (subtract the reference sample scaled by C_bus/(C_bus+C_cell),
+       and keep the residue of that factor's error) is written into the pending noise row.
+     - ``model`` noise_uv *later*
+   * - S2
+     - With its body at gnd, the nfet sample switch has no overdrive at the dark level at ss,
+       so g cannot settle after a light frame.
+     - serious
+     - Held. ss showed a 22 mV short sample and 35 mV of step error. The switch is now in its
+       own p-well on the follower output and L=1.5, with 167 mV of overdrive at ss.
+     - own row sample_overdrive (at least 150 mV), ``store`` at every corner
+   * - S3
+     - start_us can read 0 when the reference never starts, because the column current is
+       then a constant leakage.
+     - serious
+     - Handled in the bench. The 5 % band is taken around an operating point solved with the
+       supply present from the start, and the bench prints no figure unless the final current
+       of each ramp is within 5 % of it. With the start-up device removed the bench printed
+       nothing, as it must.
+     - ``startup`` at every corner; a planted start-up fault *later*
+   * - S4
+     - Searching the trim at each corner's temperature and supply hides the drift of a die
+       trimmed once at room temperature.
+     - serious
+     - Handled. The tester searches at 27 C and 1.8 V for each process corner and mismatch
+       sample, holds the code, and the trim bench reports the worst error over the corner's
+       own conditions and 0 C and 70 C at 1.71 V and 1.89 V. ``store`` and ``burst`` use the
+       code found at 27 C and 1.8 V.
+     - ``trim`` rows trim_error and trim_error_mismatch
+   * - S5
+     - The nfet cell switch cuts off before the charge sharing with the bus completes, so the
+       bus keeps more of the cell's change and each reading holds the switch threshold.
+     - serious
+     - Held, and open. The bus stays 0.38 to 0.40 V above the cell at tt, ss and ff. The
+       readout works by transfer to cutoff and decodes 16 of 16 frames at every corner. The
+       threshold spread and its noise are not in a model yet.
+     - ``burst`` prints ``share_gap_mv``; listed as readout_cutoff in ``signoff/pending``
