@@ -1,4 +1,9 @@
+from pathlib import Path
+
 from . import frames
+from .ngspice import includes
+
+PIXEL = Path(__file__).resolve().parent.parent / "spice" / "pixel.spice"
 
 PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}" for k in range(16))
          + " wr_en bus_rst_n bias_en col_en trim0 trim1 trim2 trim3 col")
@@ -6,6 +11,11 @@ PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}
 PIN_LEVEL = 1.6      # V, keeps TX in deep cut-off with its gate at vdd, as an empty pinned photodiode does
 PD_CAPACITANCE = 10e-15
 TX_WINDOW = 10e-9    # s, at s = 1
+
+
+def preamble(header, netlist):
+    """Models and cells from signoff, and the pixel that wires the cells."""
+    return includes(header, netlist) + f'.include "{PIXEL}"'
 
 
 def pixel(code):

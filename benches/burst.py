@@ -25,13 +25,10 @@ def slot(cell):
 
 
 def deck(header, netlist, code):
-    readout = FRAME0 + frames.BURST_END * frames.STEP
-    end = readout + 16 * frames.CELL_SLOT * frames.STEP
+    end = slot(16)
     burst_end = FRAME0 + frames.FRAMES * frames.FRAME * frames.STEP
     return "\n".join([
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/pixel.spice"',
+        pixel_bench.preamble(header, netlist),
         f".param t0={FRAME0:g} s=1 q={FULL_SCALE / 3:g}",
         *pixel_bench.pixel(code),
         "",

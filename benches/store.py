@@ -19,8 +19,9 @@ NODES = ["v(fd)", "v(xp.g)"] + CELLS
 WRITE_SWITCH = "@m.xp.xmem.xmc8.msky130_fd_pr__nfet_01v8"
 SAMPLE_SWITCH = "@m.xp.xcds.xmsa.msky130_fd_pr__nfet_01v8"
 PROBED = NODES + [f"{device}[{part}]" for device in (WRITE_SWITCH, SAMPLE_SWITCH) for part in ("vgs", "vth")]
-WRITE_AT = 8 * 50e-9 + 55e-9  # middle of the write of frame 8
-SAMPLED_AT = 8 * 50e-9 + 39.5e-9  # end of the sampling of frame 8
+FRAME8 = 8 * frames.FRAME * frames.STEP
+WRITE_AT = FRAME8 + 55e-9    # middle of the write of frame 8
+SAMPLED_AT = FRAME8 + 39.5e-9  # end of the sampling of frame 8
 
 
 def deck(header, netlist, code):
@@ -29,9 +30,7 @@ def deck(header, netlist, code):
     burst_end = START + frames.STORED_AT + 1e-9
     controls = frames.CONTROLS + ["bus_rst_n", "col_en"]
     lines = [
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/pixel.spice"',
+        pixel_bench.preamble(header, netlist),
         f".param t0={SLOW_START:g} s={SLOW} q={Q_GUESS:g}",
         *pixel_bench.pixel(code),
         "",
@@ -116,7 +115,7 @@ def main():
         begin = START + frame * frames.FRAME * frames.STEP
         drop = lambda run: sample(run, "v(fd)", begin + frames.FD_BEFORE_TX) - sample(run, "v(fd)", begin + frames.FD_AFTER_TX)
         fd_step = drop(light) - drop(dark)
-        print(f"fd_gain = {measure.fd_gain(dark_cells[frame] - light_cells[frame], fd_step):.4g}")
+        print(f"fd_gain = {measure.fd_gain(steps[frame], fd_step):.4g}")
     print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
     print(f"boost_dark_v = {printed['boost_dark']:.4g}")
