@@ -8,14 +8,16 @@ IMAGE := build/rtl/burst_sequencer.vvp
 SEQUENCER_TB := build/tests/tb_burst_sequencer.vvp
 RESET_TB := build/tests/tb_sequencer_reset.vvp
 
-.PHONY: all burst test pytest sequencer-tb signoff tables clean
+GDS := $(addprefix build/gds/,passive_amp.gds cds_stage.gds memory_bank.gds)
 
-all: build/deps.stamp $(IMAGE) $(SEQUENCER_TB) $(RESET_TB)
+.PHONY: all burst test pytest sequencer-tb signoff tables clean gds plots
+
+all: build/deps.stamp $(IMAGE) $(SEQUENCER_TB) $(RESET_TB) gds
 
 # PYTHON PACKAGES
 build/deps.stamp: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy pytest gdstk
 	touch $@
 
 # SEQUENCER
@@ -35,6 +37,15 @@ sequencer-tb: $(SEQUENCER_TB) $(RESET_TB)
 	vvp -n $(SEQUENCER_TB)
 	vvp -n $(RESET_TB)
 
+# LAYOUT
+gds: $(GDS)
+
+$(GDS) &: layout/core.py build/deps.stamp
+	$(PYTHON) layout/core.py build/gds
+
+plots: $(GDS)
+	klayout -zz -r layout/plot.py -rd gds=build/gds -rd out=doc
+
 # SIZING TABLES
 tables: build/deps.stamp
 	$(PYTHON) -m ascura.sizing build/tables
@@ -43,6 +54,41 @@ tables: build/deps.stamp
 burst: all
 	signoff sim signoff/ascura.toml burst --corner tt
 	@grep -h "^frame" build/signoff/ascura.sim.burst/spec/burst/tt/command.log
+
+# NOISE TERMS
+# Outside CI, on the schematic at tt, for the noise table in doc/design_notes.rst.
+NOISE_BENCHES := noise_vpre noise_vbn noise_sf1 noise_cds noise_write noise_read
+
+.PHONY: noise
+noise: all
+	signoff sim noise/ascura.toml $(NOISE_BENCHES) --corner tt -j 6 --out build/noise-terms
+
+# CROSSINGS
+# Outside CI. With CROSSINGS_BENCHES set, signoff sim runs only those benches, and the
+# report lists the rows of the others as not run.
+CROSSINGS_JOBS ?= 2
+CROSSINGS_BENCHES ?=
+CROSSINGS_SEQUENCED := $(if $(CROSSINGS_BENCHES),$(filter burst store,$(CROSSINGS_BENCHES)),burst store)
+
+.PHONY: crossings
+crossings: build/deps.stamp $(if $(CROSSINGS_SEQUENCED),$(IMAGE))
+	@commit=$$(git rev-parse HEAD) || exit 1; \
+	changed=$$(git status --porcelain | wc -l); \
+	if [ -n "$(CROSSINGS_BENCHES)" ]; then \
+		folder=build/crossings-sim; \
+		command="signoff sim crossings/ascura.toml $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS) --out $$folder"; \
+		benches="--benches $(CROSSINGS_BENCHES)"; \
+	else \
+		folder=build/signoff/ascura_crossings; \
+		command="signoff run crossings/ascura.toml -j $(CROSSINGS_JOBS)"; \
+		benches=; \
+	fi; \
+	echo "$$command"; \
+	$$command; status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	$(PYTHON) crossings/report.py --run $$folder --command "$$command" \
+		--commit $$commit --changed $$changed $$benches || exit 1; \
+	exit $$status
 
 # CI
 pytest: build/deps.stamp

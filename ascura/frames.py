@@ -5,7 +5,7 @@ FRAME = 20                   # steps, 50 ns
 FLUSH = 20                   # steps of the flush frame before frame 0, which writes no cell
 WARM_UP = 20                 # steps of bias before the flush frame, with FD held in reset
 BURST_END = 328              # steps, readout starts at 820 ns
-CELL_SLOT = 40               # steps, 100 ns
+CELL_SLOT = 50               # steps, 125 ns
 
 # Active windows within frame k, in steps from the frame start
 WINDOWS = {
@@ -18,7 +18,7 @@ WINDOWS = {
 }
 SEL = (18, 25)
 TAIL = {"dep_n": 326, "sel15": 325, "bias_en": 327, "wr_en": 327}
-ACTIVE_LOW = {"fd_rst_n", "clamp_n", "dep_n", "bus_rst_n"}
+ACTIVE_LOW = {"fd_rst_n", "clamp_n", "dep_n"}
 IDLE_ACTIVE = {"fd_rst_n", "clamp_n"}     # FD held in reset and X clamped while idle
 CONTROLS = [*WINDOWS, "wr_en", "bias_en"] + [f"sel{k}" for k in range(FRAMES)]
 

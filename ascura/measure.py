@@ -113,6 +113,36 @@ def decode_levels(readback, pattern, levels=4, min_spacing=0.01):
     return int(ok.sum()), decoded.tolist(), error.tolist()
 
 
+# CHARGE-SHARING READOUT
+
+def shared_level(reset, released, shared, share):
+    """k times the cell level from three column samples: A with the bus held at gnd, R after
+    the bus reset opens and S after sharing, as S - A - (1 - k)(R - A)."""
+    reset = _vector(np.atleast_1d(reset), "reset")
+    released = _vector(np.atleast_1d(released), "released")
+    shared = _vector(np.atleast_1d(shared), "shared")
+    if not reset.size == released.size == shared.size:
+        raise ValueError(f"{reset.size}, {released.size} and {shared.size} samples do not pair up")
+    share = float(share)
+    if not 0 < share < 1:
+        raise ValueError(f"share ratio {share} is outside 0 to 1")
+
+    # A appears in every sample through the follower's Vsg, and R - A is the bus reset
+    # charge, which sharing scales by 1 - k.
+    return shared - reset - (1 - share) * (released - reset)
+
+
+def worst_difference(first, second):
+    """Largest |first - second| over the cells, and the cell that has it."""
+    first = _vector(first, "first")
+    second = _vector(second, "second")
+    if first.size != second.size:
+        raise ValueError(f"{first.size} values against {second.size}")
+    difference = np.abs(first - second)
+    worst = int(np.argmax(difference))
+    return float(difference[worst]), worst
+
+
 # NGSPICE VECTORS
 
 def read_vectors(path, names, scale="time"):

@@ -6,11 +6,14 @@ from .ngspice import includes
 PIXEL = Path(__file__).resolve().parent.parent / "spice" / "pixel.spice"
 
 PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}" for k in range(16))
-         + " wr_en bus_rst_n bias_en col_en trim0 trim1 trim2 trim3 col")
+         + " wr_en bus_rst bias_en col_en trim0 trim1 trim2 trim3 col")
+
+DRAWN = ("cds_stage", "passive_amp", "memory_bank")
 
 PIN_LEVEL = 1.6      # V, keeps TX in deep cut-off with its gate at vdd, as an empty pinned photodiode does
 PD_CAPACITANCE = 10e-15
 TX_WINDOW = 10e-9    # s, at s = 1
+COLUMN_LOAD = 1e-12
 
 
 def preamble(header, netlist):
@@ -36,6 +39,10 @@ def pixel(code):
         "",
         "* PIXEL",
         f"Xp {PORTS} pixel",
+        "",
+        "* COLUMN LINE",
+        "* wire of a column of pixels and its sampler",
+        f"Ccol col 0 {COLUMN_LOAD:g}",
     ]
 
 
@@ -54,3 +61,25 @@ def level_source(levels):
 def buffers(names):
     """One kit buffer per control line, powered from vdd."""
     return [f"Xbuf_{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in names]
+
+
+def extracted_blocks(netlist, blocks=DRAWN):
+    """Blocks whose subcircuit in netlist carries capacitor elements, which the schematics of
+    the drawn blocks do not have and their extracted netlists do."""
+    bodies, name = {}, None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower() if len(words) > 1 else None
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(keyword)
+    missing = [block for block in blocks if block not in bodies]
+    if missing:
+        raise ValueError(f"{netlist}: no subcircuit {', '.join(missing)}")
+    return [block for block in blocks if any(word.startswith("c") for word in bodies[block])]

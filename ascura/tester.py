@@ -2,11 +2,11 @@ import math
 
 from .ngspice import SimulationError, includes, run_deck
 
-TARGET_UA = 10.0
+TARGET_UA = 20.0
 CODES = tuple(range(16))
 UNTRIMMED = 8
 SEARCH = (27.0, 1.8)           # C, V: every die is trimmed once at room temperature
-COLUMN_V = 0.6
+COLUMN_V = 1.2
 TEMPERATURE_TOLERANCE = 0.05   # C
 SUPPLY_TOLERANCE = 1e-4        # V
 
@@ -37,7 +37,7 @@ Rcol col_in col 1k
 Vsense sense 0 1
 Rsense sense 0 1k tc1={sense_tc}
 
-Xbias vdd 0 trim0 trim1 trim2 trim3 enable enable vbn vpre col column_bias
+Xbias vdd 0 trim0 trim1 trim2 trim3 enable vbn vpre col column_bias
 """
 
 
@@ -83,8 +83,8 @@ def currents(figures, conditions, codes=CODES):
             actual = SENSE_TNOM + (1 / (-sense * 1e3) - 1) / SENSE_TC
             if abs(actual - temperature) > TEMPERATURE_TOLERANCE:
                 raise SimulationError(f"ran at {actual:.2f} C where {temperature} C was set ({tag})")
-            # the bench source takes the sink current in, so ngspice reports it negative
-            table[index, code] = -column * 1e6
+            # the column source pushes its current into the bench source, which ngspice reports positive
+            table[index, code] = column * 1e6
     return table
 
 

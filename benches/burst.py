@@ -13,11 +13,20 @@ PATTERN = [0, 3, 1, 2, 2, 0, 3, 1, 1, 2, 0, 3, 3, 1, 2, 0]
 FULL_SCALE = 2.4e-15         # C at level 3, about 0.4 V at the memory node
 START_SEEN = 55e-9           # rising clock edge that sees start
 FRAME0 = START_SEEN + 5e-9 + (frames.FLUSH + frames.WARM_UP) * frames.STEP
-REFERENCE_AT = 40e-9         # column samples in each 100 ns readout slot
-SIGNAL_AT = 95e-9
-MIN_SPACING = 0.02           # V between levels at the column, below which the chain is dead
 IMAGE = ROOT / "build/rtl/burst_sequencer.vvp"
+
+# COLUMN SAMPLES IN EACH 125 NS CELL SLOT
+# bus_rst is high 0 to 25 ns and sel 45 to 120 ns.
+RESET_AT = 23e-9
+RELEASED_AT = 42e-9
+SHARED_AT = 117e-9           # cell 15 is read 1999.5 ns after its switch opens
+SETTLE_WINDOW = 10e-9
+SHARE = 0.47                 # C_cell / (C_cell + C_bus) of the drawn bank (tt, extracted)
+MIN_SPACING = 0.01           # V between levels after the decode, below which the chain is dead
+
+COLUMN, BUS = "v(col)", "v(xp.xmem.bus)"
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
+PROBED = [COLUMN, BUS] + CELLS
 
 
 def slot(cell):
@@ -25,7 +34,6 @@ def slot(cell):
 
 
 def deck(header, netlist, code):
-    end = slot(16)
     burst_end = FRAME0 + frames.FRAMES * frames.FRAME * frames.STEP
     return "\n".join([
         pixel_bench.preamble(header, netlist),
@@ -42,13 +50,10 @@ def deck(header, netlist, code):
         *pixel_bench.level_source(PATTERN),
         "",
         ".control",
-        f"save v(col) v(xp.xmem.bus) i(vdd) {' '.join(CELLS)}",
-        f"tran 0.1n {end:g}",
+        f"save {' '.join(PROBED)} i(vdd)",
+        f"tran 0.1n {slot(16):g}",
         f"meas tran supply avg i(vdd) from={FRAME0:g} to={burst_end:g}",
-        f"wrdata column.txt v(col)",
-        *[f"meas tran stored{cell} find {node} at={FRAME0 + frames.STORED_AT:g}" for cell, node in enumerate(CELLS)],
-        *[f"meas tran shared{cell} find {node} at={slot(cell) + SIGNAL_AT:g}" for cell, node in enumerate(CELLS)],
-        *[f"meas tran bus{cell} find v(xp.xmem.bus) at={slot(cell) + SIGNAL_AT:g}" for cell in range(16)],
+        f"wrdata readout.txt {' '.join(PROBED)}",
         ".endc",
     ])
 
@@ -62,27 +67,38 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(IMAGE)
 
+    print(f"extracted_blocks = {len(pixel_bench.extracted_blocks(netlist))}")
     code = tester.search(header, netlist, folder)
     print(f"trim_code = {code}")
-    printed = run_deck(deck(header, netlist, code), folder, "burst")
+    printed = run_deck(deck(header, netlist, code), folder, "burst", expect=["supply"])
     print(f"power_uw = {-printed['supply'] * float(os.environ['SIGNOFF_VDD']) * 1e6:.4g}")
 
-    column = measure.read_vectors(folder / "column.txt", ["v(col)"])
-    reference, signal = [], []
-    for cell in range(16):
-        reference.append(float(np.interp(slot(cell) + REFERENCE_AT, column["time"], column["v(col)"])))
-        signal.append(float(np.interp(slot(cell) + SIGNAL_AT, column["time"], column["v(col)"])))
-    readback = [r - s for r, s in zip(reference, signal)]
-    ok, decoded, errors = measure.decode_levels(readback, PATTERN, levels=4, min_spacing=MIN_SPACING)
+    vectors = measure.read_vectors(folder / "readout.txt", PROBED)
+    at = lambda node, times: np.interp(times, vectors["time"], vectors[node])
+    starts = np.array([slot(cell) for cell in range(16)])
+    reset, released, shared = (at(COLUMN, starts + offset) for offset in (RESET_AT, RELEASED_AT, SHARED_AT))
+    before_shared = at(COLUMN, starts + SHARED_AT - SETTLE_WINDOW)
+    stored = np.array([at(node, FRAME0 + frames.STORED_AT) for node in CELLS])
+    bus = at(BUS, starts + SHARED_AT)
+    cells = np.array([at(node, start + SHARED_AT) for node, start in zip(CELLS, starts)])
 
+    # light lowers the cell, so the decode is negated to rise with the written level
+    readback = -measure.shared_level(reset, released, shared, SHARE)
+    ok, decoded, errors = measure.decode_levels(readback, PATTERN, levels=4, min_spacing=MIN_SPACING)
     for cell in range(16):
-        print(f"frame{cell}: written {PATTERN[cell]} stored {printed[f'stored{cell}'] * 1000:.1f} mV "
-              f"read {readback[cell] * 1000:.1f} mV decoded {decoded[cell]} error {errors[cell]:+.3f} levels")
-    # A cell switch that cuts off before the charge is shared leaves the bus above the cell.
-    gap = max(printed[f"bus{cell}"] - printed[f"shared{cell}"] for cell in range(16))
+        print(f"frame{cell}: written {PATTERN[cell]} stored {stored[cell] * 1000:.1f} mV "
+              f"read {readback[cell] * 1000:.2f} mV decoded {decoded[cell]} error {errors[cell]:+.3f} levels")
+
+    gap, gap_cell = measure.worst_difference(bus, cells)
+    settle, settle_cell = measure.worst_difference(shared, before_shared)
     print(f"share_gap_mv = {gap * 1000:.4g}")
-    print(f"column_reference_v = {min(reference):.4g}")
-    print(f"column_signal_min_v = {min(signal):.4g}")
+    print(f"share_gap_cell = {gap_cell}")
+    print(f"read_settle_mv = {settle * 1000:.4g}")
+    print(f"read_settle_cell = {settle_cell}")
+    print(f"share_ratio = {np.mean((bus - at(BUS, starts + RELEASED_AT)) / (stored - at(BUS, starts + RELEASED_AT))):.4g}")
+    print(f"column_high_v = {max(shared.max(), reset.max(), released.max()):.4g}")
+    print(f"follower_vsg_v = {np.max(shared - bus):.4g}")
+    print(f"decode_error_levels = {np.max(np.abs(errors)):.4g}")
     print(f"frames_ok = {ok}")
 
 

@@ -22,18 +22,18 @@ Aseq_rtl [seq_clk seq_rst_n seq_start]
 + [seq_fd_rst_n seq_tx seq_clamp_n seq_sample seq_inv seq_dep_n
 +  seq_sel15 seq_sel14 seq_sel13 seq_sel12 seq_sel11 seq_sel10 seq_sel9 seq_sel8
 +  seq_sel7 seq_sel6 seq_sel5 seq_sel4 seq_sel3 seq_sel2 seq_sel1 seq_sel0
-+  seq_wr_en seq_bus_rst_n seq_bias_en seq_col_en seq_busy seq_done] sequencer_rtl
++  seq_wr_en seq_bus_rst seq_bias_en seq_col_en seq_busy seq_done] sequencer_rtl
 
 * OUTPUT BRIDGES
 Aseq_dac
 + [seq_fd_rst_n seq_tx seq_clamp_n seq_sample seq_inv seq_dep_n
 +  seq_sel0 seq_sel1 seq_sel2 seq_sel3 seq_sel4 seq_sel5 seq_sel6 seq_sel7
 +  seq_sel8 seq_sel9 seq_sel10 seq_sel11 seq_sel12 seq_sel13 seq_sel14 seq_sel15
-+  seq_wr_en seq_bus_rst_n seq_bias_en seq_col_en seq_busy seq_done]
++  seq_wr_en seq_bus_rst seq_bias_en seq_col_en seq_busy seq_done]
 + [seq_fd_rst_n_in seq_tx_in seq_clamp_n_in seq_sample_in seq_inv_in seq_dep_n_in
 +  seq_sel0_in seq_sel1_in seq_sel2_in seq_sel3_in seq_sel4_in seq_sel5_in seq_sel6_in seq_sel7_in
 +  seq_sel8_in seq_sel9_in seq_sel10_in seq_sel11_in seq_sel12_in seq_sel13_in seq_sel14_in seq_sel15_in
-+  seq_wr_en_in seq_bus_rst_n_in seq_bias_en_in seq_col_en_in seq_busy_in seq_done_in] seq_dac
++  seq_wr_en_in seq_bus_rst_in seq_bias_en_in seq_col_en_in seq_busy_in seq_done_in] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * LINE BUFFERS
@@ -60,7 +60,7 @@ Xbuf_sel13 seq_sel13_in 0 0 vdd vdd sel13 sky130_fd_sc_hd__buf_2
 Xbuf_sel14 seq_sel14_in 0 0 vdd vdd sel14 sky130_fd_sc_hd__buf_2
 Xbuf_sel15 seq_sel15_in 0 0 vdd vdd sel15 sky130_fd_sc_hd__buf_2
 Xbuf_wr_en seq_wr_en_in 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2
-Xbuf_bus_rst_n seq_bus_rst_n_in 0 0 vdd vdd bus_rst_n sky130_fd_sc_hd__buf_2
+Xbuf_bus_rst seq_bus_rst_in 0 0 vdd vdd bus_rst sky130_fd_sc_hd__buf_2
 Xbuf_bias_en seq_bias_en_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Xbuf_col_en seq_col_en_in 0 0 vdd vdd col_en sky130_fd_sc_hd__buf_2
 Xbuf_busy seq_busy_in 0 0 vdd vdd busy sky130_fd_sc_hd__buf_2

@@ -11,8 +11,8 @@ Rtrim_low trim_low 0 1k
 Rtrim3 vdd trim3 1k
 Renable vdd enable 1k
 
-* COLUMN HELD AT 0.6 V
-Vcol col_in 0 0.6
+* COLUMN HELD AT 1.2 V
+Vcol col_in 0 1.2
 Rcol col_in col 1k
 
 * LOADS
@@ -24,22 +24,26 @@ XC_couple x follower sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 Vfollower follower_in 0 1.0
 Rfollower follower_in follower 5k
 
-Xbias vdd 0 trim_low trim_low trim_low trim3 enable enable vbn vpre col column_bias
+Xbias vdd 0 trim_low trim_low trim_low trim3 enable vbn vpre col column_bias
 
 .control
 * NORMAL CURRENT
 * A reference stuck at zero current gives a column current that never moves, so the 5 %
 * band is taken around this op point and the final current of each ramp is checked against it.
 op
-let normal = -i(vcol)
+let normal = i(vcol)
 set normal = "$&normal"
 
 * 10 NS RAMP
 tran 2n 20u
-let column = -i(vcol)
+let column = i(vcol)
 let error = abs(column / $normal - 1)
 meas tran fast_final find column at=20u
-meas tran fast_settled when error=0.05 cross=last
+if abs(fast_final / $normal - 1) lt 0.05
+  meas tran fast_settled when error=0.05 cross=last
+else
+  let fast_settled = 20u
+end
 set fast_final = "$&fast_final"
 set fast_settled = "$&fast_settled"
 
@@ -47,10 +51,14 @@ set fast_settled = "$&fast_settled"
 alterparam tramp=100u
 reset
 tran 20n 130u
-let column = -i(vcol)
+let column = i(vcol)
 let error = abs(column / $normal - 1)
 meas tran slow_final find column at=130u
-meas tran slow_settled when error=0.05 cross=last
+if abs(slow_final / $normal - 1) lt 0.05
+  meas tran slow_settled when error=0.05 cross=last
+else
+  let slow_settled = 130u
+end
 set slow_final = "$&slow_final"
 set slow_settled = "$&slow_settled"
 
@@ -70,14 +78,17 @@ end
 
 let fast_off = abs($fast_final / $normal - 1)
 let slow_off = abs($slow_final / $normal - 1)
-* code 8 gives 9 to 12 uA over the corners, so this window only rejects a stuck op point
-let running = ($normal gt 5u) * ($normal lt 20u)
+* code 8 gives 18 to 24 uA over the corners, so this window only rejects a stuck op point
+let running = ($normal gt 10u) * ($normal lt 40u)
 let valid = running * (fast_off lt 0.05) * (slow_off lt 0.05)
 let normal_ua = $normal * 1e6
-if valid
-  print start_us start_fast_us start_slow_us normal_ua
-else
+
+* A reference that has not started by the end of a record gets the longest record after its
+* ramp, 30 us, as start_us. It is a lower bound on the real start-up time and fails the row.
+if valid = 0
   echo "start-up check failed: normal $normal A, final current off by $&fast_off (10 ns) and $&slow_off (100 us)"
+  let start_us = (130u - 100u) * 1e6
 end
+print start_us start_fast_us start_slow_us normal_ua
 .endc
 .end

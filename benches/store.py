@@ -16,19 +16,22 @@ START = 120e-9               # frame 0, after the warm-up and flush frames
 SLOW_START = 4 * START
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)", "v(xp.g)"] + CELLS
-WRITE_SWITCH = "@m.xp.xmem.xmc8.msky130_fd_pr__nfet_01v8"
-SAMPLE_SWITCH = "@m.xp.xcds.xmsa.msky130_fd_pr__nfet_01v8"
+WRITE_SWITCH = "@m.xcell_replica.msky130_fd_pr__nfet_01v8"
+SAMPLE_SWITCH = "@m.xsample_replica.msky130_fd_pr__nfet_01v8"
 PROBED = NODES + [f"{device}[{part}]" for device in (WRITE_SWITCH, SAMPLE_SWITCH) for part in ("vgs", "vth")]
 FRAME8 = 8 * frames.FRAME * frames.STEP
 WRITE_AT = FRAME8 + 55e-9    # middle of the write of frame 8
 SAMPLED_AT = FRAME8 + 39.5e-9  # end of the sampling of frame 8
+HELD_AT = FRAME8 + 41.5e-9   # sample open, varactor still inverted
+BOOSTED_AT = FRAME8 + 61e-9  # boost done, cell 8 still connected
+LAG_PATTERN = [1, 0] * 8     # full-scale and dark frames in turn
 
 
 def deck(header, netlist, code):
     calibration_end = SLOW_START + SLOW * (2 * frames.FRAME + 8) * frames.STEP
     calibration_at = calibration_end - SLOW * frames.STEP
     burst_end = START + frames.STORED_AT + 1e-9
-    controls = frames.CONTROLS + ["bus_rst_n", "col_en"]
+    controls = frames.CONTROLS + ["bus_rst", "col_en"]
     lines = [
         pixel_bench.preamble(header, netlist),
         f".param t0={SLOW_START:g} s={SLOW} q={Q_GUESS:g}",
@@ -37,9 +40,22 @@ def deck(header, netlist, code):
         "* CONTROLS, KIT BUFFERS",
         *pixel_bench.level_source([0, 1] + [0] * 14),
         *[frames.pwl(name) for name in frames.CONTROLS],
-        "Vbus_rst_n bus_rst_n_in 0 {vdd}",
+        "Vbus_rst bus_rst_in 0 0",
         "Vcol_en col_en_in 0 0",
         *pixel_bench.buffers(controls),
+        "",
+        "* SWITCH REPLICAS",
+        "* A drawn block's devices are renumbered by extraction, so each switch's threshold is",
+        "* read from a copy of it in the bench, whose terminals follow the switch's own nodes",
+        "* through behavioural sources and load nothing in the pixel.",
+        "Bcell_gate cell_gate 0 v=v(sel8)",
+        "Bcell_drain cell_drain 0 v=v(xp.xmem.bus)",
+        "Bcell_source cell_source 0 v=v(xp.xmem.m8)",
+        "Xcell_replica cell_drain cell_gate cell_source 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        "Bsample_gate sample_gate 0 v=v(sample)",
+        "Bsample_drain sample_drain 0 v=v(xp.g)",
+        "Bsample_source sample_source 0 v=v(xp.xcds.fo)",
+        "Xsample_replica sample_drain sample_gate sample_source sample_source sky130_fd_pr__nfet_01v8 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
         ".control",
         f"save {' '.join(NODES)}",
@@ -84,6 +100,13 @@ def deck(header, netlist, code):
         f"save {' '.join(NODES)}",
         f"tran 0.1n {burst_end:g}",
         f"wrdata light.txt {' '.join(NODES)}",
+        "",
+        "* full-scale and dark frames in turn",
+        *[f"alterparam l{k}={level}" for k, level in enumerate(LAG_PATTERN)],
+        "reset",
+        f"save {' '.join(CELLS)}",
+        f"tran 0.1n {burst_end:g}",
+        f"wrdata lag.txt {' '.join(CELLS)}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -96,6 +119,7 @@ def sample(vectors, node, time):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    print(f"extracted_blocks = {len(pixel_bench.extracted_blocks(netlist))}")
     code = tester.search(header, netlist, folder)
     print(f"trim_code = {code}")
     printed = run_deck(deck(header, netlist, code), folder, "store")
@@ -111,15 +135,32 @@ def main():
     print(f"step_worst_cell = {worst}")
     print(f"frame0_offset_mv = {(steps[0] - np.mean(steps[1:])) * 1000:.4g}")
 
+    fd_steps = []
     for frame in range(16):
         begin = START + frame * frames.FRAME * frames.STEP
         drop = lambda run: sample(run, "v(fd)", begin + frames.FD_BEFORE_TX) - sample(run, "v(fd)", begin + frames.FD_AFTER_TX)
-        fd_step = drop(light) - drop(dark)
-        print(f"fd_gain = {measure.fd_gain(steps[frame], fd_step):.4g}")
+        fd_steps.append(drop(light) - drop(dark))
+        print(f"fd_gain = {measure.fd_gain(steps[frame], fd_steps[frame]):.4g}")
+    print(f"fd_gain_mean = {np.mean([measure.fd_gain(step, fd) for step, fd in zip(steps, fd_steps)]):.4g}")
+
+    # stage gains of frame 8, each switch opened as in the burst
+    change = lambda node, time: sample(dark, node, START + time) - sample(light, node, START + time)
+    held, boosted = change("v(xp.g)", HELD_AT), change("v(xp.g)", BOOSTED_AT)
+    print(f"front_gain = {measure.fd_gain(held, fd_steps[8]):.4g}")
+    print(f"boost_gain = {measure.fd_gain(boosted, held):.4g}")
+    print(f"write_gain = {measure.fd_gain(steps[8], boosted):.4g}")
+
+    # dark frames after full-scale frames against dark frames after dark frames
+    lag = measure.read_vectors(folder / "lag.txt", CELLS)
+    dark_after = [cell for cell, level in enumerate(LAG_PATTERN) if level == 0 and cell > 0]
+    lag_levels = [sample(lag, CELLS[cell], stored_at) for cell in dark_after]
+    worst, index = measure.worst_difference(lag_levels, [dark_cells[cell] for cell in dark_after])
+    print(f"lag_mv = {worst * 1000:.4g}")
+    print(f"lag_signed_mv = {(lag_levels[index] - dark_cells[dark_after[index]]) * 1000:.4g}")
     print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
     print(f"boost_dark_v = {printed['boost_dark']:.4g}")
-    print(f"write_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
+    print(f"cell_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
     print(f"sample_overdrive_mv = {(printed['sample_vgs'] - printed['sample_vth']) * 1000:.4g}")
 
 

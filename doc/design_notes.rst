@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the fix. Figures
-are from ``signoff sim`` runs on the schematic at the corner named.
+Each note is a failure met while building the pixel, with its cause and the fix. Figures are
+from ``signoff sim`` runs at the corner named, on the schematic unless a note says extracted.
+
 
 Signal chain
 ------------
@@ -61,15 +62,190 @@ Calibration curvature
    chain's curvature left 6 to 10 mV of step error. The store bench now repeats the pair at the
    corrected charge and scales from that step.
 
-Memory headroom at ss (open)
-   At ss the boosted dark level is 1.34 V and the write follower, with its body at gnd, drops
-   0.8 V, so the light level is 128 mV and the write sink is in triode (own row
-   memory_headroom, at least 200 mV). Tying the write follower's body to its source would
-   lift both levels by about 0.15 V, but it raises the write follower's gain from about 0.88
-   to 0.97. The FD-to-memory gain at ff is already 1.98 against its limit of 2.0, and G at ss
-   is 2.05 against its floor of 2.0, so the extra gain must be taken out before the amplifier.
-   A capacitor on X would do it, at the cost of CDS kTC noise referred to FD, which the noise
-   model has to weigh first.
+Memory headroom at ss
+   At ss the boosted dark level was 1.34 V and the write follower, with its body at gnd,
+   dropped 0.8 V, so the light level was 128 mV and the write sink sat in triode (own row
+   memory_headroom, at least 200 mV). The write follower is now in its own p-well with its
+   body on its source, which lifts both levels by about 0.15 V and brings its gain to 1.0. The
+   extra gain is taken out in front of the amplifier by a 34 fF MIM on X. The light level is
+   225 mV at ss on the schematic.
+
+Readout
+-------
+
+Readout rebuilt
+   With the bus reset to vdd the nfet cell switch cut off before the charge was shared, so
+   every reading held that switch's threshold and the column still moved at the signal
+   sample. The bus is now reset to gnd by an nfet, sharing completes (the bus ends within
+   0.001 mV of the cell), and a pfet read follower in its own n-well lifts the bus onto the
+   column. The column is sampled three times a cell and decoded as S - A - (1 - k)(R - A),
+   which takes out both the bus reset charge and the follower's Vsg.
+
+Column too slow with a long read follower
+   A W=9, L=0.5 pfet follower at 10 uA left 3.9 mV of movement in the last 10 ns before the
+   signal sample. Its gate and well capacitance bootstrap the floating bus, so the column has
+   to travel further than the bus (near 1.4 times at tt) and slews on the column source's
+   current. The column source now gives 20 uA and the follower is W=12, L=0.15, whose lower
+   Vsg (0.75 V at tt) also lowers the column. The remaining movement is 0.07 to 0.19 mV.
+
+Start-up stretched by the column source filter
+   The column source gate is filtered, because the decode cancels only what changes slower
+   than about 1 MHz and the diode's noise reached the column up to 24 MHz. With 0.5 MOhm and
+   2 pF the column current took 10.6 us to come within 5 % after a 10 ns supply ramp at ss.
+   At 0.2 MOhm it takes 6.0 us.
+
+Lag and crosstalk
+-----------------
+
+Sample on g short after a full-scale frame
+   A dark frame after a full-scale frame was stored 1.4 mV lower than after a dark frame
+   (tt). g rose to its new level through the W=1, L=1.5 sample switch with a 3 ns time
+   constant and came up 0.55 mV short at the end of the window, which the boost doubled. The
+   switch is now W=2.
+
+vbn kicked by the follower swings
+   After that fix 1 mV was left. The large swings of a full-scale frame couple into vbn
+   through the overlap capacitance of the unit sinks, and vbn recovers over about 100 ns. It
+   sat 0.8 mV high in the next frame, which raised every sink's current and lowered the CDS
+   follower's output by 0.34 mV. vbn now carries 4 pF, and the lag is 0.1 mV on the schematic.
+
+Neighbouring cells coupled on the drawn bank
+   On the first drawn memory bank each cell coupled 0.105 fF to its neighbours, 0.5 % of the
+   cell. A full-scale frame written beside a held dark cell moved it by 2 mV, which the lag
+   row read as 2.0 mV and the step error as 2.2 mV. A wider gap alone only took the coupling
+   to 0.084 fF. A gnd strip on met1, met2 and met4 in every gap between the plates takes it
+   to 0.0095 fF.
+
+Noise
+-----
+
+Noise table at FD
+   The model is not built yet, so the noise at FD (27 C) is estimated here by hand. Circuit
+   terms come from the .noise decks of ``noise/ascura.toml`` (``make noise``, schematic, tt),
+   each integrated from 1 kHz, the burst repetition rate assumed, up to 10 GHz. The kTC terms
+   use the capacitances that those decks measure. Every term is referred to FD through the
+   gains that ``store`` measures on the extracted core at tt in ``signoff run
+   signoff/ascura.toml`` (FD to the held g 0.806, FD to memory 1.60), and the read terms
+   through the deck's bus-to-column gain (0.744) and the share ratio that ``burst`` prints
+   (0.462). vpre and vbn share the reference's noise and partly cancel, so they are one term
+   (alone they are 275 and 171 uV at FD).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 12 10 18 10 10 10
+
+      * - Term
+        - Node
+        - At node (uV)
+        - Band
+        - Gain to FD
+        - At FD (uV)
+        - Budget (uV)
+      * - CDS clamp kTC
+        - X, 136.3 fF
+        - 174
+        - kT/C
+        - 0.814
+        - 214
+        - 220
+      * - Sampling kTC
+        - g, 88.1 fF
+        - 217
+        - kT/C
+        - 0.806
+        - 269
+        - 300
+      * - Memory kTC
+        - cell, 20.4 fF
+        - 451
+        - kT/C
+        - 1.600
+        - 282
+        - 270
+      * - SF1 and its sink, clamp release and sample
+        - g
+        - 235
+        - 1 kHz to 10 GHz
+        - 0.806
+        - 292
+        - 190
+      * - CDS follower and its sink
+        - g
+        - 226
+        - 1 kHz to 10 GHz
+        - 0.806
+        - 281
+        - 150
+      * - Write follower and its sink
+        - cell
+        - 186
+        - 1 kHz to 10 GHz
+        - 1.600
+        - 116
+        - 80
+      * - vpre and vbn together
+        - cell
+        - 398
+        - 1 kHz to 10 GHz
+        - 1.600
+        - 249
+        - 200 (120 and 80)
+      * - Read follower and column source, decoded
+        - col
+        - 114
+        - 1 kHz to 10 GHz
+        - 0.550
+        - 207
+        - 130
+      * - Cell switch while sharing, decoded
+        - col
+        - 46
+        - 1 kHz to 10 GHz
+        - 0.550
+        - 83
+        - none
+      * - Bus reset residue
+        - bus
+        - 13
+        - kT/C of 23 fF times 0.02, and the live A sample
+        - 0.739
+        - 17
+        - 40
+      * - Total (root sum of squares)
+        -
+        -
+        -
+        -
+        - 698
+        - 562 (limit 600)
+
+   The estimate is about 700 uV against the 600 uV row. The two followers, vpre and vbn, and
+   the read path are each well over their share of the budget, and the three kTC terms alone
+   are 444 uV. The noise row stays open until the model is built and the circuit is changed
+   where it shows the need.
+
+vpre over its budget (three attempts)
+   - A 4 MOhm and 2 pF filter on the replica took vpre from 416 to 224 uV at vpre. 172 uV of
+     it lies below the 20 kHz corner and comes from the reference core (XM1 alone 137 uV).
+   - Pseudo-resistors (back-to-back diode-connected pfets) on the replica and on the gate of
+     the buffer's current source took vpre to 51 uV. After power-up they left vpre 0.47 V low
+     one second later, because a pseudo-resistor only conducts in subthreshold near its
+     equilibrium, and column_bias has no signal to short them at power-up. Not kept.
+   - Ordinary 4 MOhm filters on both and 2 pF on vpre gave 207 uV. Not kept, because the gain
+     over the first filter was small for 3 pF more.
+
+   The fix is a quieter reference core or a replica whose level shift does not carry the
+   reference current. vpre_noise stays in ``signoff/pending``.
+
+Other noise attempts
+   - 100 fF on SF1's output and on fo took those terms from 235 to 198 uV and from 226 to
+     202 uV at g. The CDS follower's noise runs from 1/f up to 100 MHz, so the filter caught
+     little of it. Not kept.
+   - A 0.2 MOhm resistor in series with the trim legs' gates made vbn worse (251 against
+     226 uV), because its own noise reached vbn through the legs' gm. Not kept.
+   - The column source gate filter and the smaller bus capacitor (share ratio 0.34 to 0.46)
+     took the read path from 435 to about 200 uV at FD, and the 4 pF on vbn took vbn from 270
+     to 219 uV at vbn. Both are kept.
 
 Column bias
 -----------

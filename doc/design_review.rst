@@ -6,7 +6,8 @@ concrete cases through the plan by reading and arithmetic, and the plan was fixe
 finding. A second reading of the plan raised five more cases (S1 to S5), which were checked
 here by the shortest simulation that shows each. The table keeps each finding, the fix, and
 the bench, test or run of this project that covers it. A cover marked *later* is not built
-yet and is listed in ``signoff/pending``.
+yet and is listed in ``signoff/pending``. A third table keeps the review of the first cut
+(Q1 to Q15).
 
 First review
 ------------
@@ -26,8 +27,8 @@ First review
      - serious
      - nfet CDS follower in its own p-well, pfet clamp to a high vpre made by a replica in
        column_bias
-     - ``amp`` and ``store`` at tt, ss and ff (rows amp_gain, fd_gain, store_step);
-       crossings *later*
+     - ``amp`` and ``store`` at tt, ss and ff (rows amp_gain, fd_gain, store_step); the
+       crossings run (``make crossings``, ``doc/crossings.rst``)
    * - R2
      - The boost pivots on the varactor threshold, so a high sampled level drives g above
        vdd and the write switch loses its overdrive.
@@ -43,9 +44,9 @@ First review
    * - R4
      - A pfet read follower puts the column above what the cascoded sink allows.
      - serious
-     - nfet read follower in its own p-well, cascoded nfet column sink, bus reset to vdd
-     - ``burst`` at every corner, printing ``column_reference_v`` and
-       ``column_signal_min_v``
+     - First cut: nfet read follower, bus reset to vdd. Replaced after Q1 by a short, wide
+       pfet read follower (Vsg 0.75 V at 20 uA, tt) and a pfet column source.
+     - ``burst`` at every corner prints ``column_high_v`` and ``follower_vsg_v``
    * - R5
      - A capacitor photodiode drains through TX in subthreshold, so frame 0 of a light
        burst is short.
@@ -70,7 +71,7 @@ First review
      - Readout started while frame 15 was still being written, so cell 15 was lost.
      - serious
      - three-slot tail holding bias_en, wr_en, dep_n and sel15; readout from 820 ns
-     - ``sequencer`` testbench (sel15 lasts 17.5 ns, no sel overlaps bus_rst_n low);
+     - ``sequencer`` testbench (sel15 lasts 17.5 ns, no sel overlaps bus_rst);
        ``burst`` frame 15
    * - R9
      - Write settling to 1 % alone is the whole 4 mV step budget.
@@ -101,7 +102,7 @@ First review
      - A fixed vpre moves the varactor overdrive by 0.18 V from ss to ff.
      - serious
      - vpre from a replica of the CDS follower and the varactor threshold
-     - ``amp`` at every corner; sf and fs crossings *later*
+     - ``amp`` at every corner; sf and fs in the crossings run
 
 Second reading
 --------------
@@ -136,10 +137,10 @@ Second reading
        then a constant leakage.
      - serious
      - Handled in the bench. The 5 % band is taken around an operating point solved with the
-       supply present from the start, and the bench prints no figure unless the final current
-       of each ramp is within 5 % of it. With the start-up device removed the bench printed
-       nothing, as it must.
-     - ``startup`` at every corner; a planted start-up fault *later*
+       supply present from the start. A ramp whose final current is not within 5 % of it
+       prints the record length as start_us, which fails the row.
+     - ``startup`` at every corner; the planted fault no_startup (start-up device left out)
+       is caught by bias_startup
    * - S4
      - Searching the trim at each corner's temperature and supply hides the drift of a die
        trimmed once at room temperature.
@@ -153,7 +154,117 @@ Second reading
      - The nfet cell switch cuts off before the charge sharing with the bus completes, so the
        bus keeps more of the cell's change and each reading holds the switch threshold.
      - serious
-     - Held, and open. The bus stays 0.38 to 0.40 V above the cell at tt, ss and ff. The
-       readout works by transfer to cutoff and decodes 16 of 16 frames at every corner. The
-       threshold spread and its noise are not in a model yet.
-     - ``burst`` prints ``share_gap_mv``; listed as readout_cutoff in ``signoff/pending``
+     - Closed by the readout rebuild of Q1. The bus is reset to gnd and the sharing completes.
+     - own row share_gap (at most 5 mV) in ``burst`` at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, and a burst with a pattern it never used
+was run at five crossings. The findings and what was done here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix here
+     - Covered by
+   * - Q1
+     - With the bus reset to vdd the nfet cell switch cut off 0.3 to 0.5 V short of sharing,
+       the column still moved at the signal sample and the top levels were compressed. A
+       held-out pattern at sf, 1.71 V and 0 C decoded 10 of 16 frames.
+     - serious
+     - Bus reset to gnd by an nfet (bus_rst, idle low), sharing that completes, pfet read
+       follower in its own n-well with col_en in its drain, pfet column source in
+       column_bias, 1 pF column load in every bench, 125 ns cell slots with sel 75 ns
+     - ``burst`` at every corner: burst_corners, own rows share_gap (at most 5 mV) and
+       read_settle (at most 0.5 mV); burst at sf and fs in the crossings run
+   * - Q2
+     - amp_gain 2.04 at sf and fs and fd_gain 1.98 at ff left 1 to 2 % of margin.
+     - serious
+     - Gains reallocated on measured stage gains: a 34 fF MIM on X for the front gain, G set
+       by the 23 fF MIM on g, write follower in its own p-well
+     - ``amp`` and ``store`` at every corner on the extracted core, and in the crossings
+       run; own rows amp_gain_spread and fd_gain_spread over 6 mismatch samples
+   * - Q3
+     - vpre (416 uV), vbn (272 uV) and the bus reset residue were left out of the noise
+       budget, over a band nobody stated.
+     - serious
+     - One .noise deck a term (``noise/ascura.toml``, ``make noise``), each from 1 kHz up.
+       vpre is filtered below the band by pseudo-resistors on the replica and on the buffer's
+       current source: 51 uV at vpre.
+     - noise table in ``doc/design_notes.rst``; the model's noise row *later*
+   * - Q4
+     - The benches loaded the column with 70 fF.
+     - serious
+     - 1 pF column load in the pixel benches and the read-path noise deck
+     - ``burst``, ``noise_read``
+   * - Q5
+     - A W=2 L=0.5 pfet follower at 20 uA needs Vsg 1.41 V at ss, and a 1 pF column
+       settles too slowly.
+     - serious
+     - W=12 L=0.15 read follower at 20 uA, column source gate filtered at 400 kHz
+     - ``burst`` prints ``column_high_v`` and ``follower_vsg_v``; read_settle at every
+       corner
+   * - Q6
+     - Raising G while holding FD-to-memory gain lowered the front gain and the noise
+       budget.
+     - serious
+     - front gain 0.81 to 0.84 (extracted), attenuation kept out of the chain after the
+       amplifier
+     - ``store`` prints front_gain, boost_gain and write_gain; noise table
+   * - Q7
+     - Subtracting a (1 - k)-scaled reference leaves k times the follower's Vsg.
+     - serious
+     - Three column samples a cell: S - A - (1 - k)(R - A)
+     - ``burst`` decode; ``tests/test_measure.py`` cases with a Vsg shift that the decode
+       ignores
+   * - Q8
+     - A 0.75 V dark cell left the cell switch 0.12 V of overdrive at ss.
+     - serious
+     - Write follower in its own p-well; levels kept between the sink floor and the switch
+       threshold
+     - own rows cell_overdrive (at least 100 mV) at every corner and
+       cell_overdrive_low_supply at ff and 1.71 V; memory_headroom
+   * - Q9
+     - Stage gains of the first cut missed the measured FD-to-memory gain by 14 %.
+     - moderate
+     - ``store`` prints each stage's gain with every switch opened as in the burst
+     - ``store`` front_gain, boost_gain and write_gain
+   * - Q10
+     - The sequencer held bus_rst_n high in the burst, which would ground an nfet-reset bus.
+     - minor
+     - bus_rst active high, idle low
+     - ``sequencer`` testbench; ``burst``
+   * - Q11
+     - The read noise term counted only kT/C of the column.
+     - minor
+     - The read-path deck includes the follower, the column source and the three-sample
+       weighting
+     - ``noise_read``
+   * - Q12
+     - The plan asked for under 5 fF on X and also allowed a capacitor there.
+     - minor
+     - 3.25 fF of wiring on X (extracted) besides the 34 fF MIM, which the noise table counts
+     - ``signoff extract`` of cds_stage; noise table
+   * - Q13
+     - The coupling capacitor had its bottom plate on X.
+     - minor
+     - Every MIM has its bottom plate on a driven or grounded node (XCc on SF1's output)
+     - ``cds_stage`` LVS (the top plate is the first terminal); extracted X capacitance
+   * - Q14
+     - 600 uV at FD is about 46 e- with 9 fF of MIM on FD; a camera counts electrons.
+     - minor
+     - Not done here: the datasheet will state conversion gain and noise in electrons
+     - datasheet *later*
+   * - Q15
+     - A dark frame after a full-scale frame was stored about 4 mV off at ss.
+     - serious
+     - Two causes were found. g settled through the W=1 sample switch with a 3 ns time
+       constant (now W=2), and the full-scale frame's follower swings kicked vbn by 0.8 mV
+       through the sinks' overlap capacitance (vbn now 4 pF). On the drawn bank the cells
+       coupled 0.1 fF to their neighbours, which a shield in every gap removes.
+     - own row lag (at most 1 mV) in ``store`` at every corner

@@ -13,7 +13,7 @@ module burst_sequencer (
     output logic        dep_n,
     output logic [15:0] sel,
     output logic        wr_en,
-    output logic        bus_rst_n,
+    output logic        bus_rst,
     output logic        bias_en,
     output logic        col_en,
     output logic        busy,
@@ -30,7 +30,7 @@ module burst_sequencer (
         logic        dep_n;
         logic [15:0] sel;
         logic        wr_en;
-        logic        bus_rst_n;
+        logic        bus_rst;
         logic        bias_en;
         logic        col_en;
         logic        busy;
@@ -42,11 +42,11 @@ module burst_sequencer (
     localparam controls_t IDLE_LEVELS = {
         1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1,     // fd_rst_n tx clamp_n sample inv dep_n
         16'h0000,                               // sel
-        1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0      // wr_en bus_rst_n bias_en col_en busy done
+        1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0      // wr_en bus_rst bias_en col_en busy done
     };
 
     localparam logic [4:0] FRAME_CYCLES = 5'd10;    // 50 ns
-    localparam logic [4:0] CELL_CYCLES  = 5'd20;    // 100 ns
+    localparam logic [4:0] CELL_CYCLES  = 5'd25;    // 125 ns
     localparam logic [4:0] TAIL_CYCLES  = 5'd4;     // 800 to 820 ns
     localparam logic [4:0] FRAMES       = 5'd16;
 
@@ -131,7 +131,7 @@ module burst_sequencer (
         else if (!start)  armed <= 1'b1;
 
     // LEVELS IN ONE 2.5 NS STEP
-    // step is the half-cycle within the frame or cell (0 to 19, or 0 to 39).
+    // step is the half-cycle within the frame or cell (0 to 19, or 0 to 49).
     function automatic controls_t levels(phase_t at_phase, logic [4:0] at_index, logic [4:0] at_cycle, logic half);
         controls_t  word;
         logic [5:0] step;
@@ -177,8 +177,8 @@ module burst_sequencer (
             READOUT: begin
                 word.busy      = 1'b1;
                 word.col_en    = 1'b1;
-                word.bus_rst_n = step >= 8;
-                if (step >= 18 && step <= 33) word.sel = 16'h0001 << at_index[3:0];
+                word.bus_rst   = step <= 9;
+                if (step >= 18 && step <= 47) word.sel = 16'h0001 << at_index[3:0];
             end
 
             FINISHED: word.done = 1'b1;
@@ -223,7 +223,7 @@ module burst_sequencer (
     assign dep_n     = outputs.dep_n;
     assign sel       = outputs.sel;
     assign wr_en     = outputs.wr_en;
-    assign bus_rst_n = outputs.bus_rst_n;
+    assign bus_rst   = outputs.bus_rst;
     assign bias_en   = outputs.bias_en;
     assign col_en    = outputs.col_en;
     assign busy      = outputs.busy;

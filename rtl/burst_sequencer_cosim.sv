@@ -3,7 +3,7 @@
 
 // d_cosim maps its nets onto these vectors by position, most significant bit first:
 //   controls_in  = clk rst_n start
-//   controls_out = fd_rst_n tx clamp_n sample inv dep_n sel15 .. sel0 wr_en bus_rst_n bias_en col_en busy done
+//   controls_out = fd_rst_n tx clamp_n sample inv dep_n sel15 .. sel0 wr_en bus_rst bias_en col_en busy done
 module burst_sequencer_cosim (
     input  wire [2:0]  controls_in,
     output wire [27:0] controls_out
@@ -23,7 +23,7 @@ module burst_sequencer_cosim (
         .dep_n     (controls_out[22]),
         .sel       (sel),
         .wr_en     (controls_out[5]),
-        .bus_rst_n (controls_out[4]),
+        .bus_rst   (controls_out[4]),
         .bias_en   (controls_out[3]),
         .col_en    (controls_out[2]),
         .busy      (controls_out[1]),

@@ -1,4 +1,4 @@
-.subckt column_bias vdd gnd trim0 trim1 trim2 trim3 bias_en col_en vbn vpre col
+.subckt column_bias vdd gnd trim0 trim1 trim2 trim3 bias_en vbn vpre col
 
 * BETA MULTIPLIER
 * XMT and XMX carry the same current, so XM1 and XM2 both see n1 on their drains.
@@ -56,27 +56,38 @@ XGP2 gl2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XGN3 pb trim3 gl3 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGN0
 XGP3 gl3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGP0
 
-* COLUMN SINK
-* Wide-swing cascode. XDB is the in-pixel unit sink at its own Vds of about 0.28 V, so
-* vbn is the gate level that gives 5 uA per unit.
+* COLUMN SOURCE
+* XDB is the in-pixel unit sink at its own Vds of about 0.28 V, so vbn is the gate level that
+* gives 5 uA per unit. Two cascoded units feed the pfet diode that the column source copies.
 XDB e1 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the pixel unit sink, 5.1 uA at code 8 (tt op)
 XDC vbn vcasc e1 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 21 at 5 uA (tt op), vdsat 65 mV
 XCF vcasc pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.47 uA untrimmed
 XCB vcasc vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; gm/ID 4.4, vcasc 0.96 V puts e1 and e2 at 0.26 to 0.33 V over corners
 XKB1 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
 XKB2 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
-XKC1 cs vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC; col current moves 0.9 % from 0.35 to 1.2 V (tt dc)
-XKC2 cs vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+XKC1 vbpd vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+XKC2 vbpd vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+XPD vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.5 uA/um, Vsd sat about 0.15 V
 
-* The sink is switched in its drain, not its gate. Switching the gate took 0.16 us to
-* recharge it at ss, and the first cells of a readout came out wrong.
-XKS col col_en cs gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch nfet tt: 460 Ohm, 5 mV at 10 uA
+* The column source gate is filtered at 400 kHz. The three-sample decode cancels only what
+* changes slower than about 1 MHz, and the diode's own noise reached the column up to 24 MHz.
+XRP vbpd vbp gnd sky130_fd_pr__res_high_po_0p35 l=200  ; about 0.2 MOhm, 0.4 us with 2 pF: at 0.5 MOhm start-up took 10.6 us at ss
+XCBP1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 2 pF to vdd in all, so supply steps reach the gate and source together
+XCBP2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+
+* The column source is never switched. The read follower's drain switch col_en stops its
+* current, and the source then rests in triode with the column at vdd.
+XPC1 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copy of XPD, 10 uA, keeps 0.2 V below vdd
+XPC2 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; second copy: 20 uA slews the 1 pF column at 20 mV/ns
 
 * VBN
 * vbn is never switched. Each in-pixel sink has its own bias_en switch in its drain, and
 * switching vbn here, with its 1 pF, took 0.4 us to settle at ss. bias_en has no load in
 * this block.
-XCV vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 1 pF, 170 uV above 1 MHz against 206 uV at 0.5 pF (tt noise)
+XCV1 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 4 pF in all: a full-scale frame's follower swings kick vbn 0.8 mV through the sinks at 1 pF
+XCV2 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; the kit's MIM ignores MF, so four instances
+XCV3 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XCV4 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * VPRE REPLICA
 * sr = Vgs of the CDS follower + 0.40 V + varactor threshold, from the untrimmed current,
@@ -87,8 +98,14 @@ XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=177  ; 0.40 V dark overdrive at tt 
 XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58  ; varactor replica at its 0.1 uA per W=4 density
 XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; one tenth of XPF at one tenth of its current
 XGS g vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of XCB, 0.47 uA
-XRG g gf gnd sky130_fd_pr__res_high_po_0p35 l=430  ; 0.4 MOhm with XCG, 0.4 us
+* The replica's noise is filtered at 20 kHz before it sets the clamp level. Below that corner
+* the reference core's noise still passes, 172 of the 224 uV rms at vpre from 1 kHz up (tt).
+* A pseudo-resistor filter took vpre to 51 uV but left it 0.47 V low one second after
+* power-up, so it was not kept. The kit's MIM ignores MF, so the filter capacitor is two
+* instances. vpre settles to 0.1 mV about 80 us after power-up (tt).
+XRG g gf gnd sky130_fd_pr__res_high_po_0p35 l=4300  ; about 4 MOhm with 2 pF, 8 us, 20 kHz
 XCG gf gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; filters replica noise and holds the XPF gate against vpre steps
+XCG2 gf gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF of the filter
 
 * VPRE BUFFER
 * pfet follower: vpre = gf + Vsg(XPF). XPO sources the charge that the clamp takes.

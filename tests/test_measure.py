@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ascura.measure import decode_levels, fd_gain, overshoot_pct, read_vectors, step_error
+from ascura.measure import (decode_levels, fd_gain, overshoot_pct, read_vectors, shared_level, step_error,
+                            worst_difference)
 
 CASES = Path(__file__).resolve().parent / "cases"
 ZETA_HALF_OVERSHOOT = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))  # 16.30 %
@@ -186,6 +187,72 @@ def test_decode_rejects_dead_or_inverted_chain():
 def test_decode_rejects_bad_input(values, pattern):
     with pytest.raises(ValueError):
         decode_levels(values, pattern)
+
+
+# THREE-SAMPLE DECODE
+
+def column_samples(cell, share=0.4, vsg=0.9, reset_charge=0.01):
+    reset = vsg
+    released = vsg + reset_charge
+    shared = vsg + share * cell + (1 - share) * reset_charge
+    return reset, released, shared
+
+
+def test_shared_level_known_answer():
+    assert shared_level(*column_samples(0.6), 0.4)[0] == pytest.approx(0.24, abs=1e-12)
+    assert shared_level(*column_samples(0.2, share=0.35), 0.35)[0] == pytest.approx(0.07, abs=1e-12)
+
+
+def test_shared_level_ignores_vsg_and_reset_charge():
+    low = shared_level(*column_samples(0.6, vsg=0.8, reset_charge=0.0), 0.4)
+    high = shared_level(*column_samples(0.6, vsg=1.2, reset_charge=0.03), 0.4)
+    assert low[0] == pytest.approx(0.24, abs=1e-12)
+    assert high[0] == pytest.approx(0.24, abs=1e-12)
+
+
+def test_shared_level_swapped_samples_read_wrong():
+    reset, released, shared = column_samples(0.6)
+    assert shared_level(shared, released, reset, 0.4)[0] == pytest.approx(-0.1044, abs=1e-9)
+    # a share ratio off by 0.1 leaves a tenth of the 10 mV reset charge
+    assert shared_level(reset, released, shared, 0.3)[0] == pytest.approx(0.239, abs=1e-12)
+
+
+def test_shared_level_arrays():
+    cells = np.array([0.7, 0.3, 0.5])
+    reset, released, shared = column_samples(cells)
+    assert shared_level(reset * np.ones(3), released * np.ones(3), shared, 0.4) == pytest.approx(0.4 * cells)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.4, 1.4, float("nan")])
+def test_shared_level_rejects_bad_share(share):
+    with pytest.raises(ValueError):
+        shared_level(*column_samples(0.6), share)
+
+
+def test_shared_level_rejects_bad_samples():
+    with pytest.raises(ValueError):
+        shared_level([0.9, 0.9], [0.91], [1.1, 1.2], 0.4)
+    with pytest.raises(ValueError):
+        shared_level([0.9], [float("nan")], [1.1], 0.4)
+    with pytest.raises(ValueError):
+        shared_level([], [], [], 0.4)
+
+
+# WORST DIFFERENCE
+
+def test_worst_difference_first_and_last():
+    bus = [0.25, 0.20, 0.22, 0.10]
+    cells = [0.249, 0.20, 0.22, 0.097]
+    assert worst_difference(bus, cells) == pytest.approx((0.003, 3), abs=1e-12)
+    cells = [0.254, 0.20, 0.22, 0.097]
+    assert worst_difference(bus, cells) == pytest.approx((0.004, 0), abs=1e-12)
+    assert worst_difference(cells, bus) == pytest.approx((0.004, 0), abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [([0.1, 0.2], [0.1]), ([], []), ([0.1, float("inf")], [0.1, 0.2])])
+def test_worst_difference_rejects_bad_input(first, second):
+    with pytest.raises(ValueError):
+        worst_difference(first, second)
 
 
 # NGSPICE VECTORS

@@ -17,12 +17,12 @@ def rising(first=7.05, step=0.4):
 # CODE SEARCH
 
 def test_nearest_code_on_a_rising_table():
-    assert tester.nearest_code(rising()) == 7          # 9.85 uA against 10.25 uA at code 8
+    assert tester.nearest_code(rising(), target=10.0) == 7          # 9.85 uA against 10.25 uA at code 8
 
 
 def test_nearest_code_on_a_falling_table():
     falling = {code: 13.05 - 0.4 * code for code in tester.CODES}
-    assert tester.nearest_code(falling) == 8           # 9.85 uA against 10.25 uA at code 7
+    assert tester.nearest_code(falling, target=10.0) == 8           # 9.85 uA against 10.25 uA at code 7
 
 
 def test_nearest_code_follows_the_target():
@@ -34,7 +34,7 @@ def test_nearest_code_follows_the_target():
 def test_tie_goes_to_the_lower_code():
     table = rising(first=20.0)
     table[3], table[4] = 9.5, 10.5
-    assert tester.nearest_code(table) == 3
+    assert tester.nearest_code(table, target=10.0) == 3
 
 
 def test_missing_code_raises():
@@ -62,14 +62,14 @@ def test_garbled_current_raises():
 # ERRORS
 
 def test_error_pct_known_values():
-    assert tester.error_pct(11.0) == pytest.approx(10.0)
-    assert tester.error_pct(9.0) == pytest.approx(10.0)
-    assert tester.error_pct(20.0) == pytest.approx(100.0)
+    assert tester.error_pct(11.0, target=10.0) == pytest.approx(10.0)
+    assert tester.error_pct(9.0, target=10.0) == pytest.approx(10.0)
+    assert tester.error_pct(20.0, target=10.0) == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("values", [[10.5, 9.0, 10.2], [9.0, 10.5, 10.2], [10.2, 10.5, 9.0]])
 def test_worst_error_in_any_order(values):
-    assert tester.worst_error_pct(values) == pytest.approx(10.0)
+    assert tester.worst_error_pct(values, target=10.0) == pytest.approx(10.0)
 
 
 def test_worst_error_of_nothing_raises():
@@ -105,7 +105,7 @@ def test_currents_from_a_sweep_log():
     table = tester.currents(parse((CASES / "trim_sweep.log").read_text()), SWEPT)
     assert table[0, 8] == pytest.approx(10.25)
     assert table[1, 0] == pytest.approx(7.10)
-    assert tester.nearest_code({code: table[0, code] for code in tester.CODES}) == 7
+    assert tester.nearest_code({code: table[0, code] for code in tester.CODES}, target=10.0) == 7
 
 
 def test_wrong_temperature_raises():

@@ -6,21 +6,22 @@ module tb_burst_sequencer;
     localparam real STEP      = 2.5;
     localparam real PRE       = 100.0;  // warm-up and flush frame ahead of frame 0
     localparam real READ_T0   = 820.0;
-    localparam real FINISH_T  = 2420.0;
-    localparam int  STEPS     = 1040;   // 2600 ns, past done
+    localparam real FINISH_T  = 2820.0;
+    localparam real CELL      = 125.0;
+    localparam int  STEPS     = 1200;   // 3000 ns, past done
 
     // Bit positions in the output word
     localparam int FD_RST_N = 27, TX = 26, CLAMP_N = 25, SAMPLE = 24, INV = 23, DEP_N = 22;
-    localparam int SEL0 = 6, WR_EN = 5, BUS_RST_N = 4, BIAS_EN = 3, COL_EN = 2, BUSY = 1, DONE = 0;
-    localparam logic [27:0] IDLE_WORD = 28'h0400010;
+    localparam int SEL0 = 6, WR_EN = 5, BUS_RST = 4, BIAS_EN = 3, COL_EN = 2, BUSY = 1, DONE = 0;
+    localparam logic [27:0] IDLE_WORD = 28'h0400000;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        fd_rst_n, tx, clamp_n, sample, inv, dep_n;
     logic [15:0] sel;
-    logic        wr_en, bus_rst_n, bias_en, col_en, busy, done;
-    wire  [27:0] word = {fd_rst_n, tx, clamp_n, sample, inv, dep_n, sel, wr_en, bus_rst_n, bias_en, col_en, busy, done};
+    logic        wr_en, bus_rst, bias_en, col_en, busy, done;
+    wire  [27:0] word = {fd_rst_n, tx, clamp_n, sample, inv, dep_n, sel, wr_en, bus_rst, bias_en, col_en, busy, done};
 
     burst_sequencer dut (.*);
 
@@ -65,8 +66,8 @@ module tb_burst_sequencer;
         for (int k = 0; k < 16; k++) begin
             if (t >= 50.0 * k + 45.0 && t < 50.0 * k + 65.0) w[DEP_N] = 1'b0;
             if (t >= 50.0 * k + 45.0 && t < 50.0 * k + 62.5) w[SEL0 + k] = 1'b1;
-            if (t >= READ_T0 + 100.0 * k && t < READ_T0 + 100.0 * k + 20.0) w[BUS_RST_N] = 1'b0;
-            if (t >= READ_T0 + 100.0 * k + 45.0 && t < READ_T0 + 100.0 * k + 85.0) w[SEL0 + k] = 1'b1;
+            if (t >= READ_T0 + CELL * k && t < READ_T0 + CELL * k + 25.0) w[BUS_RST] = 1'b1;
+            if (t >= READ_T0 + CELL * k + 45.0 && t < READ_T0 + CELL * k + 120.0) w[SEL0 + k] = 1'b1;
         end
         return w;
     endfunction
@@ -152,9 +153,9 @@ module tb_burst_sequencer;
         apart("clamp_n low and tx", CLAMP_N, 1'b0, TX, 1'b1);
         apart("inv and dep_n low", INV, 1'b1, DEP_N, 1'b0);
         apart("bias_en and col_en", BIAS_EN, 1'b1, COL_EN, 1'b1);
-        apart("wr_en and bus_rst_n low", WR_EN, 1'b1, BUS_RST_N, 1'b0);
+        apart("wr_en and bus_rst", WR_EN, 1'b1, BUS_RST, 1'b1);
         for (int k = 0; k < 16; k++)
-            apart($sformatf("sel%0d and bus_rst_n low", k), SEL0 + k, 1'b1, BUS_RST_N, 1'b0);
+            apart($sformatf("sel%0d and bus_rst", k), SEL0 + k, 1'b1, BUS_RST, 1'b1);
 
         for (int h = 1; h < STEPS - 1; h++) begin
             // sample lies inside inv with a step to spare at each end

@@ -8,8 +8,8 @@ module tb_sequencer_reset;
     logic        start = 1'bx;
     logic        fd_rst_n, tx, clamp_n, sample, inv, dep_n;
     logic [15:0] sel;
-    logic        wr_en, bus_rst_n, bias_en, col_en, busy, done;
-    wire  [27:0] word = {fd_rst_n, tx, clamp_n, sample, inv, dep_n, sel, wr_en, bus_rst_n, bias_en, col_en, busy, done};
+    logic        wr_en, bus_rst, bias_en, col_en, busy, done;
+    wire  [27:0] word = {fd_rst_n, tx, clamp_n, sample, inv, dep_n, sel, wr_en, bus_rst, bias_en, col_en, busy, done};
 
     burst_sequencer dut (.*);
 

@@ -1,0 +1,87 @@
+vbn noise from column_bias through the CDS and write follower sinks into a memory cell
+
+.param vdd=1.8
+* KLU breaks .noise, so the solver is named
+.options sparse
+
+* BOOST
+* The varactor boost is a noiseless source of gain G around the boosted dark level.
+.param boost=2.2 boosted=1.5
+
+* X CAPACITANCE, SET BY THE FIRST RUN BELOW
+.param x_cap=100f
+
+* SUPPLY, TRIM CODE 8, BURST BIAS
+Vdd vdd 0 {vdd}
+Vlow lo 0 0
+Vfd fd 0 {vdd} ac 1
+Xbias vdd 0 lo lo lo vdd vdd vbn vpre col column_bias
+Ccol col 0 1p
+
+* NOISELESS COPIES OF VBN AND VPRE
+Rquiet vbn vbn_quiet 1e12 noisy=0
+Cquiet vbn_quiet 0 1
+Rquiet2 vpre vpre_quiet 1e12 noisy=0
+Cquiet2 vpre_quiet 0 1
+
+* SAMPLE AND WRITE CHAIN
+* Sampling and writing are 20 ns apart, close enough that the bias noise is the same in both.
+* SF1's sink stays on the quiet copy of vbn, because the clamp takes its vbn noise out of the
+* sample. X floats, and the vpre it took at clamp release is put on it as a noiseless charge,
+* x_cap times vpre_x, so that X still answers the follower's own changes through its Cgs.
+.subckt chain vdd fd vbn vbn_quiet vpre_x vpre cell
+Xcore vdd 0 0 fd 0 vdd vdd vbn_quiet sf pixel_core
+Xcds vdd 0 sf vdd vpre vdd vdd vbn g cds_stage
+Rhold xcds.x vpre 1e10 noisy=0
+Ecopy copy 0 vpre_x 0 1
+Ccopy copy meter {x_cap}
+Vmeter meter 0 0
+Finject 0 xcds.x Vmeter 1
+Xamp vdd 0 g vdd vdd passive_amp
+Rg g g_quiet 1e12 noisy=0
+Cg g_quiet 0 1
+Bboost boosted 0 v={boosted} + {boost} * (v(g) - v(g_quiet))
+Xmem vdd 0 boosted vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 vbn col memory_bank
+Ccol col 0 1p
+Rcell xmem.m0 cell 1 noisy=0
+.ends chain
+
+Xvbn vdd fd vbn vbn_quiet vpre_quiet vpre cell_vbn chain
+Xboth vdd fd vbn vbn_quiet vpre vpre cell_both chain
+Xquiet vdd fd vbn_quiet vbn_quiet vpre_quiet vpre cell_quiet chain
+Iprobe_x 0 xquiet.xcds.x dc 0 ac 0
+
+.control
+* X CAPACITANCE AT 10 MHZ
+alter @vfd[acmag] = 0
+alter @iprobe_x[acmag] = 1
+ac lin 1 10meg 10meg
+let x_cap_ff = 1e15 / (2 * pi * 1e7 * mag(v(xquiet.xcds.x)))
+print x_cap_ff
+let capacitance = x_cap_ff * 1e-15
+set capacitance = "$&capacitance"
+alterparam x_cap = $capacitance
+reset
+
+* VBN
+noise v(vbn) Vfd dec 100 1k 10g 1
+setplot noise2
+let vbn_noise_uv = onoise_total * 1e6
+print vbn_noise_uv
+
+* CELL WITH AND WITHOUT BIAS NOISE
+noise v(cell_vbn) Vfd dec 100 1k 10g 1
+setplot noise4
+let with_vbn = onoise_total
+noise v(cell_both) Vfd dec 100 1k 10g 1
+setplot noise6
+let with_both = onoise_total
+noise v(cell_quiet) Vfd dec 100 1k 10g 1
+setplot noise8
+let vbn_cell_uv = sqrt(noise4.with_vbn^2 - onoise_total^2) * 1e6
+let bias_cell_uv = sqrt(noise6.with_both^2 - onoise_total^2) * 1e6
+let vbn_band_low_hz = 1e3
+let vbn_band_high_hz = 1e10
+print vbn_cell_uv bias_cell_uv vbn_band_low_hz vbn_band_high_hz
+.endc
+.end

@@ -4,84 +4,115 @@ ascura is a burst-mode pixel hard macro for an ultra-high-speed scientific camer
 It captures 16 frames at 20 Mfps into in-pixel analog memory and reads them out slowly
 afterwards. Correlated double sampling is done in the pixel by an AC-coupled clamp and sample
 stage, and a single NMOS used as a voltage-dependent capacitor raises the sampled signal about
-twofold (G is 2.15 at tt) before the 20 fF memory cells, so their kTC noise is divided by the square of that
+twofold (G is 2.3 at tt) before the 20 fF memory cells, so their kTC noise is divided by the square of that
 gain. The chain follows the Type B pixel of "Analysis and Design of a CMOS Ultra-High-Speed
 Burst Mode Imager with In-Situ Storage Topology Featuring In-Pixel CDS Amplification"
 (sections 3.2 to 3.4), moved to 1.8 V devices.
 
 ```
-      pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst_n
+      pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
       |    |    |               |        |            |   |              |
-  +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v------------------------+
-  | pixel_core      |   | cds_stage              |   | passive_amp  |   | memory_bank             |
-  | TX, pfet reset, |sf | 100 fF MIM, pfet clamp | g | nfet varactor| g | write follower, 16 cells|  col
-  | 9 fF FD, SF1    |-->| to vpre, CDS follower, |-->| 26 fF MIM,   |-->| (20 fF MIM + nfet),     |-->
-  | in deep n-well  |   | nfet sample switch     |   | sd switches  |   | bus reset, read follower|
-  +--------^--------+   +----^------------^------+   +--------------+   +----^-------------^------+
-           | vbn             | vpre       | vbn                              | vbn         | column sink
-  +--------+-----------------+------------+----------------------------------+-------------+------+
-  | column_bias: reference with start-up, 4-bit trim (0.70 + 0.04 code), cascoded sink, vpre     |
+  +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
+  | pixel_core      |sf | 100 fF MIM, 34 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | TX, pfet reset, |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
+  | 9 fF FD, SF1    |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
+  | in deep n-well  |   | sample switch          |   |              |   | reset to gnd, pfet read  |
+  +--------^--------+   +----^------------^------+   +--------------+   | follower (own n-well)    |
+           | vbn             | vpre       | vbn                         +----^----------------^----+
+           |                 |            |                                  | vbn            | column source
+  +--------+-----------------+------------+----------------------------------+----------------+---+
+  | column_bias: reference with start-up, 4-bit trim (0.70 + 0.04 code), vbn, pfet column source, |
+  | vpre replica and buffer                                                                       |
   +-----------------------------------------------------------------------------------------------+
   burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
 ```
 
+cds_stage, passive_amp and memory_bank are drawn (`layout/core.py`). pixel_core and column_bias
+are schematic.
+
 ## Results
 
-Every figure below is from one run of `signoff run signoff/ascura.toml -j 8` on the schematic
-(no block is drawn yet), at the corners tt (27 C, 1.8 V), ss (0 C, 1.71 V, resistors and
-capacitors high) and ff (70 C, 1.89 V, low), with fixed-seed mismatch where a row asks for it.
-The noise model, the model's gain agreement and the sequencer's OpenROAD flow are not built
-yet. Rows marked own are the project's, from cases found by reading the plan.
+Every figure below is from one run of `make signoff` on the tree of this commit: `signoff run`
+on `signoff/ascura.toml` (the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors
+high, ff 70 C 1.89 V with them low, fixed-seed mismatch where a row asks for it) and on the three
+block configurations. In the pixel benches cds_stage, passive_amp and memory_bank are simulated
+from their extracted netlists (capacitance only) and pixel_core and column_bias from their
+schematics. signoff's own table labels these rows "met on the schematic"; that label is listed
+in `signoff/pending` as a tool item, and the store and burst benches print `extracted_blocks = 3`.
+Margin is the least distance to the limit over the corners, as a fraction of the limit. Rows
+marked own are the project's.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| burst_typical: frames written and read back | at least 16 | 16 | | | schematic, met |
-| burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | schematic, met |
-| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 0.48 | 3.66 | 0.03 | schematic, met |
-| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.26 to 2.55 | | | schematic, met |
-| power: burst power | at most 200 uW | 124.5 | | | schematic, met |
-| amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.15 | 2.05 | 2.25 | schematic, met |
-| fd_gain: FD to memory gain, worst frame | 1.0 to 2.0 | 1.81 | 1.66 | 1.98 | schematic, met |
-| droop: stored-value droop over 2 us | at most 10 mV | | | 0.10 | schematic, met |
-| trim_error: trimmed bias current from target | at most 10 % | 2.6 | 1.3 | 1.8 | schematic, met |
-| trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.2 to 3.4 | | | schematic, met |
-| bias_error_untrimmed: untrimmed error, stated | none | 2.6 | 8.1 | 15.5 | schematic |
-| bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 2.2 % and 1.2 % | | | schematic |
-| bias_startup: start-up after the supply ramp | at most 10 us | 1.85 | 2.50 | 1.40 | schematic, met |
-| followers_stable: worst follower overshoot | at most 10 % | 0.96 | 0.09 | 3.10 | schematic, met |
-| sequencer_bench and sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | Icarus, met |
-| sample_overdrive (own row): sample switch overdrive, dark | at least 150 mV | 316 | 167 | 498 | schematic, met |
-| memory_headroom (own row): lowest stored light level | at least 200 mV | 225 | 128 | 318 | schematic, missed at ss |
-| noise, model_gain | 600 uV, 5 % | | | | model not built |
-| sequencer_setup, _hold, _route | slack 0, no violation | | | | flow not built |
+| Row | Limit | tt | ss | ff | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| burst_typical: frames written and read back | at least 16 | 16 | | | 0 frames | extracted core | met |
+| burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | 0 frames | extracted core | met |
+| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 1.67 | 2.31 | 2.51 | 37 % | extracted core | met |
+| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 1.28 to 3.00 | | | 25 % | extracted core | met |
+| power: burst power | at most 200 uW | 147.1 | | | 26 % | extracted core | met |
+| amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.30 | 2.19 | 2.39 | 9 % | extracted core | met |
+| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.60 | 1.51 | 1.68 | 16 % | extracted core | met |
+| droop: stored-value droop over 2 us | at most 10 mV | | | 0.27 | 97 % | extracted core | met |
+| trim_error: trimmed bias current from target | at most 10 % | 1.86 | 2.05 | 1.10 | 80 % | schematic | met |
+| trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.56 to 3.45 | | | 66 % | schematic | met |
+| bias_error_untrimmed: untrimmed error, stated | none | 1.86 | 9.04 | 14.67 | | schematic | stated |
+| bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 2.2 % and 1.2 % | | | | schematic | stated |
+| bias_startup: start-up after the supply ramp | at most 10 us | 4.67 | 6.03 | 3.56 | 40 % | schematic | met |
+| followers_stable: worst follower overshoot | at most 10 % | 0.23 | 0.21 | 0.23 | 98 % | extracted core | met |
+| sequencer_bench and sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus | met |
+| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 334 | 186 | 514 | 24 % | extracted core | met |
+| memory_headroom (own): lowest stored light level | at least 200 mV | 294 | 219 | 353 | 10 % | extracted core | met |
+| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 320 | 271 | 396 | 171 % | extracted core | met |
+| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 217 | 117 % | extracted core | met |
+| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.18 | 0.29 | 0.35 | 65 % | extracted core | met |
+| share_gap (own): bus minus cell at the signal sample | at most 5 mV | 0.001 | 0.001 | 0.001 | 100 % | extracted core | met |
+| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.19 | 0.13 | 0.27 | 45 % | extracted core | met |
+| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0038 and 0.0055 | | | | extracted core | stated |
+| noise, model_gain | 600 uV, 5 % | | | | | | model not built |
+| sequencer_setup, _hold, _route | slack 0, no violation | | | | | | flow not built |
 
-`signoff/pending` lists every row that is not met or not built, with its reason.
+| Drawn block | DRC (KLayout, Magic) | LVS | Row on the extracted netlist | Area |
+|---|---|---|---|---|
+| cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 388 um2 |
+| passive_amp | 0 errors | match | gain 2.37 tt, 2.24 ss, 2.53 ff (2.0 to 3.5) | 123 um2 |
+| memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 2456 um2 |
+
+The planted faults no_startup (start-up device left out, caught by bias_startup) and
+cell_contact (a cell switch's drain contact left out of the layout, caught by LVS) are caught.
+The noise estimate from the .noise decks (`make noise`) is about 700 uV at FD against 600 uV;
+the table and what was tried are in `doc/design_notes.rst`. The crossings are in
+`doc/crossings.rst`. `signoff/pending` lists every row and part that is not met or not built,
+with its reason.
 
 ## Using it
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits, and the tools of the chip machine: ngspice 45, Icarus Verilog, Python 3 with numpy, and
-the sky130A PDK under `$PDK_ROOT`. Only a run that ends `SIGNOFF PASS` is signed off; this
-first cut ends `SIGNOFF OPEN` because the items in `signoff/pending` are still open.
+limits, and the tools of the chip machine: ngspice 45, Icarus Verilog, Magic, Netgen, KLayout,
+Python 3 (numpy, pytest and gdstk, which make installs), and the sky130A PDK under `$PDK_ROOT`.
+Only a run that ends `SIGNOFF PASS` is signed off. The pixel's configuration ends
+`SIGNOFF OPEN` because the items in `signoff/pending` are still open.
 
 ```
 make burst    # one 16-frame burst and readout at tt, printing the stored and read-back frames
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-Both commands build what they need (the Icarus image of the sequencer, the Python packages).
+Both commands build what they need (the Icarus image of the sequencer, the GDS of the drawn
+blocks, the Python packages). Outside CI, `make noise` runs the .noise decks, `make crossings`
+the crossings, and `make plots` redraws the layout pictures in `doc/`.
 `make tables` writes the gm/ID and switch tables that the device comments cite into
 `build/tables`.
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `pixel.spice`, which wires them |
+| `layout/` | the gdstk script of the drawn blocks, and the script of their pictures |
 | `rtl/` | the burst sequencer and its co-simulation shell |
-| `benches/` | ngspice decks and the Python command benches |
+| `benches/` | ngspice decks and the Python command benches; `benches/noise/` the .noise decks |
 | `ascura/` | the tester's trim search, measurements, frame timing and the sizing tables generator |
 | `tests/` | pytest cases, the sequencer testbenches, and the inputs they read in `tests/cases/` |
-| `signoff/` | the configuration, the specification's limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the pixel's configuration, the drawn blocks' configurations, the specification's limits and the pending list |
+| `noise/`, `crossings/` | configurations run outside CI (`make noise`, `make crossings`) and the crossings report generator |
+| `doc/` | design review, design notes, the crossings record and the layout pictures |
 
 ## Operation
 
@@ -91,8 +122,12 @@ then follow at 50 ns each. In each frame FD is reset, X is clamped to vpre for 1
 tracking, TX transfers the charge, and the CDS follower drives the varactor gate through the
 sample switch while the varactor channel is inverted. The varactor is then depleted, which
 lifts g about the varactor threshold by the gain G, and the write follower copies g onto the
-selected cell. Readout starts 820 ns after frame 0. For each cell the bus is reset to vdd, the
-column is sampled, the cell is connected, and the column is sampled again.
+selected cell. Readout starts 820 ns after frame 0 and gives each cell 125 ns. The bus is reset
+to gnd (bus_rst high 0 to 25 ns) and the column is sampled near the end of the reset (A) and
+again after it opens (R). The cell is then connected (sel 45 to 120 ns), its charge is shared
+with the bus, and the column is sampled a third time (S). S - A - (1 - k)(R - A), with k the
+share ratio C_cell / (C_cell + C_bus), is k times the cell level, with the bus reset charge and
+the read follower's Vsg taken out. Cell 15 is read 2.0 us after it was written.
 
 | Signal (active) | Time in frame k |
 |---|---|
