@@ -76,11 +76,11 @@ crossings: build/deps.stamp $(if $(CROSSINGS_SEQUENCED),$(IMAGE))
 	changed=$$(git status --porcelain | wc -l); \
 	if [ -n "$(CROSSINGS_BENCHES)" ]; then \
 		folder=build/crossings-sim; \
-		command="signoff sim crossings/ascura.toml $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS) --out $$folder"; \
+		command="signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS) --out $$folder"; \
 		benches="--benches $(CROSSINGS_BENCHES)"; \
 	else \
 		folder=build/signoff/ascura_crossings; \
-		command="signoff run crossings/ascura.toml -j $(CROSSINGS_JOBS)"; \
+		command="signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS)"; \
 		benches=; \
 	fi; \
 	echo "$$command"; \

@@ -42,6 +42,14 @@ class Row:
             shown = figure.text
         return f"{shown} {self.unit}".strip()
 
+    def worst(self, figures):
+        """The figure nearest its limit, or furthest past it, of several printed at one crossing."""
+        def margin(figure):
+            room = [figure.value - self.low] if self.low is not None else []
+            room += [self.high - figure.value] if self.high is not None else []
+            return min(room)
+        return min(figures, key=margin)
+
     def meets(self, value):
         if self.low is not None and value < self.low:
             return False
@@ -129,9 +137,8 @@ def read_values(path):
         row, corner, text, _unit, netlist = (field.strip() for field in fields)
         if not row or not corner:
             raise ReportError(f"{where}: row or crossing is empty")
-        if (row, corner) in figures:
-            raise ReportError(f"{where}: {row} at {corner} appears twice")
-        figures[row, corner] = Figure(text, parse_number(text, where), netlist)
+        # a bench may print a row's figure more than once a run (fd_gain once a frame)
+        figures.setdefault((row, corner), []).append(Figure(text, parse_number(text, where), netlist))
     return figures
 
 
@@ -166,9 +173,10 @@ def collect(rows, corners, figures, benches):
         for corner in corners:
             if corner not in row.corners:
                 continue
-            figure = figures.get((row.name, corner))
-            if figure is None:
+            printed = figures.get((row.name, corner))
+            if not printed:
                 raise ReportError(f"no figure for {row.name} at {corner}")
+            figure = row.worst(printed)
             results.append((row, corner, figure, row.meets(figure.value)))
     return results, left_out
 
@@ -196,7 +204,17 @@ def list_table(header, lines):
     return text
 
 
+def drawn_blocks(config):
+    try:
+        with open(config, "rb") as file:
+            cells = tomllib.load(file).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{config}: {error}") from error
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
 def render(config, name, corners, rows, results, left_out, run):
+    drawn = drawn_blocks(config)
     netlists = sorted({figure.netlist for _, _, figure, _ in results})
     misses = [(row, corner, figure) for row, corner, figure, met in results if not met]
 
@@ -228,10 +246,13 @@ def render(config, name, corners, rows, results, left_out, run):
     text += ["", "Results", "-------", ""]
     figures = len(results)
     text.append(
-        f"{figures - len(misses)} of {figures} figures meet their limit, on the "
-        f"{' and '.join(netlists)} netlist{'s' if len(netlists) > 1 else ''}. A figure is marked "
+        f"{figures - len(misses)} of {figures} figures meet their limit. A figure is marked "
         "missed when it lies outside the row's limit."
     )
+    if drawn:
+        text += ["", f"{words(drawn)} are simulated from their extracted netlists (capacitance only) "
+                 "in every bench that includes them, and the other blocks from their schematics. "
+                 f"signoff's values.csv gives the netlist of these figures as {words(netlists)}."]
     text.append("")
     lines = [
         [row.name, f"``{corner}``", row.quantity(figure), row.limit(), "met" if met else "**missed**"]
@@ -264,7 +285,7 @@ def render(config, name, corners, rows, results, left_out, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write doc/crossings.rst from a crossings run")
-    parser.add_argument("--config", default="crossings/ascura.toml")
+    parser.add_argument("--config", default="crossings/crossings.toml")
     parser.add_argument("--run", required=True, help="the run's folder, with spec/values.csv")
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--commit", required=True)

@@ -203,6 +203,20 @@ def up(cell, gate, y_track, top="m2"):
 
 
 # PASSIVE AMPLIFIER
+def sink(cell, x, row, size, count):
+    """Switched follower sink: a substrate tap, the bias_en switch XMen and count unit sinks XMs
+    side by side, and a second tap."""
+    latchup = tap(cell, "p", x, row, 0.5, 1.0)
+    enable = mos(cell, "n", x + 1.2, row, *size["XMen"])
+    x = enable["box"][2] + 0.7
+    units = []
+    for _ in range(count):
+        units.append(mos(cell, "n", x, row, *size["XMs"]))
+        x = units[-1]["box"][2] + 0.7
+    ground = tap(cell, "p", x, row, 0.5, 1.0)
+    return latchup, enable, units, ground
+
+
 def passive_amp():
     size = SIZES["passive_amp"]
     cell = gdstk.Cell("passive_amp")
@@ -297,14 +311,7 @@ def cds_stage():
     clamp_y, sample_y = vpre_y + 0.6, vpre_y + 1.2
 
     # sink
-    latchup = tap(cell, "p", hole[2] + 1.03 + 1.0, row, 0.5, 1.0)
-    enable = mos(cell, "n", latchup[0] + 0.95, row, *size["XMen"])
-    x = enable["box"][2] + 0.7
-    units = []
-    for _ in range(3):
-        units.append(mos(cell, "n", x, row, *size["XMs"]))
-        x = units[-1]["box"][2] + 0.7
-    ground = tap(cell, "p", x, row, 0.5, 1.0)
+    latchup, enable, units, ground = sink(cell, hole[2] + 1.03 + 1.0, row, size, 3)
 
     # capacitors, both top plates on X
     coupling_w, coupling_l = size["XCc"]
@@ -427,15 +434,7 @@ def memory_bank():
     ring = tap(cell, "n", left + 0.3, 0.25, 0.6, 0.5)
 
     # sink
-    x = hole[2] + 1.03 + 1.0
-    latchup = tap(cell, "p", x, row, 0.5, 1.0)
-    enable = mos(cell, "n", x + 1.2, row, *size["XMen"])
-    x = enable["box"][2] + 0.7
-    units = []
-    for _ in range(4):
-        units.append(mos(cell, "n", x, row, *size["XMs"]))
-        x = units[-1]["box"][2] + 0.7
-    ground = tap(cell, "p", x, row, 0.5, 1.0)
+    latchup, enable, units, ground = sink(cell, hole[2] + 1.03 + 1.0, row, size, 4)
 
     switches, plates = [], []
     for left in columns:

@@ -26,7 +26,7 @@ def run_folder(tmp_path, values, report_json=None):
 def generate(tmp_path, folder, *extra):
     out = tmp_path / "crossings.rst"
     argv = ["--config", str(CONFIG), "--run", str(folder), "--out", str(out),
-            "--command", "signoff run crossings/ascura.toml -j 2",
+            "--command", "signoff run crossings/crossings.toml -j 2",
             "--commit", COMMIT, "--changed", "0", *extra]
     return report.main(argv), out
 
@@ -61,7 +61,7 @@ def test_document_names_its_generator_and_run(tmp_path):
     assert "3 of 5 figures meet their limit" in text
     assert "- amp_gain at ``ss_cold``: 1.98 (limit 2 to 3.5)" in text
     assert "- bias_startup at ``ss_cold``: 30 us (limit at most 10 us)" in text
-    assert f"``signoff run crossings/ascura.toml -j 2`` on commit ``{COMMIT}``" in text
+    assert f"``signoff run crossings/crossings.toml -j 2`` on commit ``{COMMIT}``" in text
     assert "uncommitted" not in text
 
 
@@ -129,7 +129,7 @@ def test_script_exits_non_zero(tmp_path):
     out = tmp_path / "crossings.rst"
     result = subprocess.run(
         [sys.executable, str(ROOT / "crossings" / "report.py"), "--config", str(CONFIG),
-         "--run", str(folder), "--out", str(out), "--command", "signoff run crossings/ascura.toml",
+         "--run", str(folder), "--out", str(out), "--command", "signoff run crossings/crossings.toml",
          "--commit", COMMIT, "--changed", "0"],
         capture_output=True, text=True,
     )
@@ -151,3 +151,33 @@ def test_rounding_never_hides_a_miss():
     row = report.Row("droop", "droop", None, 10, "mV", ["tt"])
     assert row.quantity(report.Figure("9.123456", 9.123456, "schematic")) == "9.123 mV"
     assert row.quantity(report.Figure("10.00004", 10.00004, "schematic")) == "10.00004 mV"
+
+
+# SEVERAL FIGURES AT ONE CROSSING
+
+def figures(*values):
+    return [report.Figure(str(value), value, "schematic") for value in values]
+
+
+def test_worst_of_a_window_in_both_orders():
+    row = report.Row("fd_gain", "store", 1.0, 2.0, "", ["sf_cold"])
+    assert row.worst(figures(1.60, 1.95, 1.30)).value == 1.95
+    assert row.worst(figures(1.30, 1.95, 1.60)).value == 1.95
+    assert row.worst(figures(1.60, 1.02, 1.95)).value == 1.02
+    assert row.worst(figures(2.10, 1.60)).value == 2.10
+
+
+def test_worst_of_a_lone_bound_in_both_orders():
+    at_most = report.Row("droop", "droop", None, 10, "mV", ["tt"])
+    assert at_most.worst(figures(0.2, 0.7)).value == 0.7
+    assert at_most.worst(figures(0.7, 0.2)).value == 0.7
+    at_least = report.Row("cell_overdrive", "store", 100, None, "mV", ["tt"])
+    assert at_least.worst(figures(270.0, 177.0)).value == 177.0
+    assert at_least.worst(figures(177.0, 270.0)).value == 177.0
+
+
+def test_repeated_figure_reaches_the_table(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "fd_gain,sf_cold,1.6,,schematic\nfd_gain,sf_cold,1.9,,schematic\n")
+    assert [figure.value for figure in report.read_values(values)["fd_gain", "sf_cold"]] == [1.6, 1.9]
