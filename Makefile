@@ -61,7 +61,7 @@ NOISE_BENCHES := noise_vpre noise_vbn noise_sf1 noise_cds noise_write noise_read
 
 .PHONY: noise
 noise: all
-	signoff sim noise/ascura.toml $(NOISE_BENCHES) --corner tt -j 6 --out build/noise-terms
+	signoff sim noise/noise.toml $(NOISE_BENCHES) --corner tt -j 6 --out build/noise-terms
 
 # CROSSINGS
 # Outside CI. With CROSSINGS_BENCHES set, signoff sim runs only those benches, and the

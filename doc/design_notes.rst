@@ -116,12 +116,30 @@ Neighbouring cells coupled on the drawn bank
    to 0.084 fF. A gnd strip on met1, met2 and met4 in every gap between the plates takes it
    to 0.0095 fF.
 
+Layout
+------
+
+Bus coupled into every cell
+   The first drawn memory bank read 10.3 mV of droop at ff. The cause was 0.28 fF from the bus
+   to every cell node, where each switch's drain and source left on the same side of the
+   plate, not leakage. They now leave on opposite sides.
+
+MIM top plates counted twice
+   Magic counts met4 over capm as wiring capacitance to the bottom plate, on top of the MIM
+   device. Covering a top plate with met4 put 1.5 fF too much on g. Each top plate is
+   contacted by a short via3 row at one edge.
+
+Write follower too far from its tap
+   At W=16 in one finger the write follower's far end was more than 15 um from its p-well
+   tap (Magic, LU.2.1). It is drawn as two fingers of 8 with a tap along the whole finger,
+   and the read follower as two fingers of 6.
+
 Noise
 -----
 
 Noise table at FD
    The model is not built yet, so the noise at FD (27 C) is estimated here by hand. Circuit
-   terms come from the .noise decks of ``noise/ascura.toml`` (``make noise``, schematic, tt),
+   terms come from the .noise decks of ``noise/noise.toml`` (``make noise``, schematic, tt),
    each integrated from 1 kHz, the burst repetition rate assumed, up to 10 GHz. The kTC terms
    use the capacitances that those decks measure. Every term is referred to FD through the
    gains that ``store`` measures on the extracted core at tt in ``signoff run

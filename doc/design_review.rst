@@ -193,7 +193,7 @@ was run at five crossings. The findings and what was done here:
      - vpre (416 uV), vbn (272 uV) and the bus reset residue were left out of the noise
        budget, over a band nobody stated.
      - serious
-     - One .noise deck a term (``noise/ascura.toml``, ``make noise``), each from 1 kHz up.
+     - One .noise deck a term (``noise/noise.toml``, ``make noise``), each from 1 kHz up.
        vpre is filtered below the band by pseudo-resistors on the replica and on the buffer's
        current source: 51 uV at vpre.
      - noise table in ``doc/design_notes.rst``; the model's noise row *later*

@@ -21,7 +21,7 @@ SIZES = {
         "XMsa": (2, 1.5),
     },
     "memory_bank": {
-        "XMwf": (16, 0.15),
+        "XMwf": (16, 0.15),     # two fingers of 8
         "XMen": (2, 0.15),
         "XMs": (1, 2),          # XMs1 to XMs4
         "XMwr": (2, 0.15),
@@ -29,7 +29,7 @@ SIZES = {
         "XMc": (0.42, 0.5),     # XMc0 to XMc15 and the dummies
         "XCc": (3.01, 3.01),    # XCc0 to XCc15 and the dummies
         "XCb": (1.5, 1.5),
-        "XMrf": (12, 0.15),
+        "XMrf": (12, 0.15),     # two fingers of 6
         "XMce": (2, 0.15),
     },
 }
@@ -138,6 +138,37 @@ def mos(cell, kind, x, y, w, l, gate="top"):
     rect(cell, "m1", centre - 0.145, contact_y - 0.175, centre + 0.145, contact_y + 0.175)
     return {"s": (source_x, low, high), "d": (drain_x, low, high), "g": (centre, contact_y),
             "box": (x, y, x + length, y + w)}
+
+
+def fingers(cell, kind, x, y, w, l, count):
+    """count gates of width w side by side with their lower left diffusion corner at (x, y),
+    sharing source and drain columns, source at the left end. Returns the source and drain
+    columns as lists, the gate pad centre and the diffusion box."""
+    pitch = l + 0.39
+    length = 0.33 + count * pitch
+    rect(cell, "diff", x, y, x + length, y + w)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if kind == "p":
+        rect(cell, "nwell", x - 0.2, y - 0.2, x + length + 0.2, y + w + 0.2)
+
+    columns = []
+    for index in range(count + 1):
+        centre = x + 0.165 + index * pitch
+        columns.append((centre, *contact_column(cell, centre, y, w)))
+
+    # gates joined by a poly bar above the diffusion, one contact in its middle
+    bar_low, bar_high = y + w + 0.3, y + w + 0.63
+    for index in range(count):
+        left = columns[index][0] + 0.195
+        rect(cell, "poly", left, y - 0.13, left + l, bar_low)
+    rect(cell, "poly", columns[0][0] + 0.195, bar_low, columns[-1][0] - 0.195, bar_high)
+    centre, contact_y = (columns[0][0] + columns[-1][0]) / 2, (bar_low + bar_high) / 2
+    rect(cell, "licon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
+    rect(cell, "npc", centre - 0.19, contact_y - 0.19, centre + 0.19, contact_y + 0.19)
+    rect(cell, "li", centre - 0.125, contact_y - 0.165, centre + 0.125, contact_y + 0.165)
+    rect(cell, "mcon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
+    rect(cell, "m1", centre - 0.145, contact_y - 0.175, centre + 0.145, contact_y + 0.175)
+    return {"s": columns[0::2], "d": columns[1::2], "g": (centre, contact_y), "box": (x, y, x + length, y + w)}
 
 
 def tap(cell, kind, x, y, w, h):
@@ -395,7 +426,7 @@ def memory_bank():
     cell = gdstk.Cell("memory_bank")
     row = 1.63
     wf_y, sink_y, gnd_y, vdd_y, rd_y, col_y = -1.0, -1.6, -2.2, -2.8, -3.4, -4.0
-    lower = max(size[name][0] for name in ("XMwf", "XMen", "XMs", "XMce"))
+    lower = max(size["XMwf"][0] / 2, *(size[name][0] for name in ("XMen", "XMs", "XMce")))
     vbn_y = row + size["XMs"][0] + 0.65
     island_y = row + lower + 1.6
     cap_y = island_y + 1.64
@@ -412,8 +443,9 @@ def memory_bank():
     reset = mos(cell, "n", write["box"][2] + 0.8, raised - size["XMbr"][0], *size["XMbr"])
 
     # read follower in its own n-well on col
-    reader_y = raised - size["XMrf"][0]
-    reader = mos(cell, "p", reset["box"][2] + 1.4, reader_y, *size["XMrf"])
+    reader_w, reader_l = size["XMrf"]
+    reader_y = raised - reader_w / 2
+    reader = fingers(cell, "p", reset["box"][2] + 1.4, reader_y, reader_w / 2, reader_l, 2)
     well = tap(cell, "n", reader["box"][2] + 0.6, reader_y, 0.5, 1.0)
     rect(cell, "nwell", reader["box"][0] - 0.2, reader_y - 0.2, well[0] + 0.45, raised + 0.2)
 
@@ -427,8 +459,9 @@ def memory_bank():
 
     # write follower in its own p-well, under the cells past the first dummy's gnd drop
     left = columns[0] + cell_w / 2 + 1.0
-    body = tap(cell, "p", left + 1.53, row, 0.5, size["XMwf"][0])  # full width, for LU.2.1
-    follower = mos(cell, "n", left + 2.6, row, *size["XMwf"])
+    follower_w, follower_l = size["XMwf"]
+    body = tap(cell, "p", left + 1.53, row, 0.5, follower_w / 2)  # full finger width, for LU.2.1
+    follower = fingers(cell, "n", left + 2.6, row, follower_w / 2, follower_l, 2)
     hole = (left + 1.03, 1.03, follower["box"][2] + 0.6, follower["g"][1] + 0.5)
     deep_well(cell, left, 0, hole[2] + 1.03, hole[3] + 1.03, hole)
     ring = tap(cell, "n", left + 0.3, 0.25, 0.6, 0.5)
@@ -488,7 +521,8 @@ def memory_bank():
         vwire(cell, "m2", drain_x, (drain_low + drain_high) / 2, bus_y, 0.2)
 
     # wf
-    down(cell, follower["s"], wf_y)
+    for terminal in follower["s"]:
+        down(cell, terminal, wf_y)
     down(cell, enable["d"], wf_y)
     down(cell, write["s"], wf_y)
     vwire(cell, "m1", body[0], body[1], wf_y)
@@ -513,19 +547,22 @@ def memory_bank():
     hwire(cell, "m2", corner[0], ground[0], gnd_y)
 
     # vdd
-    down(cell, follower["d"], vdd_y)
+    for terminal in follower["d"]:
+        down(cell, terminal, vdd_y)
     vwire(cell, "m1", ring[0], ring[1], vdd_y)
     via(cell, ring[0], vdd_y, "m1", "m2")
-    hwire(cell, "m2", ring[0], follower["d"][0], vdd_y)
+    hwire(cell, "m2", ring[0], follower["d"][-1][0], vdd_y)
 
     # rd and col
     down(cell, read_enable["d"], rd_y)
-    down(cell, reader["d"], rd_y)
-    hwire(cell, "m2", read_enable["d"][0], reader["d"][0], rd_y)
-    down(cell, reader["s"], col_y)
+    for terminal in reader["d"]:
+        down(cell, terminal, rd_y)
+    hwire(cell, "m2", read_enable["d"][0], reader["d"][-1][0], rd_y)
+    for terminal in reader["s"]:
+        down(cell, terminal, col_y)
     vwire(cell, "m1", well[0], well[1], col_y)
     via(cell, well[0], col_y, "m1", "m2")
-    hwire(cell, "m2", reader["s"][0], well[0] + 1.0, col_y)
+    hwire(cell, "m2", reader["s"][0][0], well[0] + 1.0, col_y)
 
     # vbn
     for unit in units:
