@@ -210,31 +210,31 @@ Noise table at FD
         - 200 (120 and 80)
       * - Read follower and column source, decoded
         - col
-        - 114
+        - 112
         - 1 kHz to 10 GHz
         - 0.550
-        - 207
+        - 204
         - 130
       * - Cell switch while sharing, decoded
         - col
-        - 46
+        - 45
         - 1 kHz to 10 GHz
         - 0.550
-        - 83
+        - 82
         - none
       * - Bus reset residue
         - bus
-        - 13
+        - 14
         - kT/C of 23 fF times 0.02, and the live A sample
         - 0.739
-        - 17
+        - 19
         - 40
       * - Total (root sum of squares)
         -
         -
         -
         -
-        - 698
+        - 697
         - 562 (limit 600)
 
    The estimate is about 700 uV against the 600 uV row. The two followers, vpre and vbn, and

@@ -34,7 +34,8 @@ First review
        vdd and the write switch loses its overdrive.
      - serious
      - dark overdrive 0.4 V from the vpre replica, boosted dark level under 1.68 V
-     - ``store`` prints ``boost_dark_v`` and ``write_overdrive_mv`` at every corner
+     - ``store`` prints ``boost_dark_v`` and ``cell_overdrive_mv`` at every corner (own rows
+       cell_overdrive and cell_overdrive_low_supply)
    * - R3
      - A pfet sample switch with its well at vdd has a 1.3 V threshold at ss and does not
        settle in 15 ns.
@@ -213,7 +214,7 @@ was run at five crossings. The findings and what was done here:
      - Raising G while holding FD-to-memory gain lowered the front gain and the noise
        budget.
      - serious
-     - front gain 0.81 to 0.84 (extracted), attenuation kept out of the chain after the
+     - front gain 0.80 to 0.82 (extracted), attenuation kept out of the chain after the
        amplifier
      - ``store`` prints front_gain, boost_gain and write_gain; noise table
    * - Q7

@@ -32,11 +32,11 @@ Iprobe_cell 0 xmem.m0 dc 0 ac 0
 .control
 * DECODE
 * S - A - (1 - k)(R - A) weights the column at the three samples by 1, -k and -(1 - k).
-* A is taken 2.5 ns before bus_rst falls at 25 ns, R at 40 ns and S at 117.5 ns, 2.5 ns
-* before sel falls.
-let share = 0.38
-let to_a = 117.5e-9 - 22.5e-9
-let to_r = 117.5e-9 - 40e-9
+* A is taken 2 ns before bus_rst falls at 25 ns, R at 42 ns and S at 117 ns, 3 ns before sel
+* falls, as the burst bench takes them, with its share ratio.
+let share = 0.47
+let to_a = 117e-9 - 23e-9
+let to_r = 117e-9 - 42e-9
 
 * SAMPLE S
 noise v(col) Vshare dec 100 1k 10g 1

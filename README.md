@@ -32,10 +32,11 @@ are schematic.
 
 ## Results
 
-Every figure below is from one run of `make signoff` on the tree of this commit: `signoff run`
-on `signoff/ascura.toml` (the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors
-high, ff 70 C 1.89 V with them low, fixed-seed mismatch where a row asks for it) and on the three
-block configurations. In the pixel benches cds_stage, passive_amp and memory_bank are simulated
+Every figure below is from one run of `.ci/run` (which runs `make test`) on a clean clone of
+commit 0b81ca9 with an empty HOME, 462 s on 8 cores: `signoff run` on `signoff/ascura.toml`
+(the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors high, ff 70 C 1.89 V
+with them low, fixed-seed mismatch where a row asks for it) and on the three block
+configurations. In the pixel benches cds_stage, passive_amp and memory_bank are simulated
 from their extracted netlists (capacitance only) and pixel_core and column_bias from their
 schematics. signoff's own table labels these rows "met on the schematic"; that label is listed
 in `signoff/pending` as a tool item, and the store and burst benches print `extracted_blocks = 3`.
@@ -46,27 +47,27 @@ marked own are the project's.
 |---|---|---|---|---|---|---|---|
 | burst_typical: frames written and read back | at least 16 | 16 | | | 0 frames | extracted core | met |
 | burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | 0 frames | extracted core | met |
-| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 1.67 | 2.31 | 2.51 | 37 % | extracted core | met |
-| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 1.28 to 3.00 | | | 25 % | extracted core | met |
-| power: burst power | at most 200 uW | 147.1 | | | 26 % | extracted core | met |
+| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 1.52 | 2.17 | 2.33 | 42 % | extracted core | met |
+| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.54 to 2.17 | | | 46 % | extracted core | met |
+| power: burst power | at most 200 uW | 147.0 | | | 26 % | extracted core | met |
 | amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.30 | 2.19 | 2.39 | 9 % | extracted core | met |
-| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.60 | 1.51 | 1.68 | 16 % | extracted core | met |
+| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.60 | 1.51 | 1.67 | 16 % | extracted core | met |
 | droop: stored-value droop over 2 us | at most 10 mV | | | 0.27 | 97 % | extracted core | met |
 | trim_error: trimmed bias current from target | at most 10 % | 1.86 | 2.05 | 1.10 | 80 % | schematic | met |
 | trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.56 to 3.45 | | | 66 % | schematic | met |
 | bias_error_untrimmed: untrimmed error, stated | none | 1.86 | 9.04 | 14.67 | | schematic | stated |
 | bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 2.2 % and 1.2 % | | | | schematic | stated |
 | bias_startup: start-up after the supply ramp | at most 10 us | 4.67 | 6.03 | 3.56 | 40 % | schematic | met |
-| followers_stable: worst follower overshoot | at most 10 % | 0.23 | 0.21 | 0.23 | 98 % | extracted core | met |
+| followers_stable: worst follower overshoot | at most 10 % | 0.23 | 0.21 | 0.22 | 98 % | extracted core | met |
 | sequencer_bench and sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus | met |
 | sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 334 | 186 | 514 | 24 % | extracted core | met |
-| memory_headroom (own): lowest stored light level | at least 200 mV | 294 | 219 | 353 | 10 % | extracted core | met |
-| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 320 | 271 | 396 | 171 % | extracted core | met |
+| memory_headroom (own): lowest stored light level | at least 200 mV | 293 | 217 | 353 | 9 % | extracted core | met |
+| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 321 | 273 | 397 | 173 % | extracted core | met |
 | cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 217 | 117 % | extracted core | met |
-| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.18 | 0.29 | 0.35 | 65 % | extracted core | met |
+| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.17 | 0.30 | 0.32 | 68 % | extracted core | met |
 | share_gap (own): bus minus cell at the signal sample | at most 5 mV | 0.001 | 0.001 | 0.001 | 100 % | extracted core | met |
-| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.19 | 0.13 | 0.27 | 45 % | extracted core | met |
-| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0038 and 0.0055 | | | | extracted core | stated |
+| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.19 | 0.14 | 0.27 | 45 % | extracted core | met |
+| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0042 and 0.0116 | | | | extracted core | stated |
 | noise, model_gain | 600 uV, 5 % | | | | | | model not built |
 | sequencer_setup, _hold, _route | slack 0, no violation | | | | | | flow not built |
 
@@ -74,14 +75,15 @@ marked own are the project's.
 |---|---|---|---|---|
 | cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 388 um2 |
 | passive_amp | 0 errors | match | gain 2.37 tt, 2.24 ss, 2.53 ff (2.0 to 3.5) | 123 um2 |
-| memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 2456 um2 |
+| memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 1788 um2 |
 
 The planted faults no_startup (start-up device left out, caught by bias_startup) and
 cell_contact (a cell switch's drain contact left out of the layout, caught by LVS) are caught.
-The noise estimate from the .noise decks (`make noise`) is about 700 uV at FD against 600 uV;
-the table and what was tried are in `doc/design_notes.rst`. The crossings are in
-`doc/crossings.rst`. `signoff/pending` lists every row and part that is not met or not built,
-with its reason.
+The noise estimate from the .noise decks (`make noise`) is about 700 uV at FD against 600 uV.
+The table and what was tried are in `doc/design_notes.rst`. The crossings ran on commit
+a977f77, before the two wide followers of the memory bank were drawn as fingers, and met all 63
+figures at nine crossings (`doc/crossings.rst`). `signoff/pending` lists every row and part that
+is not met or not built, with its reason.
 
 ## Using it
 
