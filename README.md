@@ -80,9 +80,10 @@ marked own are the project's.
 The planted faults no_startup (start-up device left out, caught by bias_startup) and
 cell_contact (a cell switch's drain contact left out of the layout, caught by LVS) are caught.
 The noise estimate from the .noise decks (`make noise`) is about 700 uV at FD against 600 uV.
-The table and what was tried are in `doc/design_notes.rst`. The crossings ran on commit
-a977f77, before the two wide followers of the memory bank were drawn as fingers, and met all 63
-figures at nine crossings (`doc/crossings.rst`). `signoff/pending` lists every row and part that
+The table and what was tried are in `doc/design_notes.rst`. The crossings (`make crossings`
+on commit f0a4633) met all 63 figures at nine crossings, the least margins being amp_gain 2.15
+(ff transistors with the passives high) and sample_overdrive 159 mV (fs, 1.71 V, 0 C); they
+are recorded in `doc/crossings.rst`. `signoff/pending` lists every row and part that
 is not met or not built, with its reason.
 
 ## Using it
