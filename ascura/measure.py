@@ -31,9 +31,7 @@ def step_error(dark, light, target=0.4):
 
     # The step keeps its sign on purpose. A swapped pair of bursts then reads as
     # about 0.8 V of error instead of a small one.
-    error = np.abs(dark - light - target)
-    worst = int(np.argmax(error))
-    return float(error[worst]), worst
+    return worst_difference(dark - light, np.full(dark.size, float(target)))
 
 
 def fd_gain(mem_step, fd_step):

@@ -79,7 +79,7 @@ def main():
     reset, released, shared = (at(COLUMN, starts + offset) for offset in (RESET_AT, RELEASED_AT, SHARED_AT))
     before_shared = at(COLUMN, starts + SHARED_AT - SETTLE_WINDOW)
     stored = np.array([at(node, FRAME0 + frames.STORED_AT) for node in CELLS])
-    bus = at(BUS, starts + SHARED_AT)
+    bus, bus_released = at(BUS, starts + SHARED_AT), at(BUS, starts + RELEASED_AT)
     cells = np.array([at(node, start + SHARED_AT) for node, start in zip(CELLS, starts)])
 
     # light lowers the cell, so the decode is negated to rise with the written level
@@ -95,7 +95,7 @@ def main():
     print(f"share_gap_cell = {gap_cell}")
     print(f"read_settle_mv = {settle * 1000:.4g}")
     print(f"read_settle_cell = {settle_cell}")
-    print(f"share_ratio = {np.mean((bus - at(BUS, starts + RELEASED_AT)) / (stored - at(BUS, starts + RELEASED_AT))):.4g}")
+    print(f"share_ratio = {np.mean((bus - bus_released) / (stored - bus_released)):.4g}")
     print(f"column_high_v = {max(shared.max(), reset.max(), released.max()):.4g}")
     print(f"follower_vsg_v = {np.max(shared - bus):.4g}")
     print(f"decode_error_levels = {np.max(np.abs(errors)):.4g}")

@@ -135,13 +135,14 @@ def main():
     print(f"step_worst_cell = {worst}")
     print(f"frame0_offset_mv = {(steps[0] - np.mean(steps[1:])) * 1000:.4g}")
 
-    fd_steps = []
+    fd_steps, fd_gains = [], []
     for frame in range(16):
         begin = START + frame * frames.FRAME * frames.STEP
         drop = lambda run: sample(run, "v(fd)", begin + frames.FD_BEFORE_TX) - sample(run, "v(fd)", begin + frames.FD_AFTER_TX)
         fd_steps.append(drop(light) - drop(dark))
-        print(f"fd_gain = {measure.fd_gain(steps[frame], fd_steps[frame]):.4g}")
-    print(f"fd_gain_mean = {np.mean([measure.fd_gain(step, fd) for step, fd in zip(steps, fd_steps)]):.4g}")
+        fd_gains.append(measure.fd_gain(steps[frame], fd_steps[frame]))
+        print(f"fd_gain = {fd_gains[frame]:.4g}")
+    print(f"fd_gain_mean = {np.mean(fd_gains):.4g}")
 
     # stage gains of frame 8, each switch opened as in the burst
     change = lambda node, time: sample(dark, node, START + time) - sample(light, node, START + time)

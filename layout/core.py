@@ -104,6 +104,23 @@ def contact_column(cell, x, y0, length):
     return low - 0.06, high + 0.06
 
 
+def active(cell, kind, x, y, length, w):
+    """Diffusion with its implant, and an n-well around a pfet's."""
+    rect(cell, "diff", x, y, x + length, y + w)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if kind == "p":
+        rect(cell, "nwell", x - 0.2, y - 0.2, x + length + 0.2, y + w + 0.2)
+
+
+def poly_contact(cell, centre, contact_y):
+    """licon on a poly pad, with npc, li, mcon and a met1 landing."""
+    rect(cell, "licon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
+    rect(cell, "npc", centre - 0.19, contact_y - 0.19, centre + 0.19, contact_y + 0.19)
+    rect(cell, "li", centre - 0.125, contact_y - 0.165, centre + 0.125, contact_y + 0.165)
+    rect(cell, "mcon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
+    rect(cell, "m1", centre - 0.145, contact_y - 0.175, centre + 0.145, contact_y + 0.175)
+
+
 def mos(cell, kind, x, y, w, l, gate="top"):
     """One finger with its lower left diffusion corner at (x, y), source on the left.
 
@@ -112,10 +129,7 @@ def mos(cell, kind, x, y, w, l, gate="top"):
     from p+ diffusion (licon.9 with psdm.5a in Magic).
     """
     length = 2 * SD + l
-    rect(cell, "diff", x, y, x + length, y + w)
-    rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
-    if kind == "p":
-        rect(cell, "nwell", x - 0.2, y - 0.2, x + length + 0.2, y + w + 0.2)
+    active(cell, kind, x, y, length, w)
 
     source_x, drain_x = x + 0.165, x + length - 0.165
     low, high = contact_column(cell, source_x, y, w)
@@ -131,11 +145,7 @@ def mos(cell, kind, x, y, w, l, gate="top"):
     rect(cell, "poly", x + SD, edge, x + SD + l, pad_near)
     rect(cell, "poly", centre - pad / 2, pad_near, centre + pad / 2, pad_far)
     contact_y = (pad_near + pad_far) / 2
-    rect(cell, "licon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
-    rect(cell, "npc", centre - 0.19, contact_y - 0.19, centre + 0.19, contact_y + 0.19)
-    rect(cell, "li", centre - 0.125, contact_y - 0.165, centre + 0.125, contact_y + 0.165)
-    rect(cell, "mcon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
-    rect(cell, "m1", centre - 0.145, contact_y - 0.175, centre + 0.145, contact_y + 0.175)
+    poly_contact(cell, centre, contact_y)
     return {"s": (source_x, low, high), "d": (drain_x, low, high), "g": (centre, contact_y),
             "box": (x, y, x + length, y + w)}
 
@@ -146,10 +156,7 @@ def fingers(cell, kind, x, y, w, l, count):
     columns as lists, the gate pad centre and the diffusion box."""
     pitch = l + 0.39
     length = 0.33 + count * pitch
-    rect(cell, "diff", x, y, x + length, y + w)
-    rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
-    if kind == "p":
-        rect(cell, "nwell", x - 0.2, y - 0.2, x + length + 0.2, y + w + 0.2)
+    active(cell, kind, x, y, length, w)
 
     columns = []
     for index in range(count + 1):
@@ -163,11 +170,7 @@ def fingers(cell, kind, x, y, w, l, count):
         rect(cell, "poly", left, y - 0.13, left + l, bar_low)
     rect(cell, "poly", columns[0][0] + 0.195, bar_low, columns[-1][0] - 0.195, bar_high)
     centre, contact_y = (columns[0][0] + columns[-1][0]) / 2, (bar_low + bar_high) / 2
-    rect(cell, "licon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
-    rect(cell, "npc", centre - 0.19, contact_y - 0.19, centre + 0.19, contact_y + 0.19)
-    rect(cell, "li", centre - 0.125, contact_y - 0.165, centre + 0.125, contact_y + 0.165)
-    rect(cell, "mcon", centre - 0.085, contact_y - 0.085, centre + 0.085, contact_y + 0.085)
-    rect(cell, "m1", centre - 0.145, contact_y - 0.175, centre + 0.145, contact_y + 0.175)
+    poly_contact(cell, centre, contact_y)
     return {"s": columns[0::2], "d": columns[1::2], "g": (centre, contact_y), "box": (x, y, x + length, y + w)}
 
 
