@@ -84,10 +84,18 @@ module burst_sequencer (
     logic       armed;
     logic       trigger;
 
-    // start is sampled on the rising edge with no synchronizer, so it must meet setup and hold
-    // there. The warm-up begins at the next rising edge, 5 ns after the one that sees start
-    // high, and frame 0 100 ns after that.
-    assign trigger = (phase == IDLE || phase == FINISHED) && start && armed;
+    // start may come from off the macro at any time, so it passes two registers first. The
+    // warm-up begins three rising edges after the first that sees start high, and frame 0
+    // 100 ns after that.
+    logic [1:0] start_sync;
+    logic       start_seen;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) start_sync <= 2'b00;
+        else          start_sync <= {start_sync[0], start};
+
+    assign start_seen = start_sync[1];
+    assign trigger    = (phase == IDLE || phase == FINISHED) && start_seen && armed;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -126,9 +134,9 @@ module burst_sequencer (
 
     // A level on start runs one burst only, so it must be seen low before the next.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)     armed <= 1'b1;
-        else if (trigger) armed <= 1'b0;
-        else if (!start)  armed <= 1'b1;
+        if (!reset_n)         armed <= 1'b1;
+        else if (trigger)     armed <= 1'b0;
+        else if (!start_seen) armed <= 1'b1;
 
     // LEVELS IN ONE 2.5 NS STEP
     // step is the half-cycle within the frame or cell (0 to 19, or 0 to 49).

@@ -104,7 +104,7 @@ module tb_burst_sequencer;
         @(posedge clk) #1 start = 1'b1;
         @(posedge clk) start_edge = $realtime;
         wait (t0 >= 0);
-        if (t0 - start_edge != 5.0) fail($sformatf("the burst began %0.1f ns after the edge that saw start", t0 - start_edge));
+        if (t0 - start_edge != 15.0) fail($sformatf("the burst began %0.1f ns after the edge that saw start", t0 - start_edge));
 
         // sample the middle of every step
         #(STEP / 2);
@@ -122,6 +122,7 @@ module tb_burst_sequencer;
 
         check_gaps();
         check_restart();
+        check_start_phases();
 
         $display("failures = %0d", failures);
         $finish;
@@ -195,7 +196,7 @@ module tb_burst_sequencer;
         start = 1'b0;
         @(posedge clk) #1 start = 1'b1;
         @(posedge clk) #1 start = 1'b0;
-        #10;
+        #25;
         if (!busy || done) fail("a pulse on start after done began no burst");
 
         #300 rst_n = 1'b0;
@@ -204,6 +205,34 @@ module tb_burst_sequencer;
         #20 rst_n = 1'b1;
         #100;
         if (word !== IDLE_WORD) fail($sformatf("levels %h after reset released", word));
+    endtask
+
+    // START AT ANY PHASE OF THE CLOCK
+    // Through the two-register synchronizer the burst must begin 15 to 20 ns after start
+    // rises, wherever start falls against the clock, and the burst must run as usual.
+    task automatic check_start_phases();
+        real     offsets [0:5] = '{0.0, 0.01, 1.3, 2.5, 3.7, 4.99};
+        real     probes [0:2] = '{1.25, 21.25, 48.75};      // reset, transfer and the write of cell 0
+        realtime raised;
+        realtime began;
+
+        foreach (offsets[i]) begin
+            start = 1'b0;
+            rst_n = 1'b0;
+            #20 rst_n = 1'b1;
+            #50;
+            @(posedge clk) #(offsets[i]) start = 1'b1;
+            raised = $realtime;
+            @(posedge busy) began = $realtime;
+            if (began - raised < 15.0 || began - raised > 20.0)
+                fail($sformatf("start %0.2f ns after an edge began the burst %0.2f ns later", offsets[i], began - raised));
+            foreach (probes[j]) begin
+                #(probes[j] - (j == 0 ? -PRE : probes[j - 1]));
+                if (word !== expected(probes[j]))
+                    fail($sformatf("levels %h at %0.2f ns of frame 0 after start at %0.2f ns", word, probes[j], offsets[i]));
+            end
+        end
+        start = 1'b0;
     endtask
 
 endmodule

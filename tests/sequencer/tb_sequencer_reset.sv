@@ -34,6 +34,10 @@ module tb_sequencer_reset;
         start = 1'b0;
         @(negedge clk) rst_n = 1'b1;
         repeat (16) #2.5 check("after reset");
+
+        // start from off the macro, away from both edges
+        #1.3 start = 1'b1;
+        repeat (32) #2.5 check("after start");
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end
