@@ -10,14 +10,14 @@ RESET_TB := build/tests/tb_sequencer_reset.vvp
 
 GDS := $(addprefix build/gds/,passive_amp.gds cds_stage.gds memory_bank.gds)
 
-.PHONY: all burst test pytest sequencer-tb signoff tables clean gds plots
+.PHONY: all burst test pytest sequencer-tb signoff tables clean gds plots datasheet
 
 all: build/deps.stamp $(IMAGE) $(SEQUENCER_TB) $(RESET_TB) gds
 
 # PYTHON PACKAGES
-build/deps.stamp: pyproject.toml
+build/deps.stamp: pyproject.toml Makefile
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet numpy pytest gdstk
+	$(PYTHON) -m pip install --quiet numpy pytest gdstk matplotlib
 	touch $@
 
 # SEQUENCER
@@ -55,14 +55,6 @@ burst: all
 	signoff sim signoff/ascura.toml burst --corner tt
 	@grep -h "^frame" build/signoff/ascura.sim.burst/spec/burst/tt/command.log
 
-# NOISE TERMS
-# Outside CI, on the schematic at tt, for the noise table in doc/design_notes.rst.
-NOISE_BENCHES := noise_vpre noise_vbn noise_sf1 noise_cds noise_write noise_read
-
-.PHONY: noise
-noise: all
-	signoff sim noise/noise.toml $(NOISE_BENCHES) --corner tt -j 6 --out build/noise-terms
-
 # CROSSINGS
 # Outside CI. With CROSSINGS_BENCHES set, signoff sim runs only those benches, and the
 # report lists the rows of the others as not run.
@@ -89,6 +81,23 @@ crossings: build/deps.stamp $(if $(CROSSINGS_SEQUENCED),$(IMAGE))
 	$(PYTHON) crossings/report.py --run $$folder --command "$$command" \
 		--commit $$commit --changed $$changed $$benches || exit 1; \
 	exit $$status
+
+# SEQUENCER LAYOUT
+# The routed sequencer in build/flow and its picture in doc/. CI routes it again inside the
+# sequencer_flow bench.
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+	klayout -zz -r flow/plot.py -rd gds=build/flow/results/sky130hd/burst_sequencer/base/6_final.gds -rd png=doc/sequencer_routed.png
+
+# DATASHEET
+# Tables and plots from the run folders that make signoff leaves in build/signoff, so it must
+# follow make signoff on a clean tree of the same commit.
+DATASHEET_COMMAND ?= make signoff
+
+datasheet: build/deps.stamp
+	@commit=$$(git rev-parse HEAD) || exit 1; \
+	$(PYTHON) doc/datasheet_figures.py --commit $$commit --command "$(DATASHEET_COMMAND)"
 
 # CI
 pytest: build/deps.stamp

@@ -6,6 +6,7 @@ FLUSH = 20                   # steps of the flush frame before frame 0, which wr
 WARM_UP = 20                 # steps of bias before the flush frame, with FD held in reset
 BURST_END = 328              # steps, readout starts at 820 ns
 CELL_SLOT = 50               # steps, 125 ns
+SHARE = 0.47                 # decode weight, C_cell / (C_cell + C_bus) of the drawn bank (tt, extracted)
 
 # Active windows within frame k, in steps from the frame start
 WINDOWS = {

@@ -83,3 +83,65 @@ def extracted_blocks(netlist, blocks=DRAWN):
     if missing:
         raise ValueError(f"{netlist}: no subcircuit {', '.join(missing)}")
     return [block for block in blocks if any(word.startswith("c") for word in bodies[block])]
+
+
+def _subcircuit(text, block):
+    """Element lines of one subcircuit, with continuation lines joined."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        raw = raw.split(";")[0]
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == block
+            continue
+        if keyword == ".ends":
+            if inside:
+                return lines
+            continue
+        if inside:
+            if keyword == "+" and lines:
+                lines[-1] += " " + raw.strip()[1:]
+            else:
+                lines.append(raw.strip())
+    raise ValueError(f"no subcircuit {block}")
+
+
+def _devices(lines):
+    """Transistors as {instance: (model, nets, w, l)}, lower case."""
+    devices = {}
+    for line in lines:
+        words = line.lower().split()
+        if not words[0].startswith("x"):
+            continue
+        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__") and "fet" in word), None)
+        if model is None:
+            continue
+        drain, gate, source, bulk = words[1:5]
+        nets = (tuple(sorted((drain, source))), gate, bulk)   # extraction may swap drain and source
+        size = dict(word.split("=", 1) for word in words if "=" in word)
+        devices[words[0]] = (model, nets, round(float(size["w"]), 3), round(float(size["l"]), 3))
+    return devices
+
+
+def device_names(schematic, netlist, block):
+    """Instances in netlist of each transistor of block's schematic, matched by model,
+    terminals and size. Extraction renumbers devices but keeps the labelled nets, and a
+    device drawn as fingers is matched by their summed width."""
+    wanted = _devices(_subcircuit(Path(schematic).read_text(), block))
+    found = _devices(_subcircuit(Path(netlist).read_text(), block))
+    names, used = {}, set()
+    for name, (model, nets, width, length) in sorted(wanted.items()):
+        free = sorted(other for other in found if other not in used)
+        whole = [other for other in free if found[other] == (model, nets, width, length)]
+        fingers = [other for other in free if found[other][:2] == (model, nets) and found[other][3] == length]
+        if whole:
+            names[name] = whole[:1]
+        elif fingers and abs(sum(found[other][2] for other in fingers) - width) < 1e-3:
+            names[name] = fingers
+        else:
+            raise ValueError(f"{netlist}: no transistor of {block} matches {name} ({model} {nets} W={width} L={length})")
+        used.update(names[name])
+    return names

@@ -14,7 +14,7 @@ Vcol col 0 1.2
 * Two frames: the first leaves g boosted, as every frame before it does, and the
 * second is measured. The step falls during its transfer, 70 to 80 ns.
 Vin ind 0 pwl(0 1.1 70n 1.1 80n {1.1-dstep})
-Rin ind in 5k
+Rin ind in 3.3k  ; 1/gm of SF1 at 25 uA
 Cin in 0 2f
 
 * CONTROLS, KIT BUFFERS

@@ -7,13 +7,13 @@ passive amplifier gain on its own layout, sampled through the CDS stage's switch
 Vdd vdd 0 {vdd}
 
 * CDS FOLLOWER OUTPUT
-* A source behind the follower's output resistance (1/gm near 4.4 kOhm at 15 uA) stands in
+* A source behind the follower's output resistance (1/gm near 2.4 kOhm at 25 uA) stands in
 * for cds_stage, so that only this block's layout is judged. Two frames: the first leaves g
 * boosted, as every frame before it does, and the second is measured. The level falls by
 * dstep during its transfer, 70 to 80 ns. XMsa and XMwf are copies of the sample switch in
 * spice/cds_stage.spice and the write follower in spice/memory_bank.spice and must follow them.
 Vfo fod 0 pwl(0 0.89 70n 0.89 80n {0.89-dstep})
-Rfo fod fo 4.4k
+Rfo fod fo 2.4k
 XMsa g sample fo fo sky130_fd_pr__nfet_01v8 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WRITE FOLLOWER LOAD

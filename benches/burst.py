@@ -22,7 +22,6 @@ RESET_AT = 23e-9
 RELEASED_AT = 42e-9
 SHARED_AT = 117e-9           # cell 15 is read 1999.5 ns after its switch opens
 SETTLE_WINDOW = 10e-9
-SHARE = 0.47                 # C_cell / (C_cell + C_bus) of the drawn bank (tt, extracted)
 MIN_SPACING = 0.01           # V between levels after the decode, below which the chain is dead
 
 COLUMN, BUS = "v(col)", "v(xp.xmem.bus)"
@@ -84,7 +83,7 @@ def main():
     cells = np.array([at(node, start + SHARED_AT) for node, start in zip(CELLS, starts)])
 
     # light lowers the cell, so the decode is negated to rise with the written level
-    readback = -measure.shared_level(reset, released, shared, SHARE)
+    readback = -measure.shared_level(reset, released, shared, frames.SHARE)
     ok, decoded, errors = measure.decode_levels(readback, PATTERN, levels=4, min_spacing=MIN_SPACING)
     for cell in range(16):
         print(f"frame{cell}: written {PATTERN[cell]} stored {stored[cell] * 1000:.1f} mV "

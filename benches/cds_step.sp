@@ -16,7 +16,7 @@ Cvpre vpre 0 100f
 * INPUT, SF1 OUTPUT THROUGH ITS OUTPUT RESISTANCE
 * A 40 mV fall at 40 ns and the same rise at 140 ns.
 Vin ind 0 pwl(0 1.1 40n 1.1 40.2n 1.06 140n 1.06 140.2n 1.1)
-Rin ind in 5k
+Rin ind in 3.3k  ; 1/gm of SF1 at 25 uA
 Cin in 0 2f
 
 * CONTROLS, KIT BUFFERS

@@ -137,110 +137,128 @@ Write follower too far from its tap
 Noise
 -----
 
-Noise table at FD
-   The model is not built yet, so the noise at FD (27 C) is estimated here by hand. Circuit
-   terms come from the .noise decks of ``noise/noise.toml`` (``make noise``, schematic, tt),
-   each integrated from 1 kHz, the burst repetition rate assumed, up to 10 GHz. The kTC terms
-   use the capacitances that those decks measure. Every term is referred to FD through the
-   gains that ``store`` measures on the extracted core at tt in ``signoff run
-   signoff/ascura.toml`` (FD to the held g 0.806, FD to memory 1.60), and the read terms
-   through the deck's bus-to-column gain (0.744) and the share ratio that ``burst`` prints
-   (0.462). vpre and vbn share the reference's noise and partly cancel, so they are one term
-   (alone they are 275 and 171 uV at FD).
+The noise model
+   ``ascura/model.py`` holds one function a term of equations (8) to (10) of the reference,
+   with the X divider in the gains. ``benches/model.py`` takes every parameter from block
+   runs at its own corner through the extracted blocks: the .noise decks of
+   ``benches/noise`` (device names are found in the extracted netlist by their labelled
+   nets), operating points for gm and the switch resistances, capacitance probes on X, g,
+   the cell and the bus, the amplifier bench with cell 0 written as in a burst, and a graded
+   16-frame burst of the whole pixel for the transistors' stored-frame gain. The follower
+   terms are taken from .noise, because the equations with gamma 2/3 give about half of it
+   (the CDS follower 109 against 233 uV at FD); both are printed. Figures below are from the
+   ``model`` bench at tt in ``make signoff`` on COMMIT.
 
    .. list-table::
       :header-rows: 1
-      :widths: 30 12 10 18 10 10 10
+      :widths: 14 40 10 12 12
 
       * - Term
-        - Node
+        - What it is
         - At node (uV)
-        - Band
         - Gain to FD
         - At FD (uV)
-        - Budget (uV)
-      * - CDS clamp kTC
-        - X, 136.3 fF
-        - 174
-        - kT/C
-        - 0.814
-        - 214
-        - 220
-      * - Sampling kTC
-        - g, 88.1 fF
-        - 217
-        - kT/C
-        - 0.806
-        - 269
-        - 300
-      * - Memory kTC
-        - cell, 20.4 fF
-        - 451
-        - kT/C
-        - 1.600
-        - 282
-        - 270
-      * - SF1 and its sink, clamp release and sample
-        - g
-        - 235
-        - 1 kHz to 10 GHz
-        - 0.806
-        - 292
-        - 190
-      * - CDS follower and its sink
-        - g
+      * - cds_rst
+        - clamp kT/C on X (120 fF), equation (9)
+        - 186 (X)
+        - 0.836
+        - 222
+      * - cds_samp
+        - sample switch's part of kT/C on g (94.5 fF), equation (9)
+        - 187 (g)
+        - 0.828
         - 226
-        - 1 kHz to 10 GHz
-        - 0.806
-        - 281
-        - 150
-      * - Write follower and its sink
-        - cell
-        - 186
-        - 1 kHz to 10 GHz
-        - 1.600
-        - 116
-        - 80
-      * - vpre and vbn together
-        - cell
-        - 398
-        - 1 kHz to 10 GHz
-        - 1.600
-        - 249
-        - 200 (120 and 80)
-      * - Read follower and column source, decoded
-        - col
-        - 112
-        - 1 kHz to 10 GHz
-        - 0.550
-        - 204
-        - 130
-      * - Cell switch while sharing, decoded
-        - col
-        - 45
-        - 1 kHz to 10 GHz
-        - 0.550
-        - 82
-        - none
-      * - Bus reset residue
-        - bus
-        - 14
-        - kT/C of 23 fF times 0.02, and the live A sample
-        - 0.739
-        - 19
-        - 40
-      * - Total (root sum of squares)
+      * - pix_sf
+        - SF1 and its sink at clamp release and sample, .noise
+        - 251 (g)
+        - 0.828
+        - 303
+      * - cds_sf
+        - CDS follower and its sink, .noise
+        - 193 (g)
+        - 0.828
+        - 233
+      * - mem
+        - cell and bus switches' part of kT/C on the cell, equation (8)
+        - 427 (cell)
+        - 1.820
+        - 235
+      * - mem_sf
+        - write follower and its sink, .noise
+        - 133 (cell)
+        - 1.820
+        - 73
+      * - mem_rst
+        - bus reset kT/C left by the decode, equation (8)
+        - 66 (cell)
+        - 1.820
+        - 36
+      * - bias
+        - vpre and vbn together, .noise
+        - 420 (cell)
+        - 1.820
+        - 231
+      * - column_sf
+        - read follower and column source after the decode, .noise
+        - 361 (cell)
+        - 1.820
+        - 198
+      * - share_switch
+        - cell switch while it shares, after the decode, .noise
+        - 110 (cell)
+        - 1.820
+        - 61
+      * - bus_live
+        - bus reset switch during sample A, .noise
+        - 39 (cell)
+        - 1.820
+        - 21
+      * - Total
+        - root sum of squares, 1 kHz to 10 GHz
         -
         -
-        -
-        -
-        - 697
-        - 562 (limit 600)
+        - 636
 
-   The estimate is about 700 uV against the 600 uV row. The two followers, vpre and vbn, and
-   the read path are each well over their share of the budget, and the three kTC terms alone
-   are 444 uV. The noise row stays open until the model is built and the circuit is changed
-   where it shows the need.
+   The three kT/C terms come to 396 uV. They are set by the specification's capacitors
+   (100 fF coupling, 75 fF sampling, 20 fF cells) and by the FD-to-memory gain, which is
+   1.90 at ff against its limit of 2.0. The rest must fit in 450 uV and is 500 uV.
+
+   The model's share ratio comes from capacitance probes at 100 kHz (0.397), while the
+   burst's read-back against its stored levels gives about 0.45. The lower figure refers the
+   read terms to FD about 12 % high, and it is kept because it is the model's own block run.
+
+Noise over the row (three attempts)
+   The model first gave 726 uV for the design of commit 00074ae. Each attempt below was run
+   with ``signoff sim`` at the corners named.
+
+   - Followers at 25 uA. SF1 (W=5) and the CDS follower (W=10) got five 5 uA sink units
+     each, and the X divider fell from 34 to 13 fF, so the front gain rose from 0.72 to 0.83
+     and every term after X falls by that ratio. 726 to 636 uV at tt, and burst power 147 to
+     187 uW. Kept.
+   - SF1 output filter. 420 fF of MIM on SF1's output took pix_sf from 303 to 190 uV and the
+     total to 591 uV, but store at ff gave a 13.3 mV step error and 10 mV of lag. SF1's output
+     still rises for several ns after the 2.5 ns FD reset, and through SF1's gate capacitance
+     it lifts the floating FD by an amount that depends on the previous frame (45 mV after a
+     full-scale frame). A longer reset would cut the 15 ns of reset tracking. Not kept.
+   - Quieter reference core. The beta multiplier's nfets at W=32 instead of 8 halve the 1/f
+     noise that the vpre replica turns into vpre noise. The bias term fell from 242 to 198 uV
+     and the total to 599 uV, but the bias current's temperature coefficient moved, and the
+     trimmed error over 0 to 70 C reached 27 % at tt. Not kept.
+   - A sample switch of W=1.5 band-limits the CDS follower on g (233 to 215 uV) but left
+     1.08 mV of lag at ss. Not kept.
+
+   - Two smaller tries at tt moved the total little: the clamp at L=0.2 (slower release,
+     634 uV) and the CDS follower at W=20 with its replica at the same current density, for
+     half its 1/f noise (639 uV, as SF1's term on g grew). Not kept.
+
+   More follower current is the remaining lever, and the burst power row leaves 13 uW for it.
+   The noise row stays in ``signoff/pending`` with 636 uV.
+
+CDS follower sink
+   The plan asked for sinks under 0.3 of the followers' gm. The shared 5 uA units give 0.39
+   (CDS follower) and 0.31 (write follower). The model puts the CDS follower's sinks at 99 of
+   193 uV on g, so a sink at half the gm would take the total from 636 to about 630 uV. It
+   would need its own bias line, and the units stay shared.
 
 vpre over its budget (three attempts)
    - A 4 MOhm and 2 pF filter on the replica took vpre from 416 to 224 uV at vpre. 172 uV of
@@ -252,8 +270,7 @@ vpre over its budget (three attempts)
    - Ordinary 4 MOhm filters on both and 2 pF on vpre gave 207 uV. Not kept, because the gain
      over the first filter was small for 3 pF more.
 
-   The fix is a quieter reference core or a replica whose level shift does not carry the
-   reference current. vpre_noise stays in ``signoff/pending``.
+   vpre is now counted in the noise row's term bias and has no row of its own.
 
 Other noise attempts
    - 100 fF on SF1's output and on fo took those terms from 235 to 198 uV and from 226 to
@@ -264,6 +281,14 @@ Other noise attempts
    - The column source gate filter and the smaller bus capacitor (share ratio 0.34 to 0.46)
      took the read path from 435 to about 200 uV at FD, and the 4 pF on vbn took vbn from 270
      to 219 uV at vbn. Both are kept.
+
+Model bench
+   - The .noise decks name devices, and extraction renumbers them. The bench finds each
+     schematic device in the extracted netlist by model, size and labelled nets, with the
+     drain and source in either order and a wide device matched by its fingers.
+   - The bus capacitance was first probed at 10 MHz (share ratio 0.392) and is probed at
+     100 kHz now, where the column follows the bus as it does while a cell shares (0.397).
+     Neither explains the 0.45 that the burst's read-back gives, which is still open.
 
 Column bias
 -----------
@@ -307,3 +332,18 @@ Slow co-simulation
    The first run of the sequencer drive took 2.5 minutes. A 1 ns maximum step and a digital
    clock source in place of an analog pulse through a bridge bring a burst with readout to
    about 2 minutes with the whole pixel.
+
+start from off the macro
+   start was sampled by the burst logic directly and had to meet setup and hold at the
+   rising edge. It now passes two registers first, so a trigger can arrive at any time and
+   the burst begins 15 to 20 ns after it. The testbench raises start at six phases of the
+   clock, on both edges among them, and the burst bench allows for the two registers.
+
+Routed sequencer
+   - With the flow's adder map, the half adders sat in the decode paths and the first run
+     missed setup at the slow corner by 0.24 ns. The counters are now left to ABC.
+   - Left to itself, the flow's port buffering chose a delay cell, which added 0.5 ns to
+     every output at the slow corner. The ports are buffered with buf_4.
+   - An output delay of 1.0 ns on both edges could not be met, because clock to output alone
+     is about 1.2 ns at the slow corner for the set-type output registers. 0.5 ns is used,
+     so an output settles within 2.0 ns and 0.5 ns of each step is left for its line buffer.

@@ -5,8 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through the plan by reading and arithmetic, and the plan was fixed for every
 finding. A second reading of the plan raised five more cases (S1 to S5), which were checked
 here by the shortest simulation that shows each. The table keeps each finding, the fix, and
-the bench, test or run of this project that covers it. A cover marked *later* is not built
-yet and is listed in ``signoff/pending``. A third table keeps the review of the first cut
+the bench, test or run of this project that covers it. A third table keeps the review of the first cut
 (Q1 to Q15).
 
 First review
@@ -61,13 +60,17 @@ First review
      - serious
      - followers in their own p-wells, X under 5 fF, weak sinks, write follower noise from
        .noise with the switch in place
-     - ``model`` noise_uv and its term table *later*
+     - ``model`` noise_uv and its term table at tt (row noise, still unmet at 636 uV and
+       listed in ``signoff/pending``). The sinks are at 0.39 of the followers' gm, not 0.3;
+       the model puts them at 26 % of the CDS follower term, and the note on the sink in
+       ``doc/design_notes.rst`` says why they were kept.
    * - R7
      - Write-switch injection adds about 10 % of gain, so a model built from a run with the
        switch closed misses model_gain.
      - serious
      - G 2.3 at tt, FD to memory 1.74, model gain from a run that opens the switch
-     - ``store`` and ``amp`` at every corner; ``model`` gain_error_pct *later*
+     - ``store`` and ``amp`` at every corner; ``model`` gain_error_pct at every corner
+       (row model_gain), whose write gain comes from a run that opens the cell switch
    * - R8
      - Readout started while frame 15 was still being written, so cell 15 was lost.
      - serious
@@ -123,9 +126,10 @@ Second reading
        capacitance. About 213 uV at FD is left, and a model that drops the term passes at
        598 uV while the pixel misses 600 uV.
      - serious
-     - Not built yet. The rule (subtract the reference sample scaled by C_bus/(C_bus+C_cell),
-       and keep the residue of that factor's error) is written into the pending noise row.
-     - ``model`` noise_uv *later*
+     - Three-sample decode S - A - (1 - k)(R - A). The model keeps the bus reset kT/C times
+       the error of the decode's k against the share that its read run measures (term
+       mem_rst), and the bus reset switch's noise during sample A (term bus_live).
+     - ``model`` noise_uv, terms mem_rst and bus_live
    * - S2
      - With its body at gnd, the nfet sample switch has no overdrive at the dark level at ss,
        so g cannot settle after a light frame.
@@ -194,10 +198,10 @@ was run at five crossings. The findings and what was done here:
      - vpre (416 uV), vbn (272 uV) and the bus reset residue were left out of the noise
        budget, over a band nobody stated.
      - serious
-     - One .noise deck a term (``noise/noise.toml``, ``make noise``), each from 1 kHz up.
-       vpre is filtered below the band by pseudo-resistors on the replica and on the buffer's
-       current source: 51 uV at vpre.
-     - noise table in ``doc/design_notes.rst``; the model's noise row *later*
+     - One .noise deck a term (``benches/noise``), each from 1 kHz up, run by the ``model``
+       bench at every corner through the extracted blocks. vpre is filtered at 20 kHz; the
+       pseudo-resistor filter was not kept (``doc/design_notes.rst``).
+     - ``model`` noise_uv, term bias (vpre and vbn together)
    * - Q4
      - The benches loaded the column with 70 fF.
      - serious
@@ -259,8 +263,9 @@ was run at five crossings. The findings and what was done here:
    * - Q14
      - 600 uV at FD is about 46 e- with 9 fF of MIM on FD; a camera counts electrons.
      - minor
-     - Not done here: the datasheet will state conversion gain and noise in electrons
-     - datasheet *later*
+     - The ``model`` bench prints the conversion gain from the charge that the chain run draws
+       from FD (13.6 uV/e- at tt) and noise_e; the datasheet states both
+     - ``model`` conversion_gain_uv_per_e and noise_e; ``doc/datasheet.rst``
    * - Q15
      - A dark frame after a full-scale frame was stored about 4 mV off at ss.
      - serious

@@ -13,11 +13,11 @@ SIZES = {
     },
     "cds_stage": {
         "XCc": (6.92, 6.92),
-        "XCx": (4, 4),
+        "XCx": (2.75, 2.75),
         "XMcl": (0.42, 0.15),
-        "XMf": (6, 0.5),
+        "XMf": (10, 0.5),
         "XMen": (2, 0.15),
-        "XMs": (1, 2),          # XMs1 to XMs3
+        "XMs": (1, 2),          # XMs1 to XMs5
         "XMsa": (2, 1.5),
     },
     "memory_bank": {
@@ -341,11 +341,13 @@ def cds_stage():
     well_top = hole[3] + max(2.1, size["XMcl"][0] + 1.6)
     deep_well(cell, 0, 0, hole[2] + 1.03, well_top, hole)
     ring = tap(cell, "n", 0.3, 0.25, 0.6, 0.5)
+    upper = tap(cell, "n", 0.3, well_top - 0.75, 0.6, 0.5)     # keeps the clamp within 15 um of a well tap
+    vwire(cell, "m1", ring[0], ring[1], upper[1])
     vpre_y = well_top + 0.8
     clamp_y, sample_y = vpre_y + 0.6, vpre_y + 1.2
 
     # sink
-    latchup, enable, units, ground = sink(cell, hole[2] + 1.03 + 1.0, row, size, 3)
+    latchup, enable, units, ground = sink(cell, hole[2] + 1.03 + 1.0, row, size, 5)
 
     # capacitors, both top plates on X
     coupling_w, coupling_l = size["XCc"]

@@ -35,8 +35,8 @@ Iprobe_g 0 g dc 0 ac 0
 noise v(g) Vfd dec 100 1k 10g 1
 setplot noise1
 let cds = 0 * frequency
-foreach device xmf xmen xms1 xms2 xms3
-  let cds = cds + onoise.m.xcds.{$device}.msky130_fd_pr__nfet_01v8^2
+foreach device xcds.xmf xcds.xmen xcds.xms1 xcds.xms2 xcds.xms3 xcds.xms4 xcds.xms5
+  let cds = cds + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let switch = onoise.m.xcds.xmsa.msky130_fd_pr__nfet_01v8^2
 let cds_total = integ(cds)

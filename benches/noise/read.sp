@@ -78,18 +78,20 @@ op
 let read_gain = (v(col) - $column_low) / 0.01
 print read_gain
 
-* BUS AND CELL CAPACITANCE, SWITCHES OPEN, AT 10 MHZ
+* BUS AND CELL CAPACITANCE, SWITCHES OPEN, AT 100 KHZ
+* The column follows the bus at this frequency, as it does while a cell shares, so the read
+* follower's gate capacitance counts as the bus sees it then.
 alter vsel0 dc = 0
 alter @vshare[acmag] = 0
 alter @iprobe_bus[acmag] = 1
-ac lin 1 10meg 10meg
-let bus_cap_ff = 1e15 / (2 * pi * 1e7 * mag(v(xmem.bus)))
+ac lin 1 100k 100k
+let bus_cap_ff = 1e15 / (2 * pi * 1e5 * mag(v(xmem.bus)))
 set bus_cap_ff = "$&bus_cap_ff"
 print bus_cap_ff
 alter @iprobe_bus[acmag] = 0
 alter @iprobe_cell[acmag] = 1
-ac lin 1 10meg 10meg
-let cell_cap_ff = 1e15 / (2 * pi * 1e7 * mag(v(xmem.m0)))
+ac lin 1 100k 100k
+let cell_cap_ff = 1e15 / (2 * pi * 1e5 * mag(v(xmem.m0)))
 let share_k = cell_cap_ff / (cell_cap_ff + $bus_cap_ff)
 print cell_cap_ff share_k
 .endc

@@ -28,7 +28,7 @@ Rhold xcds.x vpre 1e10 noisy=0
 .control
 * clamp release at 17.5 ns to sample release at 40 ns
 let delay = 22.5e-9
-set sources = ( xmsf xmen xms1 xms2 xms3 )
+set sources = ( xmsf xmen xms1 xms2 xms3 xms4 xms5 )
 
 * SF1 AND ITS SINK, CLAMP OPEN
 noise v(sf) Vfd dec 100 1k 10g 1

@@ -25,8 +25,8 @@ Iprobe_cell 0 xmem.m0 dc 0 ac 0
 noise v(xmem.m0) Vg dec 100 1k 10g 1
 setplot noise1
 let follower = 0 * frequency
-foreach device xmwf xmen xms1 xms2 xms3 xms4
-  let follower = follower + onoise.m.xmem.{$device}.msky130_fd_pr__nfet_01v8^2
+foreach device xmem.xmwf xmem.xmen xmem.xms1 xmem.xms2 xmem.xms3 xmem.xms4
+  let follower = follower + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let switches = onoise.m.xmem.xmwr.msky130_fd_pr__nfet_01v8^2 + onoise.m.xmem.xmc0.msky130_fd_pr__nfet_01v8^2
 let follower_total = integ(follower)

@@ -1,0 +1,270 @@
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ascura import frames, measure, model, pixel_bench, tester
+from ascura.ngspice import includes, run_deck
+
+NOISE_DECKS = ROOT / "benches" / "noise"
+AMP_DECK = ROOT / "benches" / "amp.sp"
+SCHEMATICS = ROOT / "spice"
+BLOCKS = {"xcds": "cds_stage", "xmem": "memory_bank", "xamp": "passive_amp"}
+GAMMA = 2 / 3                # thermal noise coefficient of the equations, long-channel saturation
+FULL_SCALE = 2.4e-15         # C at level 3, about 0.4 V at the memory node
+LEVELS = [3 * frame / 15 for frame in range(16)]  # dark to full scale across the burst
+GAIN_FRAME = 8               # about half scale
+START = 120e-9               # frame 0, after the warm-up and flush frames
+ELECTRON = 1.602176634e-19
+CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
+NODES = ["v(fd)"] + CELLS
+DEVICE = re.compile(r"\b(xcds|xmem|xamp)\.(xm\w+)\b")
+
+
+# DECKS
+def temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{header} sets no temperature")
+    return float(match.group(1))
+
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise ValueError(f"expected one '{old}' in the deck, found {text.count(old)}")
+    return text.replace(old, new)
+
+
+def rename(text, names):
+    """Instance names of the schematic's devices replaced by those of netlist. A device drawn as
+    fingers becomes all of them, which only a foreach list can take."""
+    def swap(match):
+        prefix, device = match.groups()
+        found = names[prefix].get(device)
+        if found is None:
+            return match.group(0)
+        after = text[match.end():match.end() + 1]
+        if len(found) > 1 and after == ".":
+            raise ValueError(f"{prefix}.{device} is drawn as fingers and is named alone in the deck")
+        return " ".join(f"{prefix}.{name}" for name in found)
+    return DEVICE.sub(swap, text)
+
+
+def template(path, header, netlist, code, names, extra=()):
+    """A deck written for the schematic at code 8, run on netlist at the trim code, with
+    lines put at the start of its control section."""
+    lines = path.read_text().splitlines()[1:]
+    lines = [line for line in lines if not line.startswith(".param vdd=") and line.strip() != ".end"]
+    text = "\n".join(lines)
+    text = replace_once(text, "Xbias vdd 0 lo lo lo vdd ", "Xbias vdd 0 trim0 trim1 trim2 trim3 ")
+    text = replace_once(text, ".control\n", ".control\n" + "".join(f"{line}\n" for line in extra))
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4))
+    return includes(header, netlist) + trims + "\n" + rename(text, names)
+
+
+def operating_point(label, names, prefix, devices, quantity, kind="nfet"):
+    """Control lines that print the sum of one op quantity over devices of a block."""
+    terms = [f"@m.{prefix}.{name}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+             for device in devices for name in names[prefix][device]]
+    return [f"let {label} = {' + '.join(terms)}", f"print {label}"]
+
+
+# CHAIN
+def chain_deck(header, netlist, code):
+    burst_end = START + frames.STORED_AT + 1e-9
+    controls = frames.CONTROLS + ["bus_rst", "col_en"]
+    return "\n".join([
+        pixel_bench.preamble(header, netlist),
+        f".param t0={START:g} s=1 q={FULL_SCALE / 3:g}",
+        *pixel_bench.pixel(code),
+        "",
+        "* CONTROLS, KIT BUFFERS",
+        *pixel_bench.level_source([0] * 16),
+        *[frames.pwl(name) for name in frames.CONTROLS],
+        "Vbus_rst bus_rst_in 0 0",
+        "Vcol_en col_en_in 0 0",
+        *pixel_bench.buffers(controls),
+        "",
+        ".control",
+        f"save {' '.join(NODES)}",
+        f"tran 0.1n {burst_end:g}",
+        f"wrdata chain_dark.txt {' '.join(NODES)}",
+        *[f"alterparam l{k}={level:.6g}" for k, level in enumerate(LEVELS)],
+        "reset",
+        f"save {' '.join(NODES)}",
+        f"tran 0.1n {burst_end:g}",
+        f"wrdata chain_light.txt {' '.join(NODES)}",
+        ".endc",
+    ])
+
+
+def chain_steps(dark, light):
+    """FD step and memory step of every frame, light against dark."""
+    at = lambda run, node, time: float(np.interp(time, run["time"], run[node]))
+    fd_steps, memory_steps = [], []
+    for frame in range(16):
+        begin = START + frame * frames.FRAME * frames.STEP
+        drop = lambda run: at(run, "v(fd)", begin + frames.FD_BEFORE_TX) - at(run, "v(fd)", begin + frames.FD_AFTER_TX)
+        fd_steps.append(drop(light) - drop(dark))
+        stored = START + frames.STORED_AT
+        memory_steps.append(at(dark, CELLS[frame], stored) - at(light, CELLS[frame], stored))
+    return fd_steps, memory_steps
+
+
+# STAGE GAINS
+def stage_deck(header, netlist, code):
+    """The amplifier bench with cell 0 written in its second frame, as in a burst: sel0 rises
+    with the boost and falls a step before dep_n, so the write gain has the switch opened."""
+    text = template(AMP_DECK, header, netlist, code, {prefix: {} for prefix in BLOCKS})
+    text = replace_once(text, "Xmem vdd 0 g lo ", "Xmem vdd 0 g sel0 ")
+    text = replace_once(text, "95n {vdd} 95.1n 0)", "95n {vdd} 95.1n 0 115n 0 115.1n {vdd})")
+    text = replace_once(text, "Xb4 dep_in 0 0 vdd vdd dep_n sky130_fd_sc_hd__buf_2",
+                        "Xb4 dep_in 0 0 vdd vdd dep_n sky130_fd_sc_hd__buf_2\n"
+                        "Vsel sel_in 0 pwl(0 0 95n 0 95.1n {vdd} 112.5n {vdd} 112.6n 0)\n"
+                        "Xb5 sel_in 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2")
+    text = text.replace("tran 0.05n 112n", "tran 0.05n 125n")
+    text = replace_once(text, "meas tran g2_dark find v(g) at=110n",
+                        "meas tran g2_dark find v(g) at=110n\nmeas tran cell_dark find v(xmem.m0) at=122n")
+    text = replace_once(text, "meas tran g2_light find v(g) at=110n",
+                        "meas tran g2_light find v(g) at=110n\nmeas tran cell_light find v(xmem.m0) at=122n")
+    text = replace_once(text, "print gain g1_step_mv",
+                        "let write_gain = (tran1.cell_dark - cell_light) / (tran1.g2_dark - g2_light)\n"
+                        "print gain g1_step_mv write_gain")
+    return text
+
+
+# TERMS
+def terms(figures, temp_c):
+    """Noise power at FD of every term, with where it comes from and the node it is taken at."""
+    f = figures
+    a_x, a_g = f["x_gain"], f["front_gain"]
+    a_mem = model.stored_gain(a_g, f["gain"], f["write_gain"])
+    to_cell = f["read_gain"] * f["share_k"]
+    c_x, c_g, c_mem, c_bus = (f[name] * 1e-15 for name in ("x_cap_ff", "g_cap_ff", "cell_cap_ff", "bus_cap_ff"))
+    residue = abs(frames.SHARE - f["share_k"]) / (1 - f["share_k"])
+    cds_source = 1 / (f["cds_gm"] + f["cds_gds"] + f["cds_sink_gds"])
+    write_source = 1 / (f["write_gm"] + f["write_gds"] + f["write_sink_gds"])
+    write_switch = 1 / f["write_switch_gds"] + 1 / f["cell_switch_gds"]
+    rows = [
+        ("cds_rst", "X", model.cds_rst(c_x, a_x, temp_c) * a_x**2, a_x, "equation (9), clamp kT/C on X"),
+        ("cds_samp", "g", model.cds_samp(c_g, 1, temp_c, 1 / f["sample_switch_gds"], cds_source), a_g,
+         "equation (9), sample switch part of kT/C on g"),
+        ("pix_sf", "g", (f["sf1_noise_uv"] * 1e-6) ** 2, a_g, ".noise, SF1 at clamp release and sample"),
+        ("cds_sf", "g", (f["cds_noise_uv"] * 1e-6) ** 2, a_g, ".noise, CDS follower and sink"),
+        ("mem", "cell", model.mem(c_mem, 1, temp_c, write_switch, write_source), a_mem,
+         "equation (8), cell and bus switch part of kT/C on the cell"),
+        ("mem_sf", "cell", (f["write_noise_uv"] * 1e-6) ** 2, a_mem, ".noise, write follower and sink"),
+        ("mem_rst", "cell", model.mem_rst(c_bus, c_mem, 1, residue, temp_c), a_mem,
+         "equation (8), bus reset kT/C left by the decode"),
+        ("bias", "cell", (f["bias_cell_uv"] * 1e-6) ** 2, a_mem, ".noise, vpre and vbn"),
+        ("column_sf", "cell", (f["read_noise_uv"] * 1e-6 / to_cell) ** 2, a_mem,
+         ".noise, read follower and column source after the decode"),
+        ("share_switch", "cell", (f["share_noise_uv"] * 1e-6 / to_cell) ** 2, a_mem,
+         ".noise, cell switch while sharing, after the decode"),
+        ("bus_live", "cell", (f["reset_live_uv"] * 1e-6 / to_cell) ** 2, a_mem,
+         ".noise, bus reset switch during sample A"),
+    ]
+    table = {}
+    for name, node, at_node, gain, source in rows:
+        table[name] = {"node": node, "at_node_uv": at_node**0.5 * 1e6, "gain_to_fd": gain,
+                       "at_fd": model.spectral(at_node**0.5, gain), "source": source}
+    return table
+
+
+def equations(figures, temp_c):
+    """Follower terms from equations (8) and (10) with the op's gm, to set beside .noise."""
+    f = figures
+    a_mem = model.stored_gain(f["front_gain"], f["gain"], f["write_gain"])
+    cds = model.cds_sf(f["cds_gm"], f["cds_sink_gm"], f["cds_gds"] + f["cds_sink_gds"], f["g_cap_ff"] * 1e-15,
+                       f["front_gain"], GAMMA, temp_c, 1 / f["sample_switch_gds"])
+    write = model.mem_sf(f["write_gm"], f["write_sink_gm"], f["write_gds"] + f["write_sink_gds"],
+                         f["cell_cap_ff"] * 1e-15, f["bus_cap_ff"] * 1e-15, a_mem, GAMMA, temp_c)
+    return {"cds_sf": cds**0.5 * 1e6, "mem_sf": write**0.5 * 1e6}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temp_c = temperature(header)
+    print(f"extracted_blocks = {len(pixel_bench.extracted_blocks(netlist))}")
+    code = tester.search(header, netlist, folder)
+    print(f"trim_code = {code}")
+    names = {prefix: pixel_bench.device_names(SCHEMATICS / f"{block}.spice", netlist, block)
+             for prefix, block in BLOCKS.items()}
+    sinks = lambda prefix: sorted(device for device in names[prefix] if re.fullmatch(r"xms\d+", device))
+
+    # NOISE AND SMALL-SIGNAL RUNS
+    cds_op = (operating_point("cds_gm", names, "xcds", ["xmf"], "gm")
+              + operating_point("cds_gds", names, "xcds", ["xmf"], "gds")
+              + operating_point("cds_sink_gm", names, "xcds", sinks("xcds"), "gm")
+              + operating_point("cds_sink_gds", names, "xcds", sinks("xcds"), "gds")
+              + operating_point("sample_switch_gds", names, "xcds", ["xmsa"], "gds"))
+    write_op = (operating_point("write_gm", names, "xmem", ["xmwf"], "gm")
+                + operating_point("write_gds", names, "xmem", ["xmwf"], "gds")
+                + operating_point("write_sink_gm", names, "xmem", sinks("xmem"), "gm")
+                + operating_point("write_sink_gds", names, "xmem", sinks("xmem"), "gds")
+                + operating_point("write_switch_gds", names, "xmem", ["xmwr"], "gds")
+                + operating_point("cell_switch_gds", names, "xmem", ["xmc0"], "gds"))
+    figures = {}
+    stages = run_deck(stage_deck(header, netlist, code), folder, "stages", expect=["gain", "write_gain"])
+    figures.update(stages)
+    runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": ()}
+    for deck, extra in runs.items():
+        text = template(NOISE_DECKS / f"{deck}.sp", header, netlist, code, names, extra)
+        if deck == "vbn":
+            text = replace_once(text, ".param boost=2.2 ", f".param boost={stages['gain']:.4g} ")
+        figures.update(run_deck(text, folder, f"noise_{deck}"))
+
+    # WHOLE CHAIN
+    run_deck(chain_deck(header, netlist, code), folder, "chain")
+    dark = measure.read_vectors(folder / "chain_dark.txt", NODES)
+    light = measure.read_vectors(folder / "chain_light.txt", NODES)
+    fd_steps, memory_steps = chain_steps(dark, light)
+    with open(folder / "transfer.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["fd_step_mv", "memory_step_mv"])
+        for fd_step, memory_step in zip(fd_steps, memory_steps):
+            writer.writerow([f"{fd_step * 1000:.5g}", f"{memory_step * 1000:.5g}"])
+
+    # CONVERSION GAIN
+    # from the charge that the photodiode model draws from FD in frame 8
+    charge = FULL_SCALE / 3 * LEVELS[GAIN_FRAME]
+    conversion_gain = fd_steps[GAIN_FRAME] / (charge / ELECTRON) * 1e6
+    print(f"conversion_gain_uv_per_e = {conversion_gain:.4g}")
+
+    # GAIN
+    transistors = measure.fd_gain(memory_steps[GAIN_FRAME], fd_steps[GAIN_FRAME])
+    stored = model.stored_gain(figures["front_gain"], figures["gain"], figures["write_gain"])
+    print(f"front_gain = {figures['front_gain']:.4g}")
+    print(f"amp_gain = {figures['gain']:.4g}")
+    print(f"write_gain = {figures['write_gain']:.4g}")
+    print(f"model_stored_gain = {stored:.4g}")
+    print(f"chain_stored_gain = {transistors:.4g}")
+    print(f"gain_error_pct = {model.gain_error_pct(stored, transistors):.4g}")
+
+    # NOISE
+    table = terms(figures, temp_c)
+    with open(folder / "terms.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["term", "node", "at_node_uv", "gain_to_fd", "at_fd_uv", "source"])
+        for name, row in table.items():
+            writer.writerow([name, row["node"], f"{row['at_node_uv']:.4g}", f"{row['gain_to_fd']:.4g}",
+                             f"{row['at_fd']**0.5 * 1e6:.4g}", row["source"]])
+    print(f"# noise at FD at {temp_c:g} C, an estimate from .noise plus kT/C terms")
+    for name, row in table.items():
+        print(f"# {name:13s} {row['node']:5s} {row['at_node_uv']:7.1f} uV  / {row['gain_to_fd']:.3f}"
+              f"  = {row['at_fd']**0.5 * 1e6:6.1f} uV at FD  ({row['source']})")
+    for name, value in equations(figures, temp_c).items():
+        print(f"# {name} by its equation with gamma {GAMMA:.2f}: {value:.1f} uV at FD")
+    noise = model.total_uv({name: row["at_fd"] for name, row in table.items()})
+    print(f"noise_uv = {noise:.4g}")
+    print(f"noise_e = {noise / conversion_gain:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,210 @@
+ascura datasheet
+================
+
+ascura is a burst-mode pixel hard macro on SKY130 (sky130A, 1.8 V devices). It captures 16
+frames at 20 Mfps into in-pixel analog memory and reads them out afterwards at 125 ns a cell.
+Correlated double sampling is done in the pixel by an AC-coupled clamp and sample stage, and
+a single nfet used as a voltage-dependent capacitor lifts the sampled signal by about 2.3
+before the 20 fF memory cells, so their kT/C noise is divided by the square of the gain in
+front of them. A SystemVerilog sequencer drives every control line, and a tester script trims
+the bias once per die.
+
+These notes give what a user of the macro needs: the pins, the timing, the operating
+conditions, and every row of the specification with its figure at each corner and its
+source. Only a run that ends ``SIGNOFF PASS`` is signed off; the pixel's own configuration
+ends ``SIGNOFF OPEN`` because the noise row is still unmet.
+
+Block diagram
+-------------
+
+::
+
+      pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
+      |    |    |               |        |            |   |              |
+  +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
+  | pixel_core      |sf | 100 fF MIM, 13 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | TX, pfet reset, |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
+  | 9 fF FD, SF1    |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
+  | in deep n-well  |   | sample switch          |   |              |   | reset to gnd, pfet read  |
+  +--------^--------+   +----^------------^------+   +--------------+   | follower (own n-well)    |
+           | vbn             | vpre       | vbn                         +----^----------------^----+
+           |                 |            |                                  | vbn            | column source
+  +--------+-----------------+------------+----------------------------------+----------------+---+
+  | column_bias: reference with start-up, 4-bit trim (0.70 + 0.04 code), vbn, pfet column source, |
+  | vpre replica and buffer                                                                       |
+  +-----------------------------------------------------------------------------------------------+
+  burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
+
+cds_stage, passive_amp and memory_bank are drawn, and their extracted netlists are simulated
+in every pixel bench. pixel_core and column_bias are simulated from their schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, gnd
+     - supply
+     - 1.71 to 1.89 V, one supply for every block
+   * - clk
+     - in
+     - sequencer clock, 200 MHz; both edges are used, so its duty cycle must be near 50 %
+   * - rst_n
+     - in
+     - asynchronous reset of the sequencer, active low, released through two registers
+   * - start
+     - in
+     - starts one burst and its readout; may come from off the macro at any time, and must be
+       seen low before the next burst
+   * - busy, done
+     - out
+     - busy from the warm-up to the last cell's readout; done after it
+   * - trim0 to trim3
+     - in
+     - bias trim code, static, set once per die by the tester at 27 C and 1.8 V
+   * - col
+     - out
+     - column line, loaded by 1 pF and sampled three times a cell by the column circuit
+
+The pixel's internal controls (fd_rst_n, tx, clamp_n, sample, inv, dep_n, sel0 to sel15,
+wr_en, bus_rst, bias_en, col_en) come from the sequencer through kit buffers
+(sky130_fd_sc_hd__buf_2).
+
+Timing
+------
+
+A burst starts 15 to 20 ns after start rises, with a 50 ns warm-up in which the followers are
+biased while FD is held in reset, and a flush frame that writes no cell. Frames 0 to 15 follow
+at 50 ns each. Readout starts 820 ns after frame 0 and gives each cell 125 ns, so cell 15 is
+read 2.0 us after it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Signal (active)
+     - Time in frame k
+     - Purpose
+   * - fd_rst_n low
+     - 0 to 2.5 ns
+     - FD reset
+   * - clamp_n low
+     - 0 to 17.5 ns
+     - X clamped to vpre, 15 ns of reset tracking
+   * - tx
+     - 20 to 30 ns
+     - charge transfer
+   * - inv
+     - 20 to 42.5 ns
+     - varactor channel inverted
+   * - sample
+     - 25 to 40 ns
+     - g follows the CDS follower
+   * - dep_n low
+     - 45 to 65 ns
+     - varactor emptied, g lifted by G
+   * - sel[k]
+     - 45 to 62.5 ns
+     - cell k written
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Readout, cell k
+     - Time in its 125 ns slot
+     - Purpose
+   * - bus_rst
+     - 0 to 25 ns
+     - bus reset to gnd
+   * - sample A
+     - 23 ns
+     - column during the reset
+   * - sample R
+     - 42 ns
+     - column after the reset opens
+   * - sel[k]
+     - 45 to 120 ns
+     - cell shares its charge with the bus
+   * - sample S
+     - 117 ns
+     - column after sharing
+
+The column circuit forms S - A - (1 - k)(R - A) with k = 0.47, which is k times the cell
+level with the bus reset charge and the read follower's Vsg taken out.
+
+Operating conditions
+--------------------
+
+- Supply 1.71 to 1.89 V, temperature 0 to 70 C. The corners are tt (1.8 V, 27 C), ss
+  (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C, both low).
+- Column load 1 pF. Burst power is 187 uW at tt.
+- The trim code is found at 27 C and 1.8 V and held at every other temperature and supply.
+- Between bursts FD is held in reset and X clamped, so both nodes sit at known levels.
+
+Results
+-------
+
+The table below is generated from the run folders of ``make signoff`` by
+``doc/datasheet_figures.py`` (``make datasheet``). The source of each figure is taken from
+the bench, because signoff's own table labels every pixel row "schematic".
+
+.. include:: datasheet_rows.rst
+
+Conversion gain and noise
+-------------------------
+
+The conversion gain at FD is 13.6 uV/e- at tt, from the charge that the ``model`` bench's
+whole-chain run draws from FD in frame 8 and the FD step it causes. The noise referred to FD
+is 636 uV rms at 27 C, which is 46.8 e-. It is an estimate from .noise plus kT/C terms,
+integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz, and it misses the
+600 uV row. The terms are in the plot below and in ``doc/design_notes.rst``, with the three
+attempts to meet the row.
+
+.. image:: datasheet_noise.png
+
+Bias spread
+-----------
+
+The column current is 20 uA at the target. Untrimmed, its error from target is 1.9 % at tt,
+9.0 % at ss and 14.7 % at ff, and its spread over 10 mismatch samples is 2.2 % (sigma/mean).
+Trimmed, the worst error over each corner's own conditions and 0 to 70 C at 1.71 and 1.89 V
+is at most 2.1 %, and the spread is 1.2 %.
+
+.. image:: datasheet_trim.png
+
+Main curves
+-----------
+
+A 16-frame burst with four light levels at tt, and its readout:
+
+.. image:: datasheet_burst.png
+
+FD-to-memory transfer at each corner, from the ``model`` bench's graded burst:
+
+.. image:: datasheet_transfer.png
+
+Layouts
+-------
+
+.. image:: layout_cds_stage.png
+
+.. image:: layout_passive_amp.png
+
+.. image:: layout_memory_bank.png
+
+The sequencer, routed on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``):
+
+.. image:: sequencer_routed.png
+
+Crossings
+---------
+
+Each block's shortest bench was run outside CI at nine crossings of process, supply,
+temperature and passives (``make crossings``). The record, with the commit it was run on, is
+``doc/crossings.rst``.

@@ -1,0 +1,181 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from ascura import model
+from ascura.pixel_bench import device_names
+
+CASES = Path(__file__).parent / "cases"
+KELVIN_300 = 300 - 273.15
+KTC_20FF_UV = 455.0          # sqrt(kT / 20 fF) at 300 K
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def uv(power):
+    return math.sqrt(power) * 1e6
+
+
+# TERMS
+def test_clamp_ktc_of_20ff():
+    assert uv(model.cds_rst(20e-15, 1.0, KELVIN_300)) == pytest.approx(KTC_20FF_UV, rel=0.002)
+
+
+def test_terms_refer_through_their_gain():
+    assert uv(model.cds_rst(20e-15, 2.0, KELVIN_300)) == pytest.approx(KTC_20FF_UV / 2, rel=0.002)
+    assert uv(model.mem(20e-15, 0.5, KELVIN_300)) == pytest.approx(KTC_20FF_UV * 2, rel=0.002)
+
+
+def test_sample_switch_takes_its_share_of_ktc():
+    assert uv(model.cds_samp(20e-15, 1.0, KELVIN_300)) == pytest.approx(KTC_20FF_UV, rel=0.002)
+    assert uv(model.cds_samp(20e-15, 1.0, KELVIN_300, 3e3, 1e3)) == pytest.approx(KTC_20FF_UV * math.sqrt(0.75), rel=0.002)
+    assert uv(model.cds_samp(20e-15, 1.0, KELVIN_300, 1e3, 3e3)) == pytest.approx(KTC_20FF_UV * math.sqrt(0.25), rel=0.002)
+
+
+def test_follower_noise_by_hand():
+    # kT gamma (gm5 + gm6) / (gm5 C) with gamma 2/3 and gm6 = gm5 / 2 is kT/C
+    assert uv(model.cds_sf(2e-4, 1e-4, 0, 20e-15, 1.0, 2 / 3, KELVIN_300)) == pytest.approx(KTC_20FF_UV, rel=0.002)
+    # the switch of 3 kOhm against the follower's 5 kOhm leaves it 5/8 of that
+    shared = model.cds_sf(2e-4, 1e-4, 0, 20e-15, 1.0, 2 / 3, KELVIN_300, r_switch=3e3)
+    assert uv(shared) == pytest.approx(KTC_20FF_UV * math.sqrt(5 / 8), rel=0.002)
+    # the memory follower sees C_MEM + C_P
+    write = model.mem_sf(2e-4, 1e-4, 0, 10e-15, 10e-15, 1.0, 2 / 3, KELVIN_300)
+    assert uv(write) == pytest.approx(KTC_20FF_UV, rel=0.002)
+
+
+def test_bus_reset_residue():
+    # C_P kT / C_MEM^2 with C_P = C_MEM is kT/C, and the decode leaves half of it in amplitude
+    assert uv(model.mem_rst(20e-15, 20e-15, 1.0, 1.0, KELVIN_300)) == pytest.approx(KTC_20FF_UV, rel=0.002)
+    assert uv(model.mem_rst(20e-15, 20e-15, 1.0, 0.5, KELVIN_300)) == pytest.approx(KTC_20FF_UV / 2, rel=0.002)
+    with pytest.raises(ValueError):
+        model.mem_rst(20e-15, 20e-15, 1.0, 1.5)
+
+
+def test_spectral_term_referred():
+    assert uv(model.spectral(100e-6, 0.5)) == pytest.approx(200, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.spectral(-1e-6, 1.0)
+
+
+@pytest.mark.parametrize("bad", [0, -20e-15, float("nan"), "20f", None])
+def test_garbled_parameter_fails(bad):
+    with pytest.raises(ValueError):
+        model.cds_rst(bad, 1.0)
+
+
+# TOTAL AND GAIN
+def test_total_is_root_sum_of_squares():
+    assert model.total_uv({"a": (300e-6) ** 2, "b": (400e-6) ** 2}) == pytest.approx(500, rel=1e-9)
+
+
+@pytest.mark.parametrize("table", [{}, {"a": float("nan")}, {"a": "1e-8"}, {"a": -1e-8}, {"a": None}])
+def test_missing_or_garbled_table_fails(table):
+    with pytest.raises(ValueError):
+        model.total_uv(table)
+
+
+def test_stored_gain_and_error():
+    assert model.stored_gain(0.8, 2.25, 0.96) == pytest.approx(1.728, rel=1e-9)
+    assert model.gain_error_pct(1.05, 1.0) == pytest.approx(5.0, rel=1e-9)
+    assert model.gain_error_pct(0.95, 1.0) == pytest.approx(5.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.stored_gain()
+    with pytest.raises(ValueError):
+        model.gain_error_pct(1.0, 0)
+
+
+# BENCH
+FIGURES = {
+    "x_gain": 0.8, "front_gain": 0.8, "gain": 2.0, "write_gain": 1.0, "read_gain": 0.5, "share_k": 0.5,
+    "x_cap_ff": 20.0, "g_cap_ff": 20.0, "cell_cap_ff": 20.0, "bus_cap_ff": 20.0,
+    "cds_gm": 1e-4, "cds_gds": 0.0, "cds_sink_gds": 0.0, "sample_switch_gds": 1e-4,
+    "write_gm": 1e-4, "write_gds": 0.0, "write_sink_gds": 0.0, "write_switch_gds": 2e-4, "cell_switch_gds": 2e-4,
+    "sf1_noise_uv": 160.0, "cds_noise_uv": 0.0, "write_noise_uv": 0.0, "bias_cell_uv": 0.0,
+    "read_noise_uv": 100.0, "share_noise_uv": 0.0, "reset_live_uv": 0.0,
+}
+
+
+def test_term_table_by_hand():
+    table = load_bench().terms(FIGURES, KELVIN_300)
+    at_fd = {name: uv(row["at_fd"]) for name, row in table.items()}
+    assert at_fd["cds_rst"] == pytest.approx(KTC_20FF_UV / 0.8, rel=0.002)
+    # switch and follower both 10 kOhm, so the switch makes half of kT/C
+    assert at_fd["cds_samp"] == pytest.approx(KTC_20FF_UV * math.sqrt(0.5) / 0.8, rel=0.002)
+    assert at_fd["pix_sf"] == pytest.approx(200, rel=1e-6)
+    # the column noise is taken back to the cell through the read gain and the share, 0.25
+    assert at_fd["column_sf"] == pytest.approx(100 / 0.25 / 1.6, rel=1e-6)
+    # decode weight 0.47 against a share of 0.5 leaves 0.06 of the bus kT/C
+    assert at_fd["mem_rst"] == pytest.approx(KTC_20FF_UV * 0.06 / 1.6, rel=0.002)
+
+
+@pytest.mark.parametrize("broken", [{"x_gain": None}, {"sf1_noise_uv": "abc"}, {"gain": 0.0}])
+def test_term_table_with_garbled_entry_fails(broken):
+    with pytest.raises((ValueError, TypeError)):
+        load_bench().terms({**FIGURES, **broken}, KELVIN_300)
+
+
+def test_term_table_with_missing_entry_fails():
+    figures = dict(FIGURES)
+    del figures["cell_cap_ff"]
+    with pytest.raises(KeyError):
+        load_bench().terms(figures, KELVIN_300)
+
+
+def test_chain_steps_sign_and_frame():
+    bench = load_bench()
+    import numpy as np
+    time = np.linspace(0, 1.2e-6, 2401)
+    dark = {"time": time, "v(fd)": np.full_like(time, 1.8)}
+    light = {"time": time, "v(fd)": np.full_like(time, 1.8)}
+    for frame in range(16):
+        begin = bench.START + frame * 50e-9
+        light["v(fd)"] = np.where(time > begin + 30e-9, light["v(fd)"] - 0.01 * (frame + 1) * (time < begin + 50e-9), light["v(fd)"])
+    for cell in range(16):
+        dark[bench.CELLS[cell]] = np.full_like(time, 0.7)
+        light[bench.CELLS[cell]] = np.full_like(time, 0.7 - 0.02 * (cell + 1))
+    fd_steps, memory_steps = bench.chain_steps(dark, light)
+    assert fd_steps[3] == pytest.approx(0.04, rel=1e-6)
+    assert memory_steps[3] == pytest.approx(0.08, rel=1e-6)
+    assert memory_steps[3] / fd_steps[3] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_temperature_from_header(tmp_path):
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 0\n.param vdd=1.71\n")
+    assert bench.temperature(header) == 0
+    header.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(ValueError):
+        bench.temperature(header)
+
+
+# DEVICE NAMES
+def test_device_names_follow_extraction():
+    names = device_names(CASES / "model_schematic.spice", CASES / "model_extracted.spice", "block")
+    assert names["xmf"] == ["x2", "x3"]
+    assert sorted(names["xms1"] + names["xms2"]) == ["x1", "x4"]
+    assert device_names(CASES / "model_schematic.spice", CASES / "model_schematic.spice", "block")["xmf"] == ["xmf"]
+
+
+def test_device_names_fail_on_a_missing_finger():
+    with pytest.raises(ValueError):
+        device_names(CASES / "model_schematic.spice", CASES / "model_extracted_short.spice", "block")
+    with pytest.raises(ValueError):
+        device_names(CASES / "model_schematic.spice", CASES / "model_extracted.spice", "nothing")
+
+
+def test_rename_expands_fingers_in_lists_only():
+    bench = load_bench()
+    names = {"xcds": {"xmf": ["x2", "x3"], "xmsa": ["x6"]}, "xmem": {}, "xamp": {}}
+    assert bench.rename("foreach device xcds.xmf xcds.xmsa", names) == "foreach device xcds.x2 xcds.x3 xcds.x6"
+    assert bench.rename("let s = onoise.m.xcds.xmsa.msky130", names) == "let s = onoise.m.xcds.x6.msky130"
+    assert bench.rename("v(xcds.x)", names) == "v(xcds.x)"
+    with pytest.raises(ValueError):
+        bench.rename("let s = onoise.m.xcds.xmf.msky130", names)
