@@ -213,7 +213,8 @@ def main():
     figures = {}
     stages = run_deck(stage_deck(header, netlist, code), folder, "stages", expect=["gain", "write_gain"])
     figures.update(stages)
-    runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": ()}
+    # vpre alone is printed for the notes, and counts in the total through vbn's deck
+    runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": (), "vpre": ()}
     for deck, extra in runs.items():
         text = template(NOISE_DECKS / f"{deck}.sp", header, netlist, code, names, extra)
         if deck == "vbn":

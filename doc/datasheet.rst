@@ -143,7 +143,7 @@ Operating conditions
 
 - Supply 1.71 to 1.89 V, temperature 0 to 70 C. The corners are tt (1.8 V, 27 C), ss
   (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C, both low).
-- Column load 1 pF. Burst power is 187 uW at tt.
+- Column load 1 pF. Burst power is 186 uW at tt.
 - The trim code is found at 27 C and 1.8 V and held at every other temperature and supply.
 - Between bursts FD is held in reset and X clamped, so both nodes sit at known levels.
 
@@ -161,7 +161,7 @@ Conversion gain and noise
 
 The conversion gain at FD is 13.6 uV/e- at tt, from the charge that the ``model`` bench's
 whole-chain run draws from FD in frame 8 and the FD step it causes. The noise referred to FD
-is 636 uV rms at 27 C, which is 46.8 e-. It is an estimate from .noise plus kT/C terms,
+is 644 uV rms at 27 C, which is 47.4 e-. It is an estimate from .noise plus kT/C terms,
 integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz, and it misses the
 600 uV row. The terms are in the plot below and in ``doc/design_notes.rst``, with the three
 attempts to meet the row.
@@ -174,7 +174,7 @@ Bias spread
 The column current is 20 uA at the target. Untrimmed, its error from target is 1.9 % at tt,
 9.0 % at ss and 14.7 % at ff, and its spread over 10 mismatch samples is 2.2 % (sigma/mean).
 Trimmed, the worst error over each corner's own conditions and 0 to 70 C at 1.71 and 1.89 V
-is at most 2.1 %, and the spread is 1.2 %.
+is 2.0 % (ss), 3.5 % over 10 mismatch samples at tt, and the spread is 1.2 %.
 
 .. image:: datasheet_trim.png
 

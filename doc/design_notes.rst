@@ -146,8 +146,8 @@ The noise model
    the cell and the bus, the amplifier bench with cell 0 written as in a burst, and a graded
    16-frame burst of the whole pixel for the transistors' stored-frame gain. The follower
    terms are taken from .noise, because the equations with gamma 2/3 give about half of it
-   (the CDS follower 109 against 233 uV at FD); both are printed. Figures below are from the
-   ``model`` bench at tt in ``make signoff`` on COMMIT.
+   (the CDS follower 111 against 237 uV at FD); both are printed. Figures below are from the
+   ``model`` bench at tt in ``make signoff`` on commit 54bda3a.
 
    .. list-table::
       :header-rows: 1
@@ -159,69 +159,69 @@ The noise model
         - Gain to FD
         - At FD (uV)
       * - cds_rst
-        - clamp kT/C on X (120 fF), equation (9)
-        - 186 (X)
-        - 0.836
-        - 222
+        - clamp kT/C on X (122 fF), equation (9)
+        - 184 (X)
+        - 0.817
+        - 225
       * - cds_samp
         - sample switch's part of kT/C on g (94.5 fF), equation (9)
         - 187 (g)
-        - 0.828
-        - 226
+        - 0.809
+        - 231
       * - pix_sf
         - SF1 and its sink at clamp release and sample, .noise
-        - 251 (g)
-        - 0.828
-        - 303
+        - 242 (g)
+        - 0.809
+        - 299
       * - cds_sf
         - CDS follower and its sink, .noise
-        - 193 (g)
-        - 0.828
-        - 233
+        - 192 (g)
+        - 0.809
+        - 237
       * - mem
         - cell and bus switches' part of kT/C on the cell, equation (8)
         - 427 (cell)
-        - 1.820
-        - 235
+        - 1.779
+        - 240
       * - mem_sf
         - write follower and its sink, .noise
         - 133 (cell)
-        - 1.820
-        - 73
+        - 1.779
+        - 75
       * - mem_rst
         - bus reset kT/C left by the decode, equation (8)
         - 66 (cell)
-        - 1.820
-        - 36
+        - 1.779
+        - 37
       * - bias
         - vpre and vbn together, .noise
         - 420 (cell)
-        - 1.820
-        - 231
+        - 1.779
+        - 236
       * - column_sf
         - read follower and column source after the decode, .noise
         - 361 (cell)
-        - 1.820
-        - 198
+        - 1.779
+        - 203
       * - share_switch
         - cell switch while it shares, after the decode, .noise
         - 110 (cell)
-        - 1.820
-        - 61
+        - 1.779
+        - 62
       * - bus_live
         - bus reset switch during sample A, .noise
         - 39 (cell)
-        - 1.820
-        - 21
+        - 1.779
+        - 22
       * - Total
         - root sum of squares, 1 kHz to 10 GHz
         -
         -
-        - 636
+        - 644
 
-   The three kT/C terms come to 396 uV. They are set by the specification's capacitors
+   The three kT/C terms come to 402 uV. They are set by the specification's capacitors
    (100 fF coupling, 75 fF sampling, 20 fF cells) and by the FD-to-memory gain, which is
-   1.90 at ff against its limit of 2.0. The rest must fit in 450 uV and is 500 uV.
+   1.89 at ff against its limit of 2.0. The rest must fit in 445 uV and is 504 uV.
 
    The model's share ratio comes from capacitance probes at 100 kHz (0.397), while the
    burst's read-back against its stored levels gives about 0.45. The lower figure refers the
@@ -234,7 +234,8 @@ Noise over the row (three attempts)
    - Followers at 25 uA. SF1 (W=5) and the CDS follower (W=10) got five 5 uA sink units
      each, and the X divider fell from 34 to 13 fF, so the front gain rose from 0.72 to 0.83
      and every term after X falls by that ratio. 726 to 636 uV at tt, and burst power 147 to
-     187 uW. Kept.
+     187 uW. Kept, with the divider at 16 fF (644 uV), so that FD-to-memory gain keeps 5 % of
+     margin at ff (1.93 at 13 fF, 1.89 at 16 fF).
    - SF1 output filter. 420 fF of MIM on SF1's output took pix_sf from 303 to 190 uV and the
      total to 591 uV, but store at ff gave a 13.3 mV step error and 10 mV of lag. SF1's output
      still rises for several ns after the 2.5 ns FD reset, and through SF1's gate capacitance
@@ -252,12 +253,12 @@ Noise over the row (three attempts)
      half its 1/f noise (639 uV, as SF1's term on g grew). Not kept.
 
    More follower current is the remaining lever, and the burst power row leaves 13 uW for it.
-   The noise row stays in ``signoff/pending`` with 636 uV.
+   The noise row stays in ``signoff/pending`` with 644 uV.
 
 CDS follower sink
    The plan asked for sinks under 0.3 of the followers' gm. The shared 5 uA units give 0.39
    (CDS follower) and 0.31 (write follower). The model puts the CDS follower's sinks at 99 of
-   193 uV on g, so a sink at half the gm would take the total from 636 to about 630 uV. It
+   193 uV on g, so a sink at half the gm would take the total from 644 to about 638 uV. It
    would need its own bias line, and the units stay shared.
 
 vpre over its budget (three attempts)

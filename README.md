@@ -13,7 +13,7 @@ Burst Mode Imager with In-Situ Storage Topology Featuring In-Pixel CDS Amplifica
       pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
       |    |    |               |        |            |   |              |
   +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
-  | pixel_core      |sf | 100 fF MIM, 34 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | pixel_core      |sf | 100 fF MIM, 16 fF on X,| g | nfet varactor| g | write follower (own      |  col
   | TX, pfet reset, |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
   | 9 fF FD, SF1    |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
   | in deep n-well  |   | sample switch          |   |              |   | reset to gnd, pfet read  |
@@ -32,65 +32,77 @@ are schematic.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which runs `make test`) on a clean clone of
-commit 0b81ca9 with an empty HOME, 462 s on 8 cores: `signoff run` on `signoff/ascura.toml`
+Every figure below is from one run of `make signoff` on commit 54bda3a (the design of this
+release; `.ci/run` runs the same through `make test`): `signoff run` on `signoff/ascura.toml`
 (the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors high, ff 70 C 1.89 V
 with them low, fixed-seed mismatch where a row asks for it) and on the three block
 configurations. In the pixel benches cds_stage, passive_amp and memory_bank are simulated
 from their extracted netlists (capacitance only) and pixel_core and column_bias from their
 schematics. signoff's own table labels these rows "met on the schematic"; that label is listed
-in `signoff/pending` as a tool item, and the store and burst benches print `extracted_blocks = 3`.
-Margin is the least distance to the limit over the corners, as a fraction of the limit. Rows
-marked own are the project's.
+in `signoff/pending` as a tool item, and the store, burst and model benches print
+`extracted_blocks = 3`. Margin is the least distance to the limit over the corners, as a
+fraction of the limit. Rows marked own are the project's. `doc/datasheet.rst` has every row
+with its figure at each corner.
 
 | Row | Limit | tt | ss | ff | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
 | burst_typical: frames written and read back | at least 16 | 16 | | | 0 frames | extracted core | met |
 | burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | 0 frames | extracted core | met |
-| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 1.52 | 2.17 | 2.33 | 42 % | extracted core | met |
-| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.54 to 2.17 | | | 46 % | extracted core | met |
-| power: burst power | at most 200 uW | 147.0 | | | 26 % | extracted core | met |
-| amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.30 | 2.19 | 2.39 | 9 % | extracted core | met |
-| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.60 | 1.51 | 1.67 | 16 % | extracted core | met |
+| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 1.65 | 2.22 | 2.33 | 42 % | extracted core | met |
+| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.88 to 2.73 | | | 32 % | extracted core | met |
+| power: burst power | at most 200 uW | 186.4 | | | 7 % | extracted core | met |
+| amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.29 | 2.19 | 2.39 | 9 % | extracted core | met |
+| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.81 | 1.72 | 1.89 | 5.5 % | extracted core | met |
 | droop: stored-value droop over 2 us | at most 10 mV | | | 0.27 | 97 % | extracted core | met |
 | trim_error: trimmed bias current from target | at most 10 % | 1.86 | 2.05 | 1.10 | 80 % | schematic | met |
-| trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.56 to 3.45 | | | 66 % | schematic | met |
+| trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.57 to 3.45 | | | 66 % | schematic | met |
 | bias_error_untrimmed: untrimmed error, stated | none | 1.86 | 9.04 | 14.67 | | schematic | stated |
 | bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 2.2 % and 1.2 % | | | | schematic | stated |
 | bias_startup: start-up after the supply ramp | at most 10 us | 4.67 | 6.03 | 3.56 | 40 % | schematic | met |
-| followers_stable: worst follower overshoot | at most 10 % | 0.23 | 0.21 | 0.22 | 98 % | extracted core | met |
+| followers_stable: worst follower overshoot | at most 10 % | 0.67 | 0.21 | 0.84 | 92 % | extracted core | met |
+| noise: at FD, 27 C, estimate from .noise plus kT/C terms | at most 600 uV | 644.4 | | | -7 % | model | not met, pending |
+| noise_stretch | at most 450 uV | 644.4 | | | | model | stretch, not met |
+| model_gain: model's stored-frame gain against the transistors | at most 5 % | 3.01 | 2.46 | 4.30 | 14 % | model | met |
 | sequencer_bench and sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus | met |
-| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 334 | 186 | 514 | 24 % | extracted core | met |
-| memory_headroom (own): lowest stored light level | at least 200 mV | 293 | 217 | 353 | 9 % | extracted core | met |
-| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 321 | 273 | 397 | 173 % | extracted core | met |
-| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 217 | 117 % | extracted core | met |
-| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.17 | 0.30 | 0.32 | 68 % | extracted core | met |
+| sequencer_setup, _hold: worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.169, 0.104 | | | | routed | met |
+| sequencer_route: violations after detailed routing | 0 | 0 | | | | routed | met |
+| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 331 | 183 | 513 | 22 % | extracted core | met |
+| memory_headroom (own): lowest stored light level | at least 200 mV | 298 | 224 | 355 | 12 % | extracted core | met |
+| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 315 | 265 | 393 | 165 % | extracted core | met |
+| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 214 | 114 % | extracted core | met |
+| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.45 | 0.52 | 0.61 | 39 % | extracted core | met |
 | share_gap (own): bus minus cell at the signal sample | at most 5 mV | 0.001 | 0.001 | 0.001 | 100 % | extracted core | met |
-| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.19 | 0.14 | 0.27 | 45 % | extracted core | met |
-| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0042 and 0.0116 | | | | extracted core | stated |
-| noise, model_gain | 600 uV, 5 % | | | | | | model not built |
-| sequencer_setup, _hold, _route | slack 0, no violation | | | | | | flow not built |
+| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.20 | 0.14 | 0.27 | 46 % | extracted core | met |
+| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0040 and 0.0098 | | | | extracted core | stated |
+
+The conversion gain at FD is 13.6 uV/e- (tt), so the noise is 47.4 e-. The noise model
+(`ascura/model.py`, bench `benches/model.py`) takes every parameter from block runs at its
+corner; its term table and the three attempts to meet 600 uV are in `doc/design_notes.rst`.
+The three kT/C terms that the specification's capacitors set come to 402 uV, and the row stays
+in `signoff/pending`.
 
 | Drawn block | DRC (KLayout, Magic) | LVS | Row on the extracted netlist | Area |
 |---|---|---|---|---|
-| cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 388 um2 |
-| passive_amp | 0 errors | match | gain 2.37 tt, 2.24 ss, 2.53 ff (2.0 to 3.5) | 123 um2 |
+| cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 623 um2 |
+| passive_amp | 0 errors | match | gain 2.36 tt, 2.23 ss, 2.52 ff (2.0 to 3.5) | 123 um2 |
 | memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 1788 um2 |
 
-The planted faults no_startup (start-up device left out, caught by bias_startup) and
-cell_contact (a cell switch's drain contact left out of the layout, caught by LVS) are caught.
-The noise estimate from the .noise decks (`make noise`) is about 700 uV at FD against 600 uV.
-The table and what was tried are in `doc/design_notes.rst`. The crossings (`make crossings`
-on commit f0a4633) met all 63 figures at nine crossings, the least margins being amp_gain 2.15
-(ff transistors with the passives high) and sample_overdrive 159 mV (fs, 1.71 V, 0 C); they
-are recorded in `doc/crossings.rst`. `signoff/pending` lists every row and part that
-is not met or not built, with its reason.
+The planted faults are caught: no_startup (start-up device left out, caught by bias_startup),
+cell_size (memory cell 8 drawn at a quarter of its length, caught by model_gain),
+write_pointer (frames counted from the flush slot, caught by the sequencer testbench) and
+cell_contact (a cell switch's drain contact left out of the layout, caught by LVS). The
+crossings (`make crossings` on commit 54bda3a) met all 63 figures at nine crossings, the
+least margins being sample_overdrive 155.5 mV (fs, 1.71 V, 0 C), store_step 3.29 mV and lag
+0.82 mV (sf, 1.71 V, 0 C), and amp_gain 2.15 (ff transistors with the passives high); they
+are recorded in `doc/crossings.rst`. `signoff/pending` lists every row and part that is not met or
+not built, with its reason.
 
 ## Using it
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits, and the tools of the chip machine: ngspice 45, Icarus Verilog, Magic, Netgen, KLayout,
-Python 3 (numpy, pytest and gdstk, which make installs), and the sky130A PDK under `$PDK_ROOT`.
+limits, and the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 (numpy, pytest,
+gdstk and matplotlib, which make installs), and the sky130A PDK under `$PDK_ROOT`.
 Only a run that ends `SIGNOFF PASS` is signed off. The pixel's configuration ends
 `SIGNOFF OPEN` because the items in `signoff/pending` are still open.
 
@@ -100,8 +112,10 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 Both commands build what they need (the Icarus image of the sequencer, the GDS of the drawn
-blocks, the Python packages). Outside CI, `make noise` runs the .noise decks, `make crossings`
-the crossings, and `make plots` redraws the layout pictures in `doc/`.
+blocks, the Python packages). Outside CI, `make crossings` runs the crossings, `make plots`
+redraws the layout pictures in `doc/`, `make flow` routes the sequencer into `build/flow` and
+draws it, and `make datasheet`, run after `make test`, writes the datasheet's tables and plots
+from the run folders.
 `make tables` writes the gm/ID and switch tables that the device comments cite into
 `build/tables`.
 
@@ -110,16 +124,18 @@ the crossings, and `make plots` redraws the layout pictures in `doc/`.
 | `spice/` | one subcircuit a block, and `pixel.spice`, which wires them |
 | `layout/` | the gdstk script of the drawn blocks, and the script of their pictures |
 | `rtl/` | the burst sequencer and its co-simulation shell |
-| `benches/` | ngspice decks and the Python command benches; `benches/noise/` the .noise decks |
-| `ascura/` | the tester's trim search, measurements, frame timing and the sizing tables generator |
+| `benches/` | ngspice decks and the Python command benches; `benches/noise/` the .noise decks that the model bench runs |
+| `ascura/` | the noise and gain model, the tester's trim search, measurements, frame timing and the sizing tables generator |
+| `flow/` | the OpenROAD flow of the sequencer on sky130_fd_sc_hd, its constraints and timing script |
 | `tests/` | pytest cases, the sequencer testbenches, and the inputs they read in `tests/cases/` |
 | `signoff/` | the pixel's configuration, the drawn blocks' configurations, the specification's limits and the pending list |
-| `noise/`, `crossings/` | configurations run outside CI (`make noise`, `make crossings`) and the crossings report generator |
-| `doc/` | design review, design notes, the crossings record and the layout pictures |
+| `crossings/` | the configuration run outside CI (`make crossings`) and its report generator |
+| `doc/` | datasheet and its generator, design review, design notes, the crossings record and the pictures |
 
 ## Operation
 
-A burst opens with a 50 ns warm-up, in which the followers are biased while FD is held in
+start may come from off the macro at any time: it passes two registers, and the burst begins
+15 to 20 ns after it rises. A burst opens with a 50 ns warm-up, in which the followers are biased while FD is held in
 reset, and a flush frame, which runs the whole frame sequence and writes no cell. Frames 0 to 15
 then follow at 50 ns each. In each frame FD is reset, X is clamped to vpre for 15 ns of reset
 tracking, TX transfers the charge, and the CDS follower drives the varactor gate through the
