@@ -58,6 +58,18 @@ def level_source(levels):
     return [f".param {params}", f"Vlevel level 0 pwl({' '.join(points)})"]
 
 
+def burst_controls(levels):
+    """Light levels and the burst's controls through kit buffers, with the readout held off."""
+    controls = frames.CONTROLS + ["bus_rst", "col_en"]
+    return [
+        *level_source(levels),
+        *[frames.pwl(name) for name in frames.CONTROLS],
+        "Vbus_rst bus_rst_in 0 0",
+        "Vcol_en col_en_in 0 0",
+        *buffers(controls),
+    ]
+
+
 def buffers(names):
     """One kit buffer per control line, powered from vdd."""
     return [f"Xbuf_{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in names]

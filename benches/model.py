@@ -77,18 +77,13 @@ def operating_point(label, names, prefix, devices, quantity, kind="nfet"):
 # CHAIN
 def chain_deck(header, netlist, code):
     burst_end = START + frames.STORED_AT + 1e-9
-    controls = frames.CONTROLS + ["bus_rst", "col_en"]
     return "\n".join([
         pixel_bench.preamble(header, netlist),
         f".param t0={START:g} s=1 q={FULL_SCALE / 3:g}",
         *pixel_bench.pixel(code),
         "",
         "* CONTROLS, KIT BUFFERS",
-        *pixel_bench.level_source([0] * 16),
-        *[frames.pwl(name) for name in frames.CONTROLS],
-        "Vbus_rst bus_rst_in 0 0",
-        "Vcol_en col_en_in 0 0",
-        *pixel_bench.buffers(controls),
+        *pixel_bench.burst_controls([0] * 16),
         "",
         ".control",
         f"save {' '.join(NODES)}",

@@ -31,18 +31,13 @@ def deck(header, netlist, code):
     calibration_end = SLOW_START + SLOW * (2 * frames.FRAME + 8) * frames.STEP
     calibration_at = calibration_end - SLOW * frames.STEP
     burst_end = START + frames.STORED_AT + 1e-9
-    controls = frames.CONTROLS + ["bus_rst", "col_en"]
     lines = [
         pixel_bench.preamble(header, netlist),
         f".param t0={SLOW_START:g} s={SLOW} q={Q_GUESS:g}",
         *pixel_bench.pixel(code),
         "",
         "* CONTROLS, KIT BUFFERS",
-        *pixel_bench.level_source([0, 1] + [0] * 14),
-        *[frames.pwl(name) for name in frames.CONTROLS],
-        "Vbus_rst bus_rst_in 0 0",
-        "Vcol_en col_en_in 0 0",
-        *pixel_bench.buffers(controls),
+        *pixel_bench.burst_controls([0, 1] + [0] * 14),
         "",
         "* SWITCH REPLICAS",
         "* A drawn block's devices are renumbered by extraction, so each switch's threshold is",

@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-import pya
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from picture import draw
 
 # layer, datatype, fill colour, dither pattern (0 solid, 1 hollow, 5 sparse hatch)
 STYLE = [
@@ -15,28 +16,8 @@ STYLE = [
 ]
 
 
-def plot(gds, png, width=800):
-    view = pya.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(str(gds), True)
-    view.clear_layers()
-    for layer, datatype, colour, dither in STYLE:
-        node = pya.LayerPropertiesNode()
-        node.source = f"{layer}/{datatype}@{index + 1}"
-        node.fill_color = colour
-        node.frame_color = colour
-        node.dither_pattern = dither
-        view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    box = view.cellview(index).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    height = int(width * box.height() / box.width())
-    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
-
-
 source = Path(globals().get("gds", "build/flow/results/sky130hd/burst_sequencer/base/6_final.gds"))
 target = Path(globals().get("png", "doc/sequencer_routed.png"))
 if not source.exists():
     sys.exit(f"{source} is missing; run flow/run.sh first")
-plot(source, target)
+draw(source, target, STYLE, 800)

@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-import pya
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from picture import draw
 
 BLOCKS = ["cds_stage", "passive_amp", "memory_bank"]
 
@@ -21,31 +22,10 @@ STYLE = [
 ]
 
 
-def plot(gds, png):
-    view = pya.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(str(gds), True)
-    view.clear_layers()
-    for layer, datatype, colour, dither in STYLE:
-        node = pya.LayerPropertiesNode()
-        node.source = f"{layer}/{datatype}@{index + 1}"
-        node.fill_color = colour
-        node.frame_color = colour
-        node.dither_pattern = dither
-        view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    box = view.cellview(index).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    width = 900 if box.width() < 2 * box.height() else 1600
-    height = int(width * box.height() / box.width())
-    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
-
-
 gds_folder = Path(globals().get("gds", "build/gds"))
 out_folder = Path(globals().get("out", "doc"))
 for block in BLOCKS:
     source = gds_folder / f"{block}.gds"
     if not source.exists():
         sys.exit(f"{source} is missing; run make gds first")
-    plot(source, out_folder / f"layout_{block}.png")
+    draw(source, out_folder / f"layout_{block}.png", STYLE)
