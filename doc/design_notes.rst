@@ -248,6 +248,12 @@ Noise over the row (three attempts)
    - A sample switch of W=1.5 band-limits the CDS follower on g (233 to 215 uV) but left
      1.08 mV of lag at ss. Not kept.
 
+   - SF1 output filter with an early FD reset. With FD reset from 42.5 ns of each frame, once
+     the sample has closed, SF1's output settles with FD held, and the lag at ff fell from
+     10 to 0.81 mV with the 420 fF filter. The total was 602 uV, but SF1 with its filter
+     still settles slowly through its own gate capacitance during the transfer: the step
+     error was 4.9 mV at ss (limit 4), and the chain's gain moved away from the model's
+     (4.6 % at tt). Not kept.
    - Two smaller tries at tt moved the total little: the clamp at L=0.2 (slower release,
      634 uV) and the CDS follower at W=20 with its replica at the same current density, for
      half its 1/f noise (639 uV, as SF1's term on g grew). Not kept.
