@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import numpy as np
+
 from . import frames
 from .ngspice import includes
 
@@ -78,23 +80,26 @@ def buffers(names):
 def extracted_blocks(netlist, blocks=DRAWN):
     """Blocks whose subcircuit in netlist carries capacitor elements, which the schematics of
     the drawn blocks do not have and their extracted netlists do."""
-    bodies, name = {}, None
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1].lower() if len(words) > 1 else None
-            bodies[name] = []
-        elif keyword == ".ends":
-            name = None
-        elif name is not None:
-            bodies[name].append(keyword)
-    missing = [block for block in blocks if block not in bodies]
-    if missing:
-        raise ValueError(f"{netlist}: no subcircuit {', '.join(missing)}")
-    return [block for block in blocks if any(word.startswith("c") for word in bodies[block])]
+    text = Path(netlist).read_text()
+    try:
+        bodies = {block: _subcircuit(text, block) for block in blocks}
+    except ValueError as error:
+        raise ValueError(f"{netlist}: {error}") from None
+    return [block for block in blocks if any(line.lower().startswith("c") for line in bodies[block])]
+
+
+def frame_steps(dark, light, start, cells):
+    """FD step and stored memory step of each frame, light against dark, from two burst
+    records whose frame 0 begins at start. Frame k is stored in cells[k]."""
+    at = lambda run, node, time: float(np.interp(time, run["time"], run[node]))
+    stored = start + frames.STORED_AT
+    fd_steps, memory_steps = [], []
+    for frame, cell in enumerate(cells):
+        begin = start + frame * frames.FRAME * frames.STEP
+        drop = lambda run: at(run, "v(fd)", begin + frames.FD_BEFORE_TX) - at(run, "v(fd)", begin + frames.FD_AFTER_TX)
+        fd_steps.append(drop(light) - drop(dark))
+        memory_steps.append(at(dark, cell, stored) - at(light, cell, stored))
+    return fd_steps, memory_steps
 
 
 def _subcircuit(text, block):

@@ -67,9 +67,9 @@ def template(path, header, netlist, code, names, extra=()):
     return includes(header, netlist) + trims + "\n" + rename(text, names)
 
 
-def operating_point(label, names, prefix, devices, quantity, kind="nfet"):
-    """Control lines that print the sum of one op quantity over devices of a block."""
-    terms = [f"@m.{prefix}.{name}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+def operating_point(label, names, prefix, devices, quantity):
+    """Control lines that print the sum of one op quantity over nfets of a block."""
+    terms = [f"@m.{prefix}.{name}.msky130_fd_pr__nfet_01v8[{quantity}]"
              for device in devices for name in names[prefix][device]]
     return [f"let {label} = {' + '.join(terms)}", f"print {label}"]
 
@@ -98,19 +98,6 @@ def chain_deck(header, netlist, code):
     ])
 
 
-def chain_steps(dark, light):
-    """FD step and memory step of every frame, light against dark."""
-    at = lambda run, node, time: float(np.interp(time, run["time"], run[node]))
-    fd_steps, memory_steps = [], []
-    for frame in range(16):
-        begin = START + frame * frames.FRAME * frames.STEP
-        drop = lambda run: at(run, "v(fd)", begin + frames.FD_BEFORE_TX) - at(run, "v(fd)", begin + frames.FD_AFTER_TX)
-        fd_steps.append(drop(light) - drop(dark))
-        stored = START + frames.STORED_AT
-        memory_steps.append(at(dark, CELLS[frame], stored) - at(light, CELLS[frame], stored))
-    return fd_steps, memory_steps
-
-
 # STAGE GAINS
 def stage_deck(header, netlist, code):
     """The amplifier bench with cell 0 written in its second frame, as in a burst: sel0 rises
@@ -134,11 +121,17 @@ def stage_deck(header, netlist, code):
 
 
 # TERMS
+def stored_gain(figures):
+    """The model's stored-frame gain: FD to g, the amplifier with the sample switch opened, and
+    the write with the cell switch opened."""
+    return model.stored_gain(figures["front_gain"], figures["gain"], figures["write_gain"])
+
+
 def terms(figures, temp_c):
     """Noise power at FD of every term, with where it comes from and the node it is taken at."""
     f = figures
     a_x, a_g = f["x_gain"], f["front_gain"]
-    a_mem = model.stored_gain(a_g, f["gain"], f["write_gain"])
+    a_mem = stored_gain(f)
     to_cell = f["read_gain"] * f["share_k"]
     c_x, c_g, c_mem, c_bus = (f[name] * 1e-15 for name in ("x_cap_ff", "g_cap_ff", "cell_cap_ff", "bus_cap_ff"))
     residue = abs(frames.SHARE - f["share_k"]) / (1 - f["share_k"])
@@ -174,7 +167,7 @@ def terms(figures, temp_c):
 def equations(figures, temp_c):
     """Follower terms from equations (8) and (10) with the op's gm, to set beside .noise."""
     f = figures
-    a_mem = model.stored_gain(f["front_gain"], f["gain"], f["write_gain"])
+    a_mem = stored_gain(f)
     cds = model.cds_sf(f["cds_gm"], f["cds_sink_gm"], f["cds_gds"] + f["cds_sink_gds"], f["g_cap_ff"] * 1e-15,
                        f["front_gain"], GAMMA, temp_c, 1 / f["sample_switch_gds"])
     write = model.mem_sf(f["write_gm"], f["write_sink_gm"], f["write_gds"] + f["write_sink_gds"],
@@ -220,7 +213,7 @@ def main():
     run_deck(chain_deck(header, netlist, code), folder, "chain")
     dark = measure.read_vectors(folder / "chain_dark.txt", NODES)
     light = measure.read_vectors(folder / "chain_light.txt", NODES)
-    fd_steps, memory_steps = chain_steps(dark, light)
+    fd_steps, memory_steps = pixel_bench.frame_steps(dark, light, START, CELLS)
     with open(folder / "transfer.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["fd_step_mv", "memory_step_mv"])
@@ -235,7 +228,7 @@ def main():
 
     # GAIN
     transistors = measure.fd_gain(memory_steps[GAIN_FRAME], fd_steps[GAIN_FRAME])
-    stored = model.stored_gain(figures["front_gain"], figures["gain"], figures["write_gain"])
+    stored = stored_gain(figures)
     print(f"front_gain = {figures['front_gain']:.4g}")
     print(f"amp_gain = {figures['gain']:.4g}")
     print(f"write_gain = {figures['write_gain']:.4g}")

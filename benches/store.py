@@ -125,18 +125,14 @@ def main():
     dark_cells = [sample(dark, node, stored_at) for node in CELLS]
     light_cells = [sample(light, node, stored_at) for node in CELLS]
     error, worst = measure.step_error(dark_cells, light_cells, STEP_TARGET)
-    steps = [d - l for d, l in zip(dark_cells, light_cells)]
+    fd_steps, steps = pixel_bench.frame_steps(dark, light, START, CELLS)
     print(f"step_error_mv = {error * 1000:.4g}")
     print(f"step_worst_cell = {worst}")
     print(f"frame0_offset_mv = {(steps[0] - np.mean(steps[1:])) * 1000:.4g}")
 
-    fd_steps, fd_gains = [], []
-    for frame in range(16):
-        begin = START + frame * frames.FRAME * frames.STEP
-        drop = lambda run: sample(run, "v(fd)", begin + frames.FD_BEFORE_TX) - sample(run, "v(fd)", begin + frames.FD_AFTER_TX)
-        fd_steps.append(drop(light) - drop(dark))
-        fd_gains.append(measure.fd_gain(steps[frame], fd_steps[frame]))
-        print(f"fd_gain = {fd_gains[frame]:.4g}")
+    fd_gains = [measure.fd_gain(step, fd_step) for step, fd_step in zip(steps, fd_steps)]
+    for gain in fd_gains:
+        print(f"fd_gain = {gain:.4g}")
     print(f"fd_gain_mean = {np.mean(fd_gains):.4g}")
 
     # stage gains of frame 8, each switch opened as in the burst

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ascura import model
-from ascura.pixel_bench import device_names
+from ascura.pixel_bench import device_names, frame_steps
 
 CASES = Path(__file__).parent / "cases"
 KELVIN_300 = 300 - 273.15
@@ -128,7 +128,7 @@ def test_term_table_with_missing_entry_fails():
         load_bench().terms(figures, KELVIN_300)
 
 
-def test_chain_steps_sign_and_frame():
+def test_frame_steps_sign_and_frame():
     bench = load_bench()
     import numpy as np
     time = np.linspace(0, 1.2e-6, 2401)
@@ -140,7 +140,7 @@ def test_chain_steps_sign_and_frame():
     for cell in range(16):
         dark[bench.CELLS[cell]] = np.full_like(time, 0.7)
         light[bench.CELLS[cell]] = np.full_like(time, 0.7 - 0.02 * (cell + 1))
-    fd_steps, memory_steps = bench.chain_steps(dark, light)
+    fd_steps, memory_steps = frame_steps(dark, light, bench.START, bench.CELLS)
     assert fd_steps[3] == pytest.approx(0.04, rel=1e-6)
     assert memory_steps[3] == pytest.approx(0.08, rel=1e-6)
     assert memory_steps[3] / fd_steps[3] == pytest.approx(2.0, rel=1e-6)
