@@ -134,6 +134,16 @@ Write follower too far from its tap
    tap (Magic, LU.2.1). It is drawn as two fingers of 8 with a tap along the whole finger,
    and the read follower as two fingers of 6.
 
+Clamp too far from its well tap
+   With the CDS follower at W=10 its gate rose by 4 um, and the clamp pfet above it ended up
+   more than 15 um from the well tap at the corner of the deep n-well ring (Magic, LU.3). A
+   second tap at the top of the ring's left side, tied to the first on met1, holds it.
+
+Planted cell fault that LVS stopped
+   Drawing memory cell 8 smaller in the layout alone made the extraction refuse the netlist
+   (LVS mismatch), so model_gain could not run under the fault. The planted slip now sizes
+   the cell in the schematic and the layout alike, as a designer's wrong value would.
+
 Noise
 -----
 
