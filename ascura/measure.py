@@ -130,6 +130,22 @@ def shared_level(reset, released, shared, share):
     return shared - reset - (1 - share) * (released - reset)
 
 
+def read_slope(stored, readback):
+    """Least-squares slope and offset of readback against the stored cell level. The slope is
+    the incremental read gain, which a mean of readback / stored does not give where the read
+    adds an offset (the cell switch's injection)."""
+    stored = _vector(stored, "stored")
+    readback = _vector(readback, "readback")
+    if stored.size != readback.size:
+        raise ValueError(f"{stored.size} stored levels against {readback.size} readback values")
+    if stored.size < 3:
+        raise ValueError(f"{stored.size} points are too few for a slope and an offset")
+    if np.ptp(stored) == 0:
+        raise ValueError("stored levels are all equal")
+    slope, offset = np.polyfit(stored, readback, 1)
+    return float(slope), float(offset)
+
+
 def worst_difference(first, second):
     """Largest |first - second| over the cells, and the cell that has it."""
     first = _vector(first, "first")

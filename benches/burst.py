@@ -16,11 +16,9 @@ SYNCHRONIZER = 10e-9         # two registers on start
 FRAME0 = START_SEEN + SYNCHRONIZER + 5e-9 + (frames.FLUSH + frames.WARM_UP) * frames.STEP
 IMAGE = ROOT / "build/rtl/burst_sequencer.vvp"
 
-# COLUMN SAMPLES IN EACH 125 NS CELL SLOT
-# bus_rst is high 0 to 25 ns and sel 45 to 120 ns.
-RESET_AT = 23e-9
-RELEASED_AT = 42e-9
-SHARED_AT = 117e-9           # cell 15 is read 1999.5 ns after its switch opens
+# COLUMN SAMPLES
+# A, R and S are taken at frames.RESET_AT, RELEASED_AT and SHARED_AT in each 125 ns cell slot,
+# and cell 15 is read 1999.5 ns after its switch opens.
 SETTLE_WINDOW = 10e-9
 MIN_SPACING = 0.01           # V between levels after the decode, below which the chain is dead
 
@@ -76,11 +74,12 @@ def main():
     vectors = measure.read_vectors(folder / "readout.txt", PROBED)
     at = lambda node, times: np.interp(times, vectors["time"], vectors[node])
     starts = np.array([slot(cell) for cell in range(16)])
-    reset, released, shared = (at(COLUMN, starts + offset) for offset in (RESET_AT, RELEASED_AT, SHARED_AT))
-    before_shared = at(COLUMN, starts + SHARED_AT - SETTLE_WINDOW)
+    reset, released, shared = (at(COLUMN, starts + offset)
+                               for offset in (frames.RESET_AT, frames.RELEASED_AT, frames.SHARED_AT))
+    before_shared = at(COLUMN, starts + frames.SHARED_AT - SETTLE_WINDOW)
     stored = np.array([at(node, FRAME0 + frames.STORED_AT) for node in CELLS])
-    bus, bus_released = at(BUS, starts + SHARED_AT), at(BUS, starts + RELEASED_AT)
-    cells = np.array([at(node, start + SHARED_AT) for node, start in zip(CELLS, starts)])
+    bus, bus_released = at(BUS, starts + frames.SHARED_AT), at(BUS, starts + frames.RELEASED_AT)
+    cells = np.array([at(node, start + frames.SHARED_AT) for node, start in zip(CELLS, starts)])
 
     # light lowers the cell, so the decode is negated to rise with the written level
     readback = -measure.shared_level(reset, released, shared, frames.SHARE)
@@ -95,7 +94,10 @@ def main():
     print(f"share_gap_cell = {gap_cell}")
     print(f"read_settle_mv = {settle * 1000:.4g}")
     print(f"read_settle_cell = {settle_cell}")
+    # The ratio's mean carries the cell switch's injection, and the slope of the shared bus
+    # over the stored levels does not.
     print(f"share_ratio = {np.mean((bus - bus_released) / (stored - bus_released)):.4g}")
+    print(f"share_slope = {measure.read_slope(stored - bus_released, bus - bus_released)[0]:.4g}")
     print(f"column_high_v = {max(shared.max(), reset.max(), released.max()):.4g}")
     print(f"follower_vsg_v = {np.max(shared - bus):.4g}")
     print(f"decode_error_levels = {np.max(np.abs(errors)):.4g}")

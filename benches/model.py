@@ -23,6 +23,7 @@ START = 120e-9               # frame 0, after the warm-up and flush frames
 ELECTRON = 1.602176634e-19
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)"] + CELLS
+COLUMN = "v(col)"
 DEVICE = re.compile(r"\b(xcds|xmem|xamp)\.(xm\w+)\b")
 
 
@@ -76,14 +77,20 @@ def operating_point(label, names, prefix, devices, quantity):
 
 # CHAIN
 def chain_deck(header, netlist, code):
+    """Two bursts, dark and graded. The graded one runs on through the readout, whose column
+    the model reads back as the burst bench does."""
     burst_end = START + frames.STORED_AT + 1e-9
+    read_end = START + frames.READ_END * frames.STEP
+    controls = frames.CONTROLS + ["bus_rst", "col_en"]
     return "\n".join([
         pixel_bench.preamble(header, netlist),
         f".param t0={START:g} s=1 q={FULL_SCALE / 3:g}",
         *pixel_bench.pixel(code),
         "",
         "* CONTROLS, KIT BUFFERS",
-        *pixel_bench.burst_controls([0] * 16),
+        *pixel_bench.level_source([0] * 16),
+        *[frames.pwl(name, readout=True) for name in controls],
+        *pixel_bench.buffers(controls),
         "",
         ".control",
         f"save {' '.join(NODES)}",
@@ -91,11 +98,24 @@ def chain_deck(header, netlist, code):
         f"wrdata chain_dark.txt {' '.join(NODES)}",
         *[f"alterparam l{k}={level:.6g}" for k, level in enumerate(LEVELS)],
         "reset",
-        f"save {' '.join(NODES)}",
-        f"tran 0.1n {burst_end:g}",
+        f"save {' '.join(NODES)} {COLUMN}",
+        f"tran 0.1n {read_end:g}",
         f"wrdata chain_light.txt {' '.join(NODES)}",
+        f"wrdata chain_read.txt {COLUMN}",
         ".endc",
     ])
+
+
+def read_back(light, column):
+    """Slope and offset of the graded burst's decoded read-back against its stored cell
+    levels, with the column sampled and decoded as the burst bench does."""
+    at = lambda run, node, times: np.interp(times, run["time"], run[node])
+    starts = START + (frames.BURST_END + frames.CELL_SLOT * np.arange(16)) * frames.STEP
+    reset, released, shared = (at(column, COLUMN, starts + offset)
+                               for offset in (frames.RESET_AT, frames.RELEASED_AT, frames.SHARED_AT))
+    stored = np.array([at(light, cell, START + frames.STORED_AT) for cell in CELLS])
+    decoded = measure.shared_level(reset, released, shared, frames.SHARE)
+    return measure.read_slope(stored, decoded)
 
 
 # STAGE GAINS
@@ -132,9 +152,10 @@ def terms(figures, temp_c):
     f = figures
     a_x, a_g = f["x_gain"], f["front_gain"]
     a_mem = stored_gain(f)
-    to_cell = f["read_gain"] * f["share_k"]
+    to_cell = f["read_slope"]
     c_x, c_g, c_mem, c_bus = (f[name] * 1e-15 for name in ("x_cap_ff", "g_cap_ff", "cell_cap_ff", "bus_cap_ff"))
-    residue = abs(frames.SHARE - f["share_k"]) / (1 - f["share_k"])
+    share = f["read_slope"] / f["read_gain"]
+    residue = abs(frames.SHARE - share) / (1 - share)
     cds_source = 1 / (f["cds_gm"] + f["cds_gds"] + f["cds_sink_gds"])
     write_source = 1 / (f["write_gm"] + f["write_gds"] + f["write_sink_gds"])
     write_switch = 1 / f["write_switch_gds"] + 1 / f["cell_switch_gds"]
@@ -205,6 +226,10 @@ def main():
     runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": (), "vpre": ()}
     for deck, extra in runs.items():
         text = template(NOISE_DECKS / f"{deck}.sp", header, netlist, code, names, extra)
+        if deck == "read":
+            share = re.search(r"^let share = (\S+)$", text, re.MULTILINE)
+            if share is None or float(share.group(1)) != frames.SHARE:
+                raise ValueError(f"the read deck's decode weight is not frames.SHARE ({frames.SHARE})")
         if deck == "vbn":
             text = replace_once(text, ".param boost=2.2 ", f".param boost={stages['gain']:.4g} ")
         figures.update(run_deck(text, folder, f"noise_{deck}"))
@@ -213,6 +238,7 @@ def main():
     run_deck(chain_deck(header, netlist, code), folder, "chain")
     dark = measure.read_vectors(folder / "chain_dark.txt", NODES)
     light = measure.read_vectors(folder / "chain_light.txt", NODES)
+    column = measure.read_vectors(folder / "chain_read.txt", [COLUMN])
     fd_steps, memory_steps = pixel_bench.frame_steps(dark, light, START, CELLS)
     with open(folder / "transfer.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -235,6 +261,19 @@ def main():
     print(f"model_stored_gain = {stored:.4g}")
     print(f"chain_stored_gain = {transistors:.4g}")
     print(f"gain_error_pct = {model.gain_error_pct(stored, transistors):.4g}")
+
+    # READ GAIN
+    # The read terms are referred to the cell through the slope of the decoded read-back. The
+    # probes' k times the follower's gain is printed beside it and is not used.
+    figures["read_slope"], offset = read_back(light, column)
+    if not figures["read_slope"] > 0:
+        raise ValueError(f"read-back slope {figures['read_slope']:.4g} does not rise with the cell")
+    print(f"read_slope = {figures['read_slope']:.4g}")
+    print(f"read_offset_mv = {offset * 1000:.4g}")
+    print(f"read_gain = {figures['read_gain']:.4g}")
+    print(f"share_k = {figures['share_k']:.4g}")
+    print(f"probe_slope = {figures['read_gain'] * figures['share_k']:.4g}")
+    print(f"read_share = {figures['read_slope'] / figures['read_gain']:.4g}")
 
     # NOISE
     table = terms(figures, temp_c)

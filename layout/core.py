@@ -28,7 +28,6 @@ SIZES = {
         "XMbr": (1, 0.15),
         "XMc": (0.42, 0.5),     # XMc0 to XMc15 and the dummies
         "XCc": (3.01, 3.01),    # XCc0 to XCc15 and the dummies
-        "XCb": (1.5, 1.5),
         "XMrf": (12, 0.15),     # two fingers of 6
         "XMce": (2, 0.15),
     },
@@ -436,8 +435,7 @@ def memory_bank():
     island_y = row + lower + 1.6
     cap_y = island_y + 1.64
     cell_w, cell_l = size["XCc"]
-    bus_w, bus_l = size["XCb"]
-    sheet_top = cap_y + max(bus_l, cell_l) + 0.14
+    sheet_top = cap_y + cell_l + 0.14
     bus_y = sheet_top + 0.45
     raised = bus_y - 1.2
 
@@ -454,13 +452,11 @@ def memory_bank():
     well = tap(cell, "n", reader["box"][2] + 0.6, reader_y, 0.5, 1.0)
     rect(cell, "nwell", reader["box"][0] - 0.2, reader_y - 0.2, well[0] + 0.45, raised + 0.2)
 
-    # bus MIM, dummy, 16 cells, dummy, over one gnd sheet of met3
+    # dummy, 16 cells, dummy, over one gnd sheet of met3
     pitch = max(cell_w + 1.0, length(size["XMc"]) + 1.5)
-    bus_x = well[0] + 2.5
-    first = bus_x + bus_w + 1.0
-    columns = [first + pitch * i for i in range(18)]
-    bus_plate, _ = mim(cell, bus_x, cap_y, bus_w, bus_l, None, "left")
-    rect(cell, "m3", bus_x - 0.14, cap_y - 0.14, columns[-1] + cell_w + 0.14, sheet_top)
+    sheet_x = well[0] + 2.5
+    columns = [sheet_x + 1.0 + pitch * i for i in range(18)]
+    rect(cell, "m3", sheet_x - 0.14, cap_y - 0.14, columns[-1] + cell_w + 0.14, sheet_top)
 
     # write follower in its own p-well, under the cells past the first dummy's gnd drop
     left = columns[0] + cell_w / 2 + 1.0
@@ -484,7 +480,7 @@ def memory_bank():
     # substrate taps in the gaps between plates, tied up into the sheet
     # Each gap also carries a gnd shield on met1, met2 and met4. Without it neighbouring cells
     # coupled 0.105 fF, so a light frame written beside a held dark cell moved it by 2 mV.
-    gaps = [(bus_x + bus_w, columns[0])] + [(left + cell_w, left + pitch) for left in columns[:-1]]
+    gaps = [(sheet_x, columns[0])] + [(left + cell_w, left + pitch) for left in columns[:-1]]
     for start, end in gaps:
         centre = tap(cell, "p", (start + end) / 2 - 0.2, cap_y + 0.8, 0.4, 1.0)
         via(cell, *centre, "m1", "m4")
@@ -514,10 +510,6 @@ def memory_bank():
         rect(cell, "m3", left - 0.14, island_y - 0.4, left + cell_w + 0.14, cap_y)
 
     # bus above the plates, clear of the cell nodes below them
-    bus_island = bus_x - 1.75
-    hwire(cell, "m4", bus_island, bus_plate[0], bus_plate[1])
-    vwire(cell, "m4", bus_island, bus_plate[1], bus_y)
-    via(cell, bus_island, bus_y, "m2", "m4")
     hwire(cell, "m2", write["d"][0], switches[16]["d"][0], bus_y, 0.2)
     up(cell, reader["g"], bus_y)
     for switch in (write, reset):

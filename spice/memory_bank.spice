@@ -49,10 +49,9 @@ XMc15 bus sel15 m15 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 p
 XCc15 m15 gnd sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1  ; 20 fF
 
 * BUS LOAD
-* The bus wiring, the switch junctions and the follower's gate already give about 20 fF, so
-* the MIM only trims the share ratio k to about 0.45. A larger bus keeps the column lower but
-* divides the read signal, and the read path's noise then counts for more at FD.
-XCb bus gnd sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1  ; about 5.5 fF
+* The bus has no capacitor of its own. Its wiring, the switch junctions and the follower's gate
+* give about 27 fF, so k is about 0.45. A larger bus keeps the column lower but divides the
+* read signal, and the read path's noise then counts for more at FD.
 
 * READ FOLLOWER (own n-well on its source)
 * col_en switches the follower's drain, where there is room, and not the column source.

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ascura.measure import (decode_levels, fd_gain, overshoot_pct, read_vectors, shared_level, step_error,
-                            worst_difference)
+from ascura.measure import (decode_levels, fd_gain, overshoot_pct, read_slope, read_vectors, shared_level,
+                            step_error, worst_difference)
 
 CASES = Path(__file__).resolve().parent / "cases"
 ZETA_HALF_OVERSHOOT = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))  # 16.30 %
@@ -236,6 +236,40 @@ def test_shared_level_rejects_bad_samples():
         shared_level([0.9], [float("nan")], [1.1], 0.4)
     with pytest.raises(ValueError):
         shared_level([], [], [], 0.4)
+
+
+# READ SLOPE
+
+def test_read_slope_beats_mean_of_ratios():
+    # 0.35 per volt on the cell, and 10 mV added by injection at every level
+    stored = np.linspace(0.25, 0.65, 16)
+    readback = 0.35 * stored + 0.010
+    assert read_slope(stored, readback) == pytest.approx((0.35, 0.010), abs=1e-9)
+    assert np.mean(readback / stored) == pytest.approx(0.3741, abs=1e-4)
+
+
+def test_read_slope_other_sign():
+    stored = [0.25, 0.40, 0.55, 0.70]
+    readback = [0.30, 0.24, 0.18, 0.12]
+    assert read_slope(stored, readback) == pytest.approx((-0.4, 0.40), abs=1e-9)
+    assert read_slope(readback, stored) == pytest.approx((-2.5, 1.0), abs=1e-9)
+
+
+def test_read_slope_least_squares():
+    # the middle point off by 30 mV moves the offset and leaves the slope
+    assert read_slope([0.0, 0.5, 1.0], [0.0, 0.23, 0.4]) == pytest.approx((0.4, 0.01), abs=1e-9)
+
+
+@pytest.mark.parametrize("stored, readback", [
+    ([0.3, 0.5], [0.1, 0.2]),
+    ([0.3, 0.4, 0.5], [0.1, float("nan"), 0.2]),
+    ([0.3, 0.4, 0.5], [0.1, 0.2]),
+    ([0.4, 0.4, 0.4], [0.1, 0.2, 0.3]),
+    ([], []),
+])
+def test_read_slope_rejects_bad_input(stored, readback):
+    with pytest.raises(ValueError):
+        read_slope(stored, readback)
 
 
 # WORST DIFFERENCE

@@ -2,9 +2,10 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ascura import model
+from ascura import frames, model
 from ascura.pixel_bench import device_names, frame_steps
 
 CASES = Path(__file__).parent / "cases"
@@ -98,7 +99,7 @@ FIGURES = {
     "cds_gm": 1e-4, "cds_gds": 0.0, "cds_sink_gds": 0.0, "sample_switch_gds": 1e-4,
     "write_gm": 1e-4, "write_gds": 0.0, "write_sink_gds": 0.0, "write_switch_gds": 2e-4, "cell_switch_gds": 2e-4,
     "sf1_noise_uv": 160.0, "cds_noise_uv": 0.0, "write_noise_uv": 0.0, "bias_cell_uv": 0.0,
-    "read_noise_uv": 100.0, "share_noise_uv": 0.0, "reset_live_uv": 0.0,
+    "read_noise_uv": 100.0, "share_noise_uv": 0.0, "reset_live_uv": 0.0, "read_slope": 0.2,
 }
 
 
@@ -109,10 +110,12 @@ def test_term_table_by_hand():
     # switch and follower both 10 kOhm, so the switch makes half of kT/C
     assert at_fd["cds_samp"] == pytest.approx(KTC_20FF_UV * math.sqrt(0.5) / 0.8, rel=0.002)
     assert at_fd["pix_sf"] == pytest.approx(200, rel=1e-6)
-    # the column noise is taken back to the cell through the read gain and the share, 0.25
-    assert at_fd["column_sf"] == pytest.approx(100 / 0.25 / 1.6, rel=1e-6)
-    # decode weight 0.47 against a share of 0.5 leaves 0.06 of the bus kT/C
-    assert at_fd["mem_rst"] == pytest.approx(KTC_20FF_UV * 0.06 / 1.6, rel=0.002)
+    # the column noise is taken back to the cell through the read-back slope, not through the
+    # probes' 0.5 x 0.5
+    assert at_fd["column_sf"] == pytest.approx(100 / 0.2 / 1.6, rel=1e-6)
+    # the decode weight against the read-back's share of 0.2 / 0.5 leaves part of the bus kT/C
+    residue = abs(frames.SHARE - 0.4) / 0.6
+    assert at_fd["mem_rst"] == pytest.approx(KTC_20FF_UV * residue / 1.6, rel=0.002)
 
 
 @pytest.mark.parametrize("broken", [{"x_gain": None}, {"sf1_noise_uv": "abc"}, {"gain": 0.0}])
@@ -144,6 +147,60 @@ def test_frame_steps_sign_and_frame():
     assert fd_steps[3] == pytest.approx(0.04, rel=1e-6)
     assert memory_steps[3] == pytest.approx(0.08, rel=1e-6)
     assert memory_steps[3] / fd_steps[3] == pytest.approx(2.0, rel=1e-6)
+
+
+def graded_readout(bench, share, vsg=0.9, reset_charge=0.02, injection=0.025, gain=1.0):
+    """Records of a graded burst and its readout: in each cell slot the column holds A until
+    30 ns, R until 80 ns and S after, with the bus shared at ratio share."""
+    time = np.linspace(0, 3.2e-6, 32001)
+    stored = np.linspace(0.7, 0.3, 16)
+    light = {"time": time, **{cell: np.full_like(time, level) for cell, level in zip(bench.CELLS, stored)}}
+    column = np.full_like(time, vsg)
+    for cell in range(16):
+        start = bench.START + (frames.BURST_END + cell * frames.CELL_SLOT) * frames.STEP
+        offset = time - start
+        bus = share * stored[cell] + (1 - share) * reset_charge + injection
+        column = np.where((offset >= 30e-9) & (offset < 80e-9), vsg + gain * reset_charge, column)
+        column = np.where((offset >= 80e-9) & (offset < 125e-9), vsg + gain * bus, column)
+    return light, {"time": time, bench.COLUMN: column}, stored
+
+
+def test_read_back_slope_and_offset():
+    bench = load_bench()
+    light, column, _ = graded_readout(bench, frames.SHARE, gain=0.9)
+    slope, offset = bench.read_back(light, column)
+    assert slope == pytest.approx(0.9 * frames.SHARE, rel=1e-6)
+    assert offset == pytest.approx(0.9 * 0.025, abs=1e-9)
+
+
+def test_read_back_with_reset_and_sample_swapped_reads_wrong():
+    bench = load_bench()
+    light, column, _ = graded_readout(bench, frames.SHARE)
+    column[bench.COLUMN] = 2 * 0.9 - column[bench.COLUMN]
+    slope, _ = bench.read_back(light, column)
+    assert slope == pytest.approx(-frames.SHARE, rel=1e-6)
+
+
+def test_read_back_garbled_record_fails():
+    bench = load_bench()
+    light, column, _ = graded_readout(bench, frames.SHARE)
+    column[bench.COLUMN][9500:9700] = np.nan
+    with pytest.raises(ValueError):
+        bench.read_back(light, column)
+
+
+def test_readout_controls_follow_the_sequencer():
+    # bus_rst for the first 25 ns of each 125 ns slot, sel for 45 to 120 ns, col_en throughout
+    first = frames.BURST_END
+    assert frames.reading("col_en", first) and frames.reading("col_en", frames.READ_END - 1)
+    assert not frames.reading("col_en", frames.READ_END)
+    assert frames.reading("bus_rst", first + 9) and not frames.reading("bus_rst", first + 10)
+    slot3 = first + 3 * frames.CELL_SLOT
+    assert not frames.reading("sel3", slot3 + 17)
+    assert frames.reading("sel3", slot3 + 18) and frames.reading("sel3", slot3 + 47)
+    assert not frames.reading("sel3", slot3 + 48) and not frames.reading("sel2", slot3 + 20)
+    assert "t0+s*1.24e-06" in frames.pwl("sel3", readout=True)
+    assert "1.24e-06" not in frames.pwl("sel3")
 
 
 def test_temperature_from_header(tmp_path):

@@ -33,8 +33,8 @@ Iprobe_cell 0 xmem.m0 dc 0 ac 0
 * DECODE
 * S - A - (1 - k)(R - A) weights the column at the three samples by 1, -k and -(1 - k).
 * A is taken 2 ns before bus_rst falls at 25 ns, R at 42 ns and S at 117 ns, 3 ns before sel
-* falls, as the burst bench takes them, with its share ratio.
-let share = 0.47
+* falls, as the burst bench takes them, with its decode weight.
+let share = 0.43
 let to_a = 117e-9 - 23e-9
 let to_r = 117e-9 - 42e-9
 
@@ -68,14 +68,18 @@ let reset_live_uv = const.share * sqrt(reset[length(reset) - 1]) * 1e6
 print reset_live_uv
 
 * READ GAIN, BUS TO COLUMN
+* The switches' leakage pulls on the bus against Rhold, so the bus moves by about 8 mV of the
+* 10 mV step and the gain is taken over the bus's own change.
 alter vrst dc = 0
 alter vsel0 dc = const.supply
 op
 let column_low = v(col)
+let bus_low = v(xmem.bus)
 set column_low = "$&column_low"
+set bus_low = "$&bus_low"
 alter vshare dc = 0.31
 op
-let read_gain = (v(col) - $column_low) / 0.01
+let read_gain = (v(col) - $column_low) / (v(xmem.bus) - $bus_low)
 print read_gain
 
 * BUS AND CELL CAPACITANCE, SWITCHES OPEN, AT 100 KHZ
