@@ -30,7 +30,10 @@ READ_END = BURST_END + FRAMES * CELL_SLOT
 # Bench sampling points, in seconds from the burst start
 FD_BEFORE_TX = 19.5e-9
 FD_AFTER_TX = 35e-9
-STORED_AT = 818e-9
+# Stored levels are taken with the bus reset to gnd, as at the readout's first bus reset. The
+# bus couples into every held cell through its off switch (about 0.2 % of its swing), and the
+# dark and light bursts leave it at different levels.
+STORED_AT = 835e-9
 
 # Column samples, in seconds from the start of each cell slot
 RESET_AT = 23e-9             # A, 2 ns before bus_rst falls

@@ -15,7 +15,8 @@ SLOW = 4                     # calibration frames run 4 times slower
 START = 120e-9               # frame 0, after the warm-up and flush frames
 SLOW_START = 4 * START
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
-NODES = ["v(fd)", "v(xp.g)"] + CELLS
+BUS = "v(xp.xmem.bus)"
+NODES = ["v(fd)", "v(xp.g)", BUS] + CELLS
 WRITE_SWITCH = "@m.xcell_replica.msky130_fd_pr__nfet_01v8"
 SAMPLE_SWITCH = "@m.xsample_replica.msky130_fd_pr__nfet_01v8"
 PROBED = NODES + [f"{device}[{part}]" for device in (WRITE_SWITCH, SAMPLE_SWITCH) for part in ("vgs", "vth")]
@@ -25,6 +26,7 @@ SAMPLED_AT = FRAME8 + 39.5e-9  # end of the sampling of frame 8
 HELD_AT = FRAME8 + 41.5e-9   # sample open, varactor still inverted
 BOOSTED_AT = FRAME8 + 61e-9  # boost done, cell 8 still connected
 LAG_PATTERN = [1, 0] * 8     # full-scale and dark frames in turn
+BUS_HELD_AT = 818e-9         # write over, bus still at the last frame's level
 
 
 def deck(header, netlist, code):
@@ -128,6 +130,15 @@ def main():
     fd_steps, steps = pixel_bench.frame_steps(dark, light, START, CELLS)
     print(f"step_error_mv = {error * 1000:.4g}")
     print(f"step_worst_cell = {worst}")
+
+    # the same with the bus still at frame 15's level, which couples into the held cells
+    held_at = START + BUS_HELD_AT
+    held_error, _ = measure.step_error([sample(dark, node, held_at) for node in CELLS],
+                                       [sample(light, node, held_at) for node in CELLS], STEP_TARGET)
+    print(f"step_error_bus_held_mv = {held_error * 1000:.4g}")
+    print(f"bus_held_dark_mv = {sample(dark, BUS, held_at) * 1000:.4g}")
+    print(f"bus_held_light_mv = {sample(light, BUS, held_at) * 1000:.4g}")
+    print(f"bus_stored_mv = {max(sample(dark, BUS, stored_at), sample(light, BUS, stored_at)) * 1000:.4g}")
     print(f"frame0_offset_mv = {(steps[0] - np.mean(steps[1:])) * 1000:.4g}")
 
     fd_gains = [measure.fd_gain(step, fd_step) for step, fd_step in zip(steps, fd_steps)]
@@ -150,6 +161,7 @@ def main():
     print(f"lag_mv = {worst * 1000:.4g}")
     print(f"lag_signed_mv = {(lag_levels[index] - dark_cells[dark_after[index]]) * 1000:.4g}")
     print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
+    print(f"dark_rise_mv = {(max(dark_cells) - dark_cells[0]) * 1000:.4g}")
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
     print(f"boost_dark_v = {printed['boost_dark']:.4g}")
     print(f"cell_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
