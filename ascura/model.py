@@ -28,6 +28,16 @@ def _share(r_switch, r_source):
     return r_switch / (r_switch + r_source)
 
 
+def degenerated(gm, gmb, gds, g_degeneration):
+    """Transconductance and output conductance at the drain of a unit sink whose source sits on
+    a degeneration of conductance g_degeneration. Sums over identical units give the sums."""
+    _positive(gm=gm, g_degeneration=g_degeneration)
+    _conductance(gmb)
+    _conductance(gds)
+    divider = g_degeneration / (g_degeneration + gm + gmb + gds)
+    return gm * divider, gds * divider
+
+
 # NOISE TERMS, V^2 REFERRED TO FD
 # Each is a term of equations (8) to (10) of the reference with the pixel's own gains: a_x is
 # FD to X (SF1 gain times the X divider), a_g FD to g, a_mem FD to the memory cell.

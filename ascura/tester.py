@@ -16,7 +16,7 @@ SENSE_TC = 0.01
 SENSE_TNOM = 27.0
 
 BENCH = """
-* SUPPLY, TRIM LEVELS AND ENABLES
+* SUPPLY, TRIM LEVELS AND READOUT
 .param b0=0 b1=0 b2=0 b3=0
 Vdd vdd 0 {vdd}
 Vtrim0 trim0_in 0 {b0*vdd}
@@ -27,7 +27,7 @@ Rtrim0 trim0_in trim0 1k
 Rtrim1 trim1_in trim1 1k
 Rtrim2 trim2_in trim2 1k
 Rtrim3 trim3_in trim3 1k
-Ren vdd enable 1k
+Rbias_en bias_en 0 1k
 
 * COLUMN HELD AT ITS LEVEL
 Vcol col_in 0 {column_v}
@@ -37,7 +37,7 @@ Rcol col_in col 1k
 Vsense sense 0 1
 Rsense sense 0 1k tc1={sense_tc}
 
-Xbias vdd 0 trim0 trim1 trim2 trim3 enable vbn vpre col column_bias
+Xbias vdd 0 trim0 trim1 trim2 trim3 bias_en vbn vbs vpre col column_bias
 """
 
 

@@ -6,7 +6,7 @@ passive amplifier gain, driven by the CDS follower and loaded by the write follo
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Xbias vdd 0 lo lo lo vdd bias_en vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd bias_en vbn vbs vpre col column_bias
 Vbias_en bias_en 0 {vdd}
 Vcol col 0 1.2
 
@@ -28,7 +28,7 @@ Xb3 inv_in 0 0 vdd vdd inv sky130_fd_sc_hd__buf_2
 Xb4 dep_in 0 0 vdd vdd dep_n sky130_fd_sc_hd__buf_2
 
 * STAGES
-Xcds vdd 0 in clamp_n vpre sample bias_en vbn g cds_stage
+Xcds vdd 0 in clamp_n vpre sample bias_en vbs g cds_stage
 Xamp vdd 0 g inv dep_n passive_amp
 Xmem vdd 0 g lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd lo bias_en lo vbn col memory_bank
 

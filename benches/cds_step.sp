@@ -3,12 +3,12 @@ CDS follower step response on its own layout, with SF1's output resistance and t
 .param vdd=1.8
 
 * SUPPLY AND BIAS
-* vbn and vpre are sources at the levels column_bias gave at tt in a schematic run, vpre behind
+* vbs and vpre are sources at the levels column_bias gave at tt in a schematic run, vpre behind
 * about its buffer's output resistance, so that only this block's layout is judged.
 Vdd vdd 0 {vdd}
-Vvbn vbn_s 0 0.88
-Rvbn vbn_s vbn 10k
-Cvbn vbn 0 100f
+Vvbs vbs_s 0 1.0
+Rvbs vbs_s vbs 10k
+Cvbs vbs 0 100f
 Vvpre vpre_s 0 1.59
 Rvpre vpre_s vpre 15k
 Cvpre vpre 0 100f
@@ -36,7 +36,7 @@ XMwf vdd g wf wf sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps
 Iwf wf 0 20u
 Cbus wf 0 40f
 
-Xcds vdd 0 in clamp_n vpre on on vbn g cds_stage
+Xcds vdd 0 in clamp_n vpre on on vbs g cds_stage
 
 .control
 set num_threads=1

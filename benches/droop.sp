@@ -5,7 +5,7 @@ memory cell droop over a 2 us hold, the bus reset to gnd as in readout
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Xbias vdd 0 lo lo lo vdd bias_en vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd bias_en vbn vbs vpre col column_bias
 Vcol col 0 1.2
 
 * WRITE LEVEL ON G, THROUGH THE SAMPLING NODE IMPEDANCE

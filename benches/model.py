@@ -135,7 +135,7 @@ def terms(figures, temp_c):
     to_cell = f["read_gain"] * f["share_k"]
     c_x, c_g, c_mem, c_bus = (f[name] * 1e-15 for name in ("x_cap_ff", "g_cap_ff", "cell_cap_ff", "bus_cap_ff"))
     residue = abs(frames.SHARE - f["share_k"]) / (1 - f["share_k"])
-    cds_source = 1 / (f["cds_gm"] + f["cds_gds"] + f["cds_sink_gds"])
+    cds_source = 1 / (f["cds_gm"] + f["cds_gds"] + cds_sink(f)[1])
     write_source = 1 / (f["write_gm"] + f["write_gds"] + f["write_sink_gds"])
     write_switch = 1 / f["write_switch_gds"] + 1 / f["cell_switch_gds"]
     rows = [
@@ -149,7 +149,7 @@ def terms(figures, temp_c):
         ("mem_sf", "cell", (f["write_noise_uv"] * 1e-6) ** 2, a_mem, ".noise, write follower and sink"),
         ("mem_rst", "cell", model.mem_rst(c_bus, c_mem, 1, residue, temp_c), a_mem,
          "equation (8), bus reset kT/C left by the decode"),
-        ("bias", "cell", (f["bias_cell_uv"] * 1e-6) ** 2, a_mem, ".noise, vpre and vbn"),
+        ("bias", "cell", (f["bias_cell_uv"] * 1e-6) ** 2, a_mem, ".noise, vpre, vbn and vbs together"),
         ("column_sf", "cell", (f["read_noise_uv"] * 1e-6 / to_cell) ** 2, a_mem,
          ".noise, read follower and column source after the decode"),
         ("share_switch", "cell", (f["share_noise_uv"] * 1e-6 / to_cell) ** 2, a_mem,
@@ -164,11 +164,26 @@ def terms(figures, temp_c):
     return table
 
 
+def cds_sink(figures):
+    """Transconductance and output conductance of the CDS follower's degenerated sink."""
+    f = figures
+    return model.degenerated(f["cds_sink_gm"], f["cds_sink_gmb"], f["cds_sink_gds"], f["cds_degeneration_gds"])
+
+
+def bias_parts(figures):
+    """Each bias line alone and all three together, in uV at FD. Only the last is a term of
+    the total, because the lines carry the same reference noise."""
+    a_mem = stored_gain(figures)
+    lines = {"vpre": "vpre_cell_uv", "vbn": "vbn_cell_uv", "vbs": "vbs_cell_uv", "together": "bias_cell_uv"}
+    return {line: model.spectral(figures[name] * 1e-6, a_mem) ** 0.5 * 1e6 for line, name in lines.items()}
+
+
 def equations(figures, temp_c):
     """Follower terms from equations (8) and (10) with the op's gm, to set beside .noise."""
     f = figures
     a_mem = stored_gain(f)
-    cds = model.cds_sf(f["cds_gm"], f["cds_sink_gm"], f["cds_gds"] + f["cds_sink_gds"], f["g_cap_ff"] * 1e-15,
+    sink_gm, sink_gds = cds_sink(f)
+    cds = model.cds_sf(f["cds_gm"], sink_gm, f["cds_gds"] + sink_gds, f["g_cap_ff"] * 1e-15,
                        f["front_gain"], GAMMA, temp_c, 1 / f["sample_switch_gds"])
     write = model.mem_sf(f["write_gm"], f["write_sink_gm"], f["write_gds"] + f["write_sink_gds"],
                          f["cell_cap_ff"] * 1e-15, f["bus_cap_ff"] * 1e-15, a_mem, GAMMA, temp_c)
@@ -185,12 +200,15 @@ def main():
     names = {prefix: pixel_bench.device_names(SCHEMATICS / f"{block}.spice", netlist, block)
              for prefix, block in BLOCKS.items()}
     sinks = lambda prefix: sorted(device for device in names[prefix] if re.fullmatch(r"xms\d+", device))
+    degenerations = sorted(device for device in names["xcds"] if re.fullmatch(r"xmd\d+", device))
 
     # NOISE AND SMALL-SIGNAL RUNS
     cds_op = (operating_point("cds_gm", names, "xcds", ["xmf"], "gm")
               + operating_point("cds_gds", names, "xcds", ["xmf"], "gds")
               + operating_point("cds_sink_gm", names, "xcds", sinks("xcds"), "gm")
               + operating_point("cds_sink_gds", names, "xcds", sinks("xcds"), "gds")
+              + operating_point("cds_sink_gmb", names, "xcds", sinks("xcds"), "gmbs")
+              + operating_point("cds_degeneration_gds", names, "xcds", degenerations, "gds")
               + operating_point("sample_switch_gds", names, "xcds", ["xmsa"], "gds"))
     write_op = (operating_point("write_gm", names, "xmem", ["xmwf"], "gm")
                 + operating_point("write_gds", names, "xmem", ["xmwf"], "gds")
@@ -201,7 +219,7 @@ def main():
     figures = {}
     stages = run_deck(stage_deck(header, netlist, code), folder, "stages", expect=["gain", "write_gain"])
     figures.update(stages)
-    # vpre alone is printed for the notes, and counts in the total through vbn's deck
+    # vpre at its own node is printed for the notes; every bias line counts in the total through vbn's deck
     runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": (), "vpre": ()}
     for deck, extra in runs.items():
         text = template(NOISE_DECKS / f"{deck}.sp", header, netlist, code, names, extra)
@@ -248,6 +266,9 @@ def main():
     for name, row in table.items():
         print(f"# {name:13s} {row['node']:5s} {row['at_node_uv']:7.1f} uV  / {row['gain_to_fd']:.3f}"
               f"  = {row['at_fd']**0.5 * 1e6:6.1f} uV at FD  ({row['source']})")
+    parts = bias_parts(figures)
+    print(f"# bias at FD by line: vpre alone {parts['vpre']:.1f}, vbn alone {parts['vbn']:.1f}, "
+          f"vbs alone {parts['vbs']:.1f}, together {parts['together']:.1f} uV (the bias term)")
     for name, value in equations(figures, temp_c).items():
         print(f"# {name} by its equation with gamma {GAMMA:.2f}: {value:.1f} uV at FD")
     noise = model.total_uv({name: row["at_fd"] for name, row in table.items()})

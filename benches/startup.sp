@@ -6,25 +6,30 @@ column_bias start-up after supply ramps of 10 ns and 100 us
 * The op point takes the dc value, so the normal current is solved with vdd present from the start.
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* TRIM CODE 8 AND ENABLES
+* TRIM CODE 8, READOUT
+* bias_en is low, so the column source's diode branch runs.
 Rtrim_low trim_low 0 1k
 Rtrim3 vdd trim3 1k
-Renable vdd enable 1k
+Rbias_en bias_en 0 1k
 
 * COLUMN HELD AT 1.2 V
 Vcol col_in 0 1.2
 Rcol col_in col 1k
 
 * LOADS
-* one in-pixel unit sink on vbn, and the CDS clamp closed onto its coupling capacitor on vpre
+* a write sink unit on vbn, a degenerated follower sink unit on vbs, and the CDS clamp closed
+* onto its coupling capacitor on vpre
 XM_sink sink vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vsink sink 0 0.5
+XM_unit unit vbs degenerated 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_degeneration degenerated vdd 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Vunit unit 0 0.8
 XM_clamp x 0 vpre vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC_couple x follower sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 Vfollower follower_in 0 1.0
 Rfollower follower_in follower 5k
 
-Xbias vdd 0 trim_low trim_low trim_low trim3 enable vbn vpre col column_bias
+Xbias vdd 0 trim_low trim_low trim_low trim3 bias_en vbn vbs vpre col column_bias
 
 .control
 * NORMAL CURRENT

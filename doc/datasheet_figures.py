@@ -42,6 +42,7 @@ SOURCES = {
         "followers": "extracted",
         "trim": "schematic",
         "startup": "schematic",
+        "sink_match": "extracted",
         "model": "model",
         "sequencer": "RTL",
         "sequencer_reset": "RTL",

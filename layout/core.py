@@ -18,6 +18,7 @@ SIZES = {
         "XMf": (10, 0.5),
         "XMen": (2, 0.15),
         "XMs": (1, 2),          # XMs1 to XMs5
+        "XMd": (0.42, 2),       # XMd1 to XMd5
         "XMsa": (2, 1.5),
     },
     "memory_bank": {
@@ -251,6 +252,28 @@ def sink(cell, x, row, size, count):
     return latchup, enable, units, ground
 
 
+def degenerated_sink(cell, x, row, size, count):
+    """As sink, with each unit followed by its degeneration XMd, gate pad below, and the unit's
+    right column joined to the degeneration's left one on met1. A third tap after the second
+    pair keeps every diffusion within 15 um of one (LU.2)."""
+    latchup = tap(cell, "p", x, row, 0.5, 1.0)
+    enable = mos(cell, "n", x + 1.2, row, *size["XMen"])
+    x = enable["box"][2] + 0.7
+    units, degenerations, middle = [], [], None
+    for index in range(count):
+        if index == 2:
+            middle = tap(cell, "p", x, row, 0.5, 1.0)
+            x += 1.2
+        unit = mos(cell, "n", x, row, *size["XMs"])
+        degeneration = mos(cell, "n", unit["box"][2] + 0.7, row, *size["XMd"], gate="bottom")
+        hwire(cell, "m1", unit["d"][0], degeneration["s"][0], degeneration["s"][1] + 0.145)
+        units.append(unit)
+        degenerations.append(degeneration)
+        x = degeneration["box"][2] + 0.7
+    ground = tap(cell, "p", x, row, 0.5, 1.0)
+    return latchup, enable, units, degenerations, middle, ground
+
+
 def passive_amp():
     size = SIZES["passive_amp"]
     cell = gdstk.Cell("passive_amp")
@@ -328,8 +351,8 @@ def cds_stage():
     cell = gdstk.Cell("cds_stage")
     row = 1.63
     fo_y, vdd_y, out_y, sink_y, gnd_y = -1.0, -1.6, -2.2, -2.8, -3.4
-    vbn_y = row + max(size["XMen"][0], size["XMs"][0]) + 0.7
-    enable_y = vbn_y + 0.6
+    vbs_y = row + max(size["XMen"][0], size["XMs"][0]) + 0.7
+    enable_y = vbs_y + 0.6
 
     # follower and sample switch in their own p-well, clamp in the ring above them
     body = tap(cell, "p", 1.53, row, 0.5, 1.0)
@@ -347,7 +370,7 @@ def cds_stage():
     clamp_y, sample_y = vpre_y + 0.6, vpre_y + 1.2
 
     # sink
-    latchup, enable, units, ground = sink(cell, hole[2] + 1.03 + 1.0, row, size, 5)
+    latchup, enable, units, degenerations, middle, ground = degenerated_sink(cell, hole[2] + 1.03 + 1.0, row, size, 5)
 
     # capacitors, both top plates on X
     coupling_w, coupling_l = size["XCc"]
@@ -371,11 +394,13 @@ def cds_stage():
     via(cell, body[0], fo_y, "m1", "m2")
     hwire(cell, "m2", body[0], enable["d"][0], fo_y)
 
-    # vdd
+    # vdd, also on the degeneration gates
     down(cell, follower["d"], vdd_y)
     vwire(cell, "m1", ring[0], ring[1], vdd_y)
     via(cell, ring[0], vdd_y, "m1", "m2")
-    hwire(cell, "m2", ring[0] - 0.5, follower["d"][0], vdd_y)
+    for degeneration in degenerations:
+        up(cell, degeneration["g"], vdd_y)
+    hwire(cell, "m2", ring[0] - 0.5, degenerations[-1]["g"][0], vdd_y)
 
     # out
     down(cell, sample["d"], out_y)
@@ -388,14 +413,15 @@ def cds_stage():
     hwire(cell, "m2", enable["s"][0], units[-1]["s"][0], sink_y)
 
     # gnd, with the divider's bottom plate brought down through the substrate tap
-    for unit in units:
-        down(cell, unit["d"], gnd_y)
+    for degeneration in degenerations:
+        down(cell, degeneration["d"], gnd_y)
     vwire(cell, "m1", ground[0], divider_bottom[1], gnd_y)
     via(cell, ground[0], gnd_y, "m1", "m2")
     via(cell, ground[0], divider_bottom[1], "m1", "m2")
     hwire(cell, "m2", divider_bottom[0], ground[0], divider_bottom[1])
-    vwire(cell, "m1", latchup[0], latchup[1], gnd_y)
-    via(cell, latchup[0], gnd_y, "m1", "m2")
+    for substrate in (latchup, middle):
+        vwire(cell, "m1", substrate[0], substrate[1], gnd_y)
+        via(cell, substrate[0], gnd_y, "m1", "m2")
     hwire(cell, "m2", latchup[0], ground[0] + 0.5, gnd_y)
 
     # clamp source and gate
@@ -406,21 +432,25 @@ def cds_stage():
     up(cell, clamp["g"], clamp_y)
     hwire(cell, "m2", ring[0] - 0.5, clamp["g"][0], clamp_y)
 
-    # sample, bias_en, vbn
+    # sample, bias_en, vbs
     up(cell, sample["g"], sample_y)
     hwire(cell, "m2", ring[0] - 0.5, sample["g"][0], sample_y)
     up(cell, enable["g"], enable_y)
     hwire(cell, "m2", enable["g"][0], enable["g"][0] + 1, enable_y)
     for unit in units:
-        up(cell, unit["g"], vbn_y)
-    hwire(cell, "m2", units[0]["g"][0], units[-1]["g"][0], vbn_y)
+        up(cell, unit["g"], vbs_y)
+    hwire(cell, "m2", units[0]["g"][0], units[-1]["g"][0], vbs_y)
+
+    # unit sources, labelled so that extraction keeps the schematic's names of the five alike nets
+    for index, degeneration in enumerate(degenerations, 1):
+        label(cell, "m1", f"s{index}", degeneration["s"][0], degeneration["s"][1] + 0.145)
 
     for name, layer, x, y in (("vdd", "m2", ring[0] - 0.5, vdd_y), ("gnd", "m2", ground[0] + 0.5, gnd_y),
                               ("in", "m2", *coupling_bottom), ("out", "m2", ring[0] - 0.5, out_y),
                               ("clamp_n", "m2", ring[0] - 0.5, clamp_y), ("vpre", "m2", ring[0] - 0.5, vpre_y),
                               ("sample", "m2", ring[0] - 0.5, sample_y),
                               ("bias_en", "m2", enable["g"][0] + 1, enable_y),
-                              ("vbn", "m2", units[-1]["g"][0], vbn_y)):
+                              ("vbs", "m2", units[-1]["g"][0], vbs_y)):
         label(cell, layer, name, x, y)
     return cell
 

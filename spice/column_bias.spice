@@ -1,4 +1,4 @@
-.subckt column_bias vdd gnd trim0 trim1 trim2 trim3 bias_en vbn vpre col
+.subckt column_bias vdd gnd trim0 trim1 trim2 trim3 bias_en vbn vbs vpre col
 
 * BETA MULTIPLIER
 * XMT and XMX carry the same current, so XM1 and XM2 both see n1 on their drains.
@@ -57,21 +57,34 @@ XGN3 pb trim3 gl3 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XGP3 gl3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XGP0
 
 * COLUMN SOURCE
-* XDB is the in-pixel unit sink at its own Vds of about 0.28 V, so vbn is the gate level that
-* gives 5 uA per unit. Two cascoded units feed the pfet diode that the column source copies.
-XDB e1 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the pixel unit sink, 5.1 uA at code 8 (tt op)
+* XDB is the write follower's unit sink at its own Vds of about 0.28 V, so vbn is the gate level
+* that gives 5 uA per unit. Two cascoded units feed the pfet diode that the column source copies.
+XDB e1 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the write sink's unit, 5.1 uA at code 8 (tt op)
 XDC vbn vcasc e1 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 21 at 5 uA (tt op), vdsat 65 mV
 XCF vcasc pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.47 uA untrimmed
 XCB vcasc vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; gm/ID 4.4, vcasc 0.96 V puts e1 and e2 at 0.26 to 0.33 V over corners
 XKB1 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
 XKB2 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
-XKC1 vbpd vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
-XKC2 vbpd vcasc e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+XKC1 kd vck e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+XKC2 kd vck e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
+XKE vbpd run kd gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; branch switch, under the cascodes so its drop does not reach the current
 XPD vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.5 uA/um, Vsd sat about 0.15 V
+
+* BRANCH IDLE IN THE BURST
+* The column is not read while bias_en is high, so the diode branch is switched off then and
+* vbp is held on its capacitors. col_en cannot do this, because it is also low before the
+* first burst and vbp would then start its first readout from vdd. The branch's cascodes have
+* their own gate line: on vcasc their channel charge kicked it 120 mV as the branch stopped,
+* and vbn moved 5 mV through XDC for 200 ns after the burst began.
+XKF vck pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XCF
+XKG vck vck gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XCB
+XIP run bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; inverter, run = not bias_en
+XIN run bias_en gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKH vbpd run vbph gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; hold switch, 0.47 to 0.77 V passes with 1 V of gate drive
 
 * The column source gate is filtered at 400 kHz. The three-sample decode cancels only what
 * changes slower than about 1 MHz, and the diode's own noise reached the column up to 24 MHz.
-XRP vbpd vbp gnd sky130_fd_pr__res_high_po_0p35 l=200  ; about 0.2 MOhm, 0.4 us with 2 pF: at 0.5 MOhm start-up took 10.6 us at ss
+XRP vbph vbp gnd sky130_fd_pr__res_high_po_0p35 l=200  ; about 0.2 MOhm, 0.4 us with 2 pF: at 0.5 MOhm start-up took 10.6 us at ss
 XCBP1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 2 pF to vdd in all, so supply steps reach the gate and source together
 XCBP2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
@@ -81,13 +94,43 @@ XPC1 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=
 XPC2 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; second copy: 20 uA slews the 1 pF column at 20 mV/ns
 
 * VBN
-* vbn is never switched. Each in-pixel sink has its own bias_en switch in its drain, and
-* switching vbn here, with its 1 pF, took 0.4 us to settle at ss. bias_en has no load in
-* this block.
+* vbn is never switched. Each write sink has its own bias_en switch in its drain, and
+* switching vbn here, with its 1 pF, took 0.4 us to settle at ss.
 XCV1 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 4 pF in all: a full-scale frame's follower swings kick vbn 0.8 mV through the sinks at 1 pF
 XCV2 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; the kit's MIM ignores MF, so four instances
 XCV3 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCV4 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+
+* VBS LEGS
+* vbs biases the degenerated sinks of SF1 and the CDS follower. Its legs are a copy of the vbn
+* legs on the same gates, so every trim step moves both lines alike.
+XSLB vbs pb vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=1 ad=44.95 as=44.95 pd=310.58 ps=310.58  ; as XLB
+XSL0A vbs gl0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; as XL0A
+XSL1A vbs gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL1B vbs gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2A vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2B vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2C vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2D vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3A vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3B vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3C vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3D vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3E vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3F vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3G vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3H vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+
+* VBS REPLICA
+* One in-pixel sink unit under a fifth of its bias_en switch. The switch copy runs in triode,
+* since its drain is vbs, and holds the unit's drain within 0.2 V of where the pixel's sit.
+XSE rd vdd vbs gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a fifth of XMen, gate at vdd as in the burst
+XSU rd vbs rs gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the pixel's unit sink
+XSD rs vdd gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; the pixel's degeneration
+XCS1 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 4 pF as on vbn, the same sinks kick it
+XCS2 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XCS3 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XCS4 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * VPRE REPLICA
 * sr = Vgs of the CDS follower + 0.40 V + varactor threshold, from the untrimmed current,
@@ -115,6 +158,7 @@ XCP vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 1 pF, a 20 fC clamp ki
 
 * WIRE LOAD
 Cwvbn vbn gnd 20f  ; wire estimate
+Cwvbs vbs gnd 20f  ; wire estimate
 Cwvpre vpre gnd 20f  ; wire estimate
 Cwcol col gnd 50f  ; wire estimate
 .ends column_bias

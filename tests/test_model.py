@@ -95,9 +95,11 @@ def test_stored_gain_and_error():
 FIGURES = {
     "x_gain": 0.8, "front_gain": 0.8, "gain": 2.0, "write_gain": 1.0, "read_gain": 0.5, "share_k": 0.5,
     "x_cap_ff": 20.0, "g_cap_ff": 20.0, "cell_cap_ff": 20.0, "bus_cap_ff": 20.0,
-    "cds_gm": 1e-4, "cds_gds": 0.0, "cds_sink_gds": 0.0, "sample_switch_gds": 1e-4,
+    "cds_gm": 1e-4, "cds_gds": 0.0, "cds_sink_gm": 2e-5, "cds_sink_gmb": 0.0, "cds_sink_gds": 0.0,
+    "cds_degeneration_gds": 1e-4, "sample_switch_gds": 1e-4,
     "write_gm": 1e-4, "write_gds": 0.0, "write_sink_gds": 0.0, "write_switch_gds": 2e-4, "cell_switch_gds": 2e-4,
     "sf1_noise_uv": 160.0, "cds_noise_uv": 0.0, "write_noise_uv": 0.0, "bias_cell_uv": 0.0,
+    "vpre_cell_uv": 0.0, "vbn_cell_uv": 0.0, "vbs_cell_uv": 0.0,
     "read_noise_uv": 100.0, "share_noise_uv": 0.0, "reset_live_uv": 0.0,
 }
 
@@ -119,6 +121,39 @@ def test_term_table_by_hand():
 def test_term_table_with_garbled_entry_fails(broken):
     with pytest.raises((ValueError, TypeError)):
         load_bench().terms({**FIGURES, **broken}, KELVIN_300)
+
+
+def test_degenerated_unit():
+    # gm 30 uS with gmb 6 uS on a 36 uS degeneration keeps half of gm
+    gm, gds = model.degenerated(30e-6, 6e-6, 0.0, 36e-6)
+    assert gm == pytest.approx(15e-6, rel=1e-9)
+    assert gds == 0
+    gm, gds = model.degenerated(30e-6, 6e-6, 1e-6, 36e-6)
+    assert gds == pytest.approx(1e-6 * 36 / 73, rel=1e-9)
+    # a stiffer degeneration keeps more of gm, never all of it
+    assert model.degenerated(30e-6, 6e-6, 0.0, 360e-6)[0] == pytest.approx(30e-6 * 360 / 396, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(30e-6, 6e-6, 0.0, 0.0), (30e-6, -1e-6, 0.0, 36e-6), (None, 0.0, 0.0, 36e-6)])
+def test_degenerated_unit_with_bad_entry_fails(arguments):
+    with pytest.raises(ValueError):
+        model.degenerated(*arguments)
+
+
+def test_bias_parts_by_line():
+    # stored gain 0.8 x 2.0 x 1.0 = 1.6 from the cell to FD
+    figures = {**FIGURES, "vpre_cell_uv": 160.0, "vbn_cell_uv": 80.0, "vbs_cell_uv": 48.0, "bias_cell_uv": 240.0}
+    parts = load_bench().bias_parts(figures)
+    assert parts == pytest.approx({"vpre": 100.0, "vbn": 50.0, "vbs": 30.0, "together": 150.0}, rel=1e-9)
+    table = load_bench().terms(figures, KELVIN_300)
+    assert uv(table["bias"]["at_fd"]) == pytest.approx(150.0, rel=1e-9)
+
+
+def test_bias_parts_with_missing_line_fails():
+    figures = dict(FIGURES)
+    del figures["vbs_cell_uv"]
+    with pytest.raises(KeyError):
+        load_bench().bias_parts(figures)
 
 
 def test_term_table_with_missing_entry_fails():

@@ -8,7 +8,7 @@ CDS follower noise on g, sampled through the sample switch
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
 Vfd fd 0 {vdd} ac 1
-Xbias vdd 0 lo lo lo vdd vdd vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
 * CONTROLS, SAMPLING WINDOW
@@ -18,8 +18,8 @@ Vsample sample 0 {vdd}
 Vinv inv 0 {vdd}
 
 * PIXEL FRONT
-Xcore vdd 0 lo fd lo vdd vdd vbn sf pixel_core
-Xcds vdd 0 sf clamp_n vpre sample vdd vbn g cds_stage
+Xcore vdd 0 lo fd lo vdd vdd vbs sf pixel_core
+Xcds vdd 0 sf clamp_n vpre sample vdd vbs g cds_stage
 Xamp vdd 0 g inv vdd passive_amp
 Xmem vdd 0 g lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd lo vdd lo vbn col memory_bank
 
@@ -35,7 +35,7 @@ Iprobe_g 0 g dc 0 ac 0
 noise v(g) Vfd dec 100 1k 10g 1
 setplot noise1
 let cds = 0 * frequency
-foreach device xcds.xmf xcds.xmen xcds.xms1 xcds.xms2 xcds.xms3 xcds.xms4 xcds.xms5
+foreach device xcds.xmf xcds.xmen xcds.xms1 xcds.xms2 xcds.xms3 xcds.xms4 xcds.xms5 xcds.xmd1 xcds.xmd2 xcds.xmd3 xcds.xmd4 xcds.xmd5
   let cds = cds + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let switch = onoise.m.xcds.xmsa.msky130_fd_pr__nfet_01v8^2

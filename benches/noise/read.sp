@@ -8,7 +8,7 @@ read follower and column source noise on the 1 pF column, after the three-sample
 * SUPPLY, TRIM CODE 8, READOUT BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Xbias vdd 0 lo lo lo vdd lo vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd lo vbn vbs vpre col column_bias
 Ccol col 0 1p
 
 * CONTROLS, CELL 0 SHARED ONTO THE BUS

@@ -8,7 +8,7 @@ SF1 noise through the coupling capacitor, sampled at clamp release and at sample
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
 Vfd fd 0 {vdd} ac 1
-Xbias vdd 0 lo lo lo vdd vdd vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
 * CONTROLS, SAMPLING WINDOW
@@ -17,8 +17,8 @@ Vsample sample 0 {vdd}
 Vinv inv 0 {vdd}
 
 * PIXEL FRONT
-Xcore vdd 0 lo fd lo vdd vdd vbn sf pixel_core
-Xcds vdd 0 sf clamp_n vpre sample vdd vbn g cds_stage
+Xcore vdd 0 lo fd lo vdd vdd vbs sf pixel_core
+Xcds vdd 0 sf clamp_n vpre sample vdd vbs g cds_stage
 Xamp vdd 0 g inv vdd passive_amp
 Xmem vdd 0 g lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd lo vdd lo vbn col memory_bank
 
@@ -28,7 +28,7 @@ Rhold xcds.x vpre 1e10 noisy=0
 .control
 * clamp release at 17.5 ns to sample release at 40 ns
 let delay = 22.5e-9
-set sources = ( xmsf xmen xms1 xms2 xms3 xms4 xms5 )
+set sources = ( xmsf xmen xms1 xms2 xms3 xms4 xms5 xmd1 xmd2 xmd3 xmd4 xmd5 )
 
 * SF1 AND ITS SINK, CLAMP OPEN
 noise v(sf) Vfd dec 100 1k 10g 1

@@ -1,4 +1,4 @@
-vbn noise from column_bias through the CDS and write follower sinks into a memory cell
+bias line noise from column_bias (vpre, vbn and vbs) into a memory cell
 
 .param vdd=1.8
 * KLU breaks .noise, so the solver is named
@@ -15,23 +15,25 @@ vbn noise from column_bias through the CDS and write follower sinks into a memor
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
 Vfd fd 0 {vdd} ac 1
-Xbias vdd 0 lo lo lo vdd vdd vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
-* NOISELESS COPIES OF VBN AND VPRE
+* NOISELESS COPIES OF THE BIAS LINES
 Rquiet vbn vbn_quiet 1e12 noisy=0
 Cquiet vbn_quiet 0 1
 Rquiet2 vpre vpre_quiet 1e12 noisy=0
 Cquiet2 vpre_quiet 0 1
+Rquiet3 vbs vbs_quiet 1e12 noisy=0
+Cquiet3 vbs_quiet 0 1
 
 * SAMPLE AND WRITE CHAIN
 * Sampling and writing are 20 ns apart, close enough that the bias noise is the same in both.
-* SF1's sink stays on the quiet copy of vbn, because the clamp takes its vbn noise out of the
+* SF1's sink stays on the quiet copy of vbs, because the clamp takes its vbs noise out of the
 * sample. X floats, and the vpre it took at clamp release is put on it as a noiseless charge,
 * x_cap times vpre_x, so that X still answers the follower's own changes through its Cgs.
-.subckt chain vdd fd vbn vbn_quiet vpre_x vpre cell
-Xcore vdd 0 0 fd 0 vdd vdd vbn_quiet sf pixel_core
-Xcds vdd 0 sf vdd vpre vdd vdd vbn g cds_stage
+.subckt chain vdd fd vbn vbs vbs_quiet vpre_x vpre cell
+Xcore vdd 0 0 fd 0 vdd vdd vbs_quiet sf pixel_core
+Xcds vdd 0 sf vdd vpre vdd vdd vbs g cds_stage
 Rhold xcds.x vpre 1e10 noisy=0
 Ecopy copy 0 vpre_x 0 1
 Ccopy copy meter {x_cap}
@@ -46,9 +48,12 @@ Ccol col 0 1p
 Rcell xmem.m0 cell 1 noisy=0
 .ends chain
 
-Xvbn vdd fd vbn vbn_quiet vpre_quiet vpre cell_vbn chain
-Xboth vdd fd vbn vbn_quiet vpre vpre cell_both chain
-Xquiet vdd fd vbn_quiet vbn_quiet vpre_quiet vpre cell_quiet chain
+* One line noisy at a time, then all three, which is the counted term.
+Xvpre vdd fd vbn_quiet vbs_quiet vbs_quiet vpre vpre cell_vpre chain
+Xvbn vdd fd vbn vbs_quiet vbs_quiet vpre_quiet vpre cell_vbn chain
+Xvbs vdd fd vbn_quiet vbs vbs_quiet vpre_quiet vpre cell_vbs chain
+Xall vdd fd vbn vbs vbs_quiet vpre vpre cell_all chain
+Xquiet vdd fd vbn_quiet vbs_quiet vbs_quiet vpre_quiet vpre cell_quiet chain
 Iprobe_x 0 xquiet.xcds.x dc 0 ac 0
 
 .control
@@ -63,25 +68,37 @@ set capacitance = "$&capacitance"
 alterparam x_cap = $capacitance
 reset
 
-* VBN
+* BIAS LINES
 noise v(vbn) Vfd dec 100 1k 10g 1
 setplot noise2
 let vbn_noise_uv = onoise_total * 1e6
 print vbn_noise_uv
+noise v(vbs) Vfd dec 100 1k 10g 1
+setplot noise4
+let vbs_noise_uv = onoise_total * 1e6
+print vbs_noise_uv
 
 * CELL WITH AND WITHOUT BIAS NOISE
-noise v(cell_vbn) Vfd dec 100 1k 10g 1
-setplot noise4
-let with_vbn = onoise_total
-noise v(cell_both) Vfd dec 100 1k 10g 1
+noise v(cell_vpre) Vfd dec 100 1k 10g 1
 setplot noise6
-let with_both = onoise_total
-noise v(cell_quiet) Vfd dec 100 1k 10g 1
+let with_vpre = onoise_total
+noise v(cell_vbn) Vfd dec 100 1k 10g 1
 setplot noise8
-let vbn_cell_uv = sqrt(noise4.with_vbn^2 - onoise_total^2) * 1e6
-let bias_cell_uv = sqrt(noise6.with_both^2 - onoise_total^2) * 1e6
+let with_vbn = onoise_total
+noise v(cell_vbs) Vfd dec 100 1k 10g 1
+setplot noise10
+let with_vbs = onoise_total
+noise v(cell_all) Vfd dec 100 1k 10g 1
+setplot noise12
+let with_all = onoise_total
+noise v(cell_quiet) Vfd dec 100 1k 10g 1
+setplot noise14
+let vpre_cell_uv = sqrt(noise6.with_vpre^2 - onoise_total^2) * 1e6
+let vbn_cell_uv = sqrt(noise8.with_vbn^2 - onoise_total^2) * 1e6
+let vbs_cell_uv = sqrt(noise10.with_vbs^2 - onoise_total^2) * 1e6
+let bias_cell_uv = sqrt(noise12.with_all^2 - onoise_total^2) * 1e6
 let vbn_band_low_hz = 1e3
 let vbn_band_high_hz = 1e10
-print vbn_cell_uv bias_cell_uv vbn_band_low_hz vbn_band_high_hz
+print vpre_cell_uv vbn_cell_uv vbs_cell_uv bias_cell_uv vbn_band_low_hz vbn_band_high_hz
 .endc
 .end

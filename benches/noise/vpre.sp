@@ -8,13 +8,13 @@ vpre noise from column_bias, clamp closed onto X as during reset tracking
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
 Vfd fd 0 {vdd} ac 1
-Xbias vdd 0 lo lo lo vdd vdd vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
 * CLAMP LOAD
 * clamp_n low and sample low, as from 2.5 to 17.5 ns of each frame
-Xcore vdd 0 lo fd lo vdd vdd vbn sf pixel_core
-Xcds vdd 0 sf lo vpre lo vdd vbn g cds_stage
+Xcore vdd 0 lo fd lo vdd vdd vbs sf pixel_core
+Xcds vdd 0 sf lo vpre lo vdd vbs g cds_stage
 Cg g 0 80f
 
 .control

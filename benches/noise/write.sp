@@ -7,7 +7,7 @@ write follower noise on a memory cell, through the bus switch and the cell switc
 * SUPPLY, TRIM CODE 8, BURST BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Xbias vdd 0 lo lo lo vdd vdd vbn vpre col column_bias
+Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
 * BOOSTED DARK LEVEL ON G
