@@ -104,29 +104,33 @@ XCV4 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 * VBS LEGS
 * vbs biases the degenerated sinks of SF1 and the CDS follower. Its legs are a copy of the vbn
 * legs on the same gates, so every trim step moves both lines alike.
-XSLB vbs pb vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=1 ad=44.95 as=44.95 pd=310.58 ps=310.58  ; as XLB
-XSL0A vbs gl0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; as XL0A
-XSL1A vbs gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL1B vbs gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL2A vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL2B vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL2C vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL2D vbs gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3A vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3B vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3C vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3D vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3E vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3F vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3G vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
-XSL3H vbs gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSLB vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=1 ad=44.95 as=44.95 pd=310.58 ps=310.58  ; as XLB
+XSL0A vbsr gl0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; as XL0A
+XSL1A vbsr gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL1B vbsr gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2A vbsr gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2B vbsr gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2C vbsr gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL2D vbsr gl2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3A vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3B vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3C vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3D vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3E vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3F vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3G vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
+XSL3H vbsr gl3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
 
 * VBS REPLICA
 * One in-pixel sink unit under a fifth of its bias_en switch. The switch copy runs in triode,
-* since its drain is vbs, and holds the unit's drain within 0.2 V of where the pixel's sit.
-XSE rd vdd vbs gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a fifth of XMen, gate at vdd as in the burst
-XSU rd vbs rs gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the pixel's unit sink
+* since its drain is the replica's gate, and holds the unit's drain within 0.2 V of where the
+* pixel's sit.
+XSE rd vdd vbsr gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a fifth of XMen, gate at vdd as in the burst
+XSU rd vbsr rs gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the pixel's unit sink
 XSD rs vdd gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; the pixel's degeneration
+* The line is filtered at 80 kHz. Unfiltered, the legs' noise put 104 uV at FD through the
+* CDS follower's sinks, and 58 uV with the filter (tt). No current flows in XRS.
+XRS vbsr vbs gnd sky130_fd_pr__res_high_po_0p35 l=500  ; about 0.5 MOhm, 2 us with 4 pF
 XCS1 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 4 pF as on vbn, the same sinks kick it
 XCS2 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCS3 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
