@@ -161,7 +161,11 @@ def main():
     print(f"lag_mv = {worst * 1000:.4g}")
     print(f"lag_signed_mv = {(lag_levels[index] - dark_cells[dark_after[index]]) * 1000:.4g}")
     print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
-    print(f"dark_rise_mv = {(max(dark_cells) - dark_cells[0]) * 1000:.4g}")
+    # the dark level over the burst: frames 1 to 14, then frame 0 and frame 15 against them
+    middle = dark_cells[1:15]
+    print(f"dark_rise_mv = {(max(middle) - min(middle)) * 1000:.4g}")
+    print(f"dark_frame0_mv = {(dark_cells[0] - np.mean(middle)) * 1000:.4g}")
+    print(f"dark_frame15_mv = {(dark_cells[15] - np.mean(middle)) * 1000:.4g}")
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
     print(f"boost_dark_v = {printed['boost_dark']:.4g}")
     print(f"cell_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")

@@ -135,6 +135,10 @@ XCS1 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 4 pF as on vbn, the sa
 XCS2 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCS3 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCS4 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+* The sinks' channels give up charge onto vbs as bias_en lifts their drains out of triode, and
+* the filter would let that 7 mV kick relax through the whole burst. run falls as bias_en
+* rises and takes the charge back.
+XCK vbs run sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1  ; 16 fF, 29 fC for 1.8 V on run
 
 * VPRE REPLICA
 * sr = Vgs of the CDS follower + 0.40 V + varactor threshold, from the untrimmed current,
