@@ -22,16 +22,16 @@ Block diagram
       pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
       |    |    |               |        |            |   |              |
   +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
-  | pixel_core      |sf | 100 fF MIM, 13 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | pixel_core      |sf | 100 fF MIM, 16 fF on X,| g | nfet varactor| g | write follower (own      |  col
   | TX, pfet reset, |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
-  | 9 fF FD, SF1    |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
-  | in deep n-well  |   | sample switch          |   |              |   | reset to gnd, pfet read  |
+  | 9 fF FD, SF1,   |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
+  | 50 fF on sf     |   | sample switch          |   |              |   | reset to gnd, pfet read  |
   +--------^--------+   +----^------------^------+   +--------------+   | follower (own n-well)    |
-           | vbn             | vpre       | vbn                         +----^----------------^----+
+           | vbs             | vpre       | vbs                         +----^----------------^----+
            |                 |            |                                  | vbn            | column source
   +--------+-----------------+------------+----------------------------------+----------------+---+
-  | column_bias: reference with start-up, 4-bit trim (0.70 + 0.04 code), vbn, pfet column source, |
-  | vpre replica and buffer                                                                       |
+  | column_bias: reference with start-up, 4-bit trim (0.70 + 0.04 code), vbn, vbs with its sink   |
+  | replica, pfet column source, vpre replica and buffer with filters held until start-up         |
   +-----------------------------------------------------------------------------------------------+
   burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
 

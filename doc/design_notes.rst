@@ -116,6 +116,33 @@ Neighbouring cells coupled on the drawn bank
    to 0.084 fF. A gnd strip on met1, met2 and met4 in every gap between the plates takes it
    to 0.0095 fF.
 
+Steps at 20 Mfps above the slow frames
+   The steps of a 20 Mfps burst came out 1.2 to 1.6 mV above the 0.4 V that the slow
+   calibration frames set, alike in every cell. The stored levels were read at 818 ns, when
+   the bus still held frame 15's level: 698 mV after the dark burst and 303 mV after the light
+   one (tt). The bus couples into every held cell through its off switch by about 0.2 % of its
+   level, and the calibration never saw this, because it reads both of its cells at one bus
+   level. The readout resets the bus to gnd before a cell shares, and the charge on a held
+   cell does not depend on where the bus went meanwhile. The store and model benches now
+   raise bus_rst at 820 ns as the sequencer does and read the cells at 835 ns. The step error
+   at tt fell from 1.65 to 0.91 mV (``store``, tt), and store still prints the figure with the
+   bus held (``step_error_bus_held_mv``) and both bus levels.
+
+Dark level rising over the burst
+   In a dark burst the stored level rose by 1.3 mV from frame 0 to frame 14 at tt. As
+   bias_en rises at the warm-up, the in-pixel sink units leave triode and give up channel
+   charge onto their bias line. That kicked vbn up by 5 mV, and vbn relaxed through its diode
+   over about 200 ns, so the sinks weakened through the burst and the follower outputs crept
+   up. With SF1's and the CDS follower's sinks moved onto vbs, which is filtered at 2 us, the
+   same kick (7 mV at ss) relaxed through the whole burst instead. A 16 fF MIM from the
+   inverted bias_en (node run in column_bias) onto vbs now takes the charge back as bias_en
+   rises. Over frames 1 to 14 the dark level moves by 0.20 mV at tt, 0.26 mV at ss and
+   0.38 mV at ff (``store``, printed as ``dark_rise_mv``). Two offsets are left and printed:
+   frame 0 sits 0.7 mV above frames 1 to 14 at tt and 1.2 mV at ff, while vbn is still about
+   1 mV above its settled level, and cell 15 sits about 0.4 mV below them, because no later
+   cell is written beside it (neighbouring cells couple by about 0.06 %). The light levels
+   carry the same offsets, so the steps do not.
+
 Layout
 ------
 
@@ -233,9 +260,15 @@ The noise model
    (100 fF coupling, 75 fF sampling, 20 fF cells) and by the FD-to-memory gain, which is
    1.89 at ff against its limit of 2.0. The rest must fit in 445 uV and is 504 uV.
 
-   The model's share ratio comes from capacitance probes at 100 kHz (0.397), while the
-   burst's read-back against its stored levels gives about 0.45. The lower figure refers the
-   read terms to FD about 12 % high, and it is kept because it is the model's own block run.
+   The read terms were referred to the cell through the capacitance probes' share ratio
+   (0.397) times a read gain that divided the column's change by a 10 mV step on the deck's
+   hold source. Switch leakage moved the bus by only 8.4 mV of it, so the read gain came out
+   0.75 where it is 0.89, and the read terms were reported about 12 % high. The share ratio
+   was not the cause. The burst's mean share ratio (about 0.45) is no better a figure, since
+   it is a mean of large-signal ratios that holds the cell switch's injection. The model now
+   reads back its own graded burst with the burst bench's three samples and decode, and
+   refers the read terms through the least-squares slope of read-back on stored level (see
+   Read gain of the model).
 
 Noise over the row (three attempts)
    The model first gave 726 uV for the design of commit 00074ae. Each attempt below was run
@@ -304,8 +337,14 @@ Model bench
      schematic device in the extracted netlist by model, size and labelled nets, with the
      drain and source in either order and a wide device matched by its fingers.
    - The bus capacitance was first probed at 10 MHz (share ratio 0.392) and is probed at
-     100 kHz now, where the column follows the bus as it does while a cell shares (0.397).
-     Neither explains the 0.45 that the burst's read-back gives, which is still open.
+     100 kHz now, where the column follows the bus as it does while a cell shares.
+
+Read gain of the model
+   The read deck's gain is now taken over the bus's own change, 0.891 at tt. The model's graded
+   burst runs on through the readout, and ``measure.read_slope`` fits the decoded read-back
+   against the stored cell levels. At tt the slope is 0.379 with an offset of 43 mV, which is
+   the cell switch's injection. A mean of ratios would fold that offset into the gain. The
+   slope gives a share ratio of 0.426 against 0.448 from the probes, once the bus MIM is gone.
 
 Column bias
 -----------

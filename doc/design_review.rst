@@ -6,7 +6,7 @@ concrete cases through the plan by reading and arithmetic, and the plan was fixe
 finding. A second reading of the plan raised five more cases (S1 to S5), which were checked
 here by the shortest simulation that shows each. The table keeps each finding, the fix, and
 the bench, test or run of this project that covers it. A third table keeps the review of the first cut
-(Q1 to Q15).
+(Q1 to Q15), and a fourth the review of the noise closure (V1 to V5).
 
 First review
 ------------
@@ -274,3 +274,65 @@ was run at five crossings. The findings and what was done here:
        through the sinks' overlap capacitance (vbn now 4 pF). On the drawn bank the cells
        coupled 0.1 fF to their neighbours, which a shield in every gap removes.
      - own row lag (at most 1 mV) in ``store`` at every corner
+
+Review of the noise closure
+---------------------------
+
+With every row but noise met on the drawn core, the plan's noise closure was read by one
+reviewer who had no part in it, by hand arithmetic on the project's recorded figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Sinks at a quarter of their follower's gm by degeneration drop 0.1 to 0.2 V and carry
+       about half the current at the old vbn. Built on vbn's cascode their replica sits in
+       triode and the in-pixel units carry 15 to 50 % more.
+     - serious
+     - SF1's and the CDS follower's sinks are degenerated units on their own line vbs, made
+       by a copy of the trim legs into a replica unit under its own bias_en switch copy, with
+       its own 4 pF. The write sinks stay on vbn. The column source's diode branch idles in
+       the burst with vbp held, which pays for the line.
+     - own row sink_match (in-pixel unit against the replica, at most 5 %) at every corner;
+       power; memory_headroom and sample_overdrive at ss
+   * - V2
+     - vpre and vbn carry the same reference noise with opposite effect on g, so filtering
+       only the replica leaves the bias term near 190 uV. FD-to-memory gain is highest at ff,
+       1.89 V and 0 C.
+     - serious
+     - vpre's replica and the gate of its buffer's current source both filtered; the CDS
+       sinks off vbn; the model prints vpre, vbn and vbs apart and together; the crossing ff,
+       1.89 V, 0 C added
+     - ``model`` term table (bias by line); ``make crossings`` at ``ff_cold_high_supply``
+       with fd_gain and fd_gain_margin (at most 1.9)
+   * - V3
+     - The burst's share ratio is a mean of large-signal ratios that holds the cell switch's
+       injection, not the gain that refers noise.
+     - serious
+     - The model reads back its graded burst and refers the read terms through the slope of
+       read-back on stored level. The deck's read gain was itself 12 % low, which was the
+       real cause of the old figures (see the design notes).
+     - ``model`` prints read_slope beside the probes' share ratio; ``tests/test_measure.py``
+       fits known levels with an offset that a mean of ratios gets wrong
+   * - V4
+     - A pseudo-resistor filter released at the sequencer's reset, before the reference has
+       started, keeps a half-started level for seconds, and g then samples below the
+       varactor threshold at ss.
+     - serious
+     - The filters' shorts are held by column_bias's own start-up sense plus a delay longer
+       than the start-up limit
+     - own rows vpre_settle (at most 100 us after the supply ramp) and vpre_leak (settled
+       vpre against the filters shorted, at most 5 mV) at every corner
+   * - V5
+     - In a column the pixels share one pixel's vpre and vbn drive, so crosstalk fails at
+       three or four pixels and droop over the column's readout limits its length.
+     - serious
+     - Shared drivers scaled per pixel, crosstalk at N and 2N, droop over the whole readout
+     - not built: the column of pixels is later work and stands in ``signoff/pending``
+
