@@ -98,20 +98,52 @@ XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=177  ; 0.40 V dark overdrive at tt 
 XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58  ; varactor replica at its 0.1 uA per W=4 density
 XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; one tenth of XPF at one tenth of its current
 XGS g vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of XCB, 0.47 uA
-* The replica's noise is filtered at 20 kHz before it sets the clamp level. Below that corner
-* the reference core's noise still passes, 172 of the 224 uV rms at vpre from 1 kHz up (tt).
-* A pseudo-resistor filter took vpre to 51 uV but left it 0.47 V low one second after
-* power-up, so it was not kept. The kit's MIM ignores MF, so the filter capacitor is two
-* instances. vpre settles to 0.1 mV about 80 us after power-up (tt).
-XRG g gf gnd sky130_fd_pr__res_high_po_0p35 l=4300  ; about 4 MOhm with 2 pF, 8 us, 20 kHz
+* The replica's noise is filtered by a MOS pseudo-resistor on 2 pF, at 60 Hz (tt): the 4 MOhm
+* poly filter (20 kHz) left 172 of vpre's 224 uV below 20 kHz. XFR sits at zero Vds in weak
+* inversion, where its conductance is its forward current over Ut. Its gate is held one Vgs of
+* XFD over g at XFB's 1.4 nA, so it is 1.3 GOhm at tt (0.8 at ss, 1.8 at ff), set by a copy
+* of the reference current and not by leakage. A pseudo-resistor only conducts near its
+* equilibrium, so XFS shorts it until START-UP HOLD releases. XFD, XFR and XFS share one
+* p-well tied to g: no junction on gf leaks to a supply, and gf settles to g.
+XFBA xfb1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; bias current, 1.4 nA (tt op): four in series, since L=20 has no valid model at ss
+XFBB xfb2 pb xfb1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBC xfb3 pb xfb2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBD gbg pb xfb3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFD gbg gbg g g sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; bias diode, own p-well at g
+XFR gf gbg g g sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, own p-well at g
+XFS gf hold g g sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; start-up short, own p-well at g; its release steps gf 0.12 to 0.15 mV and vpre under 0.2 mV
 XCG gf gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; filters replica noise and holds the XPF gate against vpre steps
 XCG2 gf gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF of the filter
 
 * VPRE BUFFER
 * pfet follower: vpre = gf + Vsg(XPF). XPO sources the charge that the clamp takes.
-XPO vpre pb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=1 ad=58 as=58 pd=400.58 ps=400.58  ; 4.3 uA, weak inversion so it still sources near vdd at ss
+* pb carries the reference's noise to XPO's gate, which the replica filter does not reach, so
+* XPO's gate (pbo) is pb filtered as gf is (66 Hz at tt), its capacitor to vdd as XPO's source
+* is. XOB's 1.4 nA flows into pb and takes 0.1 % from every pb mirror.
+XOBA xob1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; bias current, as XFB
+XOBB xob2 pb xob1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOBC xob3 pb xob2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOBD gbo pb xob3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOD gbo gbo pb pb sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; bias diode, own p-well at pb; four times XFD for 4.8 GOhm (tt) on the smaller capacitor
+XOR pbo gbo pb pb sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, own p-well at pb
+XOS pbo hold pb pb sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; start-up short, own p-well at pb
+XCO pbo vdd sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1  ; 0.5 pF: pb charges it through XOS at start-up, and 2 pF took start-up from 6.0 to 7.9 us at ss
+XPO vpre pbo vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=1 ad=58 as=58 pd=400.58 ps=400.58  ; 4.3 uA, weak inversion so it still sources near vdd at ss
 XPF gnd gf vpre vpre sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; gm 72 uS at 4.3 uA (tt op), own n-well
-XCP vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 1 pF, a 20 fC clamp kick that flows back dips vpre 8.5 mV and leaves 0.14 mV after 15 ns (tt tran)
+XCP vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 2 pF in all: XPF's and XPO's own noise is about kT/C here, 65 uV at vpre with 1 pF
+XCP2 vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF
+
+* START-UP HOLD
+* hold keeps XFS and XOS on until the reference has run for a delay longer than the 10 us
+* start-up limit. The start-up sense st holds dl at gnd while n1 sits at gnd; once the
+* reference runs, XHI (about 5 nA) charges XHC and the inverter drops hold 23 to 45 us after
+* st falls (ss to ff), after the end of a 100 us supply ramp. Nothing in the block's inputs
+* (bias_en, the sequencer's reset) releases it. Once dl reaches vdd no current flows.
+XHI dl pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small copy of XPS, off while the reference is
+XHS dl st gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; the start-up sense holds dl discharged
+XHC dl gnd sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1  ; 0.24 pF, the delay
+XHP hold dl vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; inverter, trips at dl near 0.7 V (tt)
+XHN hold dl gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOAD
 Cwvbn vbn gnd 20f  ; wire estimate
