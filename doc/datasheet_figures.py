@@ -43,6 +43,7 @@ SOURCES = {
         "trim": "schematic",
         "startup": "schematic",
         "sink_match": "extracted",
+        "vpre_settle": "schematic",
         "model": "model",
         "sequencer": "RTL",
         "sequencer_reset": "RTL",
