@@ -59,6 +59,7 @@ BURST_FILE = "datasheet_burst.png"
 TRANSFER_FILE = "datasheet_transfer.png"
 TRIM_FILE = "datasheet_trim.png"
 NOISE_FILE = "datasheet_noise.png"
+NOISE_BEFORE = Path(__file__).resolve().parent / "noise_terms_before.csv"
 
 TRANSFER_COLUMNS = ["fd_step_mv", "memory_step_mv"]
 TERMS_COLUMNS = ["term", "node", "at_node_uv", "gain_to_fd", "at_fd_uv", "source"]
@@ -567,8 +568,8 @@ def noise_row(configuration):
     return rows[0]
 
 
-def noise_plot(folder, corner, row, readings):
-    path = folder / "spec" / "model" / corner / "terms.csv"
+def noise_terms(path):
+    """Term names and their uV at FD from a model bench's terms.csv."""
     records = read_table(path, TERMS_COLUMNS, ["at_node_uv", "gain_to_fd", "at_fd_uv"])
     names = [record["term"] for record in records]
     if len(set(names)) != len(names):
@@ -581,8 +582,18 @@ def noise_plot(folder, corner, row, readings):
             raise ReportError(f"{path}: holds a total row")
         if record["at_fd_uv"] < 0:
             raise ReportError(f"{path}: {record['term']} is negative at FD")
-    at_fd = np.array([record["at_fd_uv"] for record in records])
+    return names, np.array([record["at_fd_uv"] for record in records])
+
+
+def noise_plot(folder, corner, row, readings, before=NOISE_BEFORE):
+    """Terms at FD of this run beside those of the design before the noise closure."""
+    path = folder / "spec" / "model" / corner / "terms.csv"
+    names, at_fd = noise_terms(path)
+    earlier, at_fd_before = noise_terms(before)
+    if earlier != names:
+        raise ReportError(f"{before}: terms {words(earlier)} where {path} has {words(names)}")
     total = float(np.sqrt(np.sum(at_fd ** 2)))
+    total_before = float(np.sqrt(np.sum(at_fd_before ** 2)))
     for reading in readings or []:
         if reading.corner == corner and not math.isclose(total, reading.figure.value, rel_tol=0.005):
             raise ReportError(f"{path}: the terms add up to {total:.4g} uV where values.csv gives "
@@ -591,13 +602,18 @@ def noise_plot(folder, corner, row, readings):
 
     figure = chart()
     axes = figure.subplots()
-    positions = np.arange(len(records) + 1)
-    bars = axes.barh(positions, np.append(at_fd, total), color=["tab:blue"] * len(records) + ["black"])
+    positions = np.arange(len(names) + 1)
+    height = 0.4
+    old_bars = axes.barh(positions - height / 2, np.append(at_fd_before, total_before), height=height,
+                         color="lightgray", label="before the noise closure")
+    bars = axes.barh(positions + height / 2, np.append(at_fd, total), height=height,
+                     color=["tab:blue"] * len(names) + ["black"], label="this run")
+    axes.bar_label(old_bars, fmt="%.0f", fontsize=6, padding=2, color="gray")
     axes.bar_label(bars, fmt="%.0f", fontsize=7, padding=2)
     axes.axvline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} uV")
     axes.set_yticks(positions, names + ["root sum of squares"], fontsize=7)
     axes.invert_yaxis()
-    axes.set_xlim(0, 1.15 * max(total, limit))
+    axes.set_xlim(0, 1.15 * max(total, total_before, limit))
     axes.set_title(f"noise at FD ({corner})", fontsize=9)
     axes.set_xlabel("uV rms")
     axes.tick_params(axis="x", labelsize=8)
@@ -632,6 +648,8 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--noise-before", default=str(NOISE_BEFORE),
+                        help="terms.csv of the design before the noise closure, drawn beside this run's")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
@@ -653,7 +671,8 @@ def main(argv=None):
             out / BURST_FILE: burst_plot(pixel.run, typical),
             out / TRANSFER_FILE: transfer_plot(pixel.run, pixel.corners),
             out / TRIM_FILE: trim_plot(pixel.run, pixel.corners),
-            out / NOISE_FILE: noise_plot(pixel.run, typical, noise, pixel.readings[noise.name]),
+            out / NOISE_FILE: noise_plot(pixel.run, typical, noise, pixel.readings[noise.name],
+                                         Path(args.noise_before)),
         }
         write_all(outputs)
     except ReportError as error:

@@ -147,7 +147,7 @@ XR1 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps
 XCR sr sr a a sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; CDS follower replica, own p-well, 2.1 uA against 15 uA in W=6; W=1 reads 19 mV high, taken out of XRL
 XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=177  ; 0.40 V dark overdrive at tt 27 C (about 0.17 MOhm)
 XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58  ; varactor replica at its 0.1 uA per W=4 density
-XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; one tenth of XPF at one tenth of its current
+XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; XPF's current density, about 0.2 uA/um
 XGS g vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of XCB, 0.47 uA
 * The replica's noise is filtered by a MOS pseudo-resistor on 2 pF, at 60 Hz (tt): the 4 MOhm
 * poly filter (20 kHz) left 172 of vpre's 224 uV below 20 kHz. XFR sits at zero Vds in weak
@@ -179,8 +179,8 @@ XOD gbo gbo pb pb sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=8
 XOR pbo gbo pb pb sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, own p-well at pb
 XOS pbo hold pb pb sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; start-up short, own p-well at pb
 XCO pbo vdd sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1  ; 0.5 pF: pb charges it through XOS at start-up, and 2 pF took start-up from 6.0 to 7.9 us at ss
-XPO vpre pbo vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=1 ad=58 as=58 pd=400.58 ps=400.58  ; 4.3 uA, weak inversion so it still sources near vdd at ss
-XPF gnd gf vpre vpre sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; gm 72 uS at 4.3 uA (tt op), own n-well
+XPO vpre pbo vdd vdd sky130_fd_pr__pfet_01v8 W=300 L=1 ad=87 as=87 pd=600.58 ps=600.58  ; 6.4 uA, weak inversion so it still sources near vdd at ss
+XPF gnd gf vpre vpre sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; own n-well, at XPR's current density so that Vsg is the replica's; at W=20 and 4.3 uA vpre recovered from the warm-up's clamp kick so slowly that the dark level moved 0.6 mV over the burst
 XCP vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 2 pF in all: XPF's and XPO's own noise is about kT/C here, 65 uV at vpre with 1 pF
 XCP2 vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF
 

@@ -230,6 +230,26 @@ def test_noise_terms_of_another_run_fail(tmp_path, capsys):
     fails(runs, tmp_path, capsys, "the terms add up to 648.1 uV where values.csv gives noise 697.2 uV")
 
 
+def test_missing_noise_before_fails(tmp_path, capsys):
+    runs = run_folders(tmp_path)
+    missing = tmp_path / "nothing.csv"
+    fails(runs, tmp_path, capsys, f"{missing}", "--noise-before", str(missing))
+
+
+def test_noise_before_with_other_terms_fails(tmp_path, capsys):
+    runs = run_folders(tmp_path)
+    before = tmp_path / "before.csv"
+    before.write_text(datasheet.NOISE_BEFORE.read_text().replace("\nbias,", "\nbias_total,"))
+    fails(runs, tmp_path, capsys, "bias_total", "--noise-before", str(before))
+
+
+def test_noise_before_drawn_beside_the_run(tmp_path):
+    runs = run_folders(tmp_path)
+    out = tmp_path / "doc"
+    assert generate(runs, out, "--noise-before", str(datasheet.NOISE_BEFORE)) == 0
+    assert (out / datasheet.NOISE_FILE).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 def test_trim_log_of_another_corner_fails(tmp_path, capsys):
     runs = run_folders(tmp_path)
     trim = runs / "ascura" / "spec" / "trim"
