@@ -135,7 +135,7 @@ read 2.0 us after it was written.
      - 117 ns
      - column after sharing
 
-The column circuit forms S - A - (1 - k)(R - A) with k = 0.47, which is k times the cell
+The column circuit forms S - A - (1 - k)(R - A) with k = 0.43, which is k times the cell
 level with the bus reset charge and the read follower's Vsg taken out.
 
 Operating conditions
@@ -146,6 +146,10 @@ Operating conditions
 - Column load 1 pF. Burst power is 186 uW at tt.
 - The trim code is found at 27 C and 1.8 V and held at every other temperature and supply.
 - Between bursts FD is held in reset and X clamped, so both nodes sit at known levels.
+- After power-up, vpre is within 1 mV of its settled level 7.3 to 8.8 us after the supply
+  ramp ends (row vpre_settle, at most 100 us, at tt, ss and ff). Its noise filters are
+  shorted until 23 to 45 us after the reference has started, and opening them moves vpre by
+  under 0.2 mV, so the noise figure holds from about 50 us after power-up.
 
 Results
 -------
@@ -161,10 +165,13 @@ Conversion gain and noise
 
 The conversion gain at FD is 13.6 uV/e- at tt, from the charge that the ``model`` bench's
 whole-chain run draws from FD in frame 8 and the FD step it causes. The noise referred to FD
-is 644 uV rms at 27 C, which is 47.4 e-. It is an estimate from .noise plus kT/C terms,
-integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz, and it misses the
-600 uV row. The terms are in the plot below and in ``doc/design_notes.rst``, with the three
-attempts to meet the row.
+is 560 uV rms at 27 C, which is 41.2 e-. It is an estimate from .noise plus kT/C terms,
+integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz. The three kT/C terms
+that the specification's 100 fF, 75 fF and 20 fF capacitors set come to 402 uV of it. The plot
+draws each term of this run beside the design before the noise closure (grey, 644 uV), whose
+term table is the ``model`` bench's terms.csv from ``signoff sim signoff/ascura.toml model
+--corner tt`` on commit 50faaa4, kept as ``doc/noise_terms_before.csv``. The closure is
+described in ``doc/design_notes.rst``.
 
 .. image:: datasheet_noise.png
 

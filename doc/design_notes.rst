@@ -136,12 +136,14 @@ Dark level rising over the burst
    up. With SF1's and the CDS follower's sinks moved onto vbs, which is filtered at 2 us, the
    same kick (7 mV at ss) relaxed through the whole burst instead. A 16 fF MIM from the
    inverted bias_en (node run in column_bias) onto vbs now takes the charge back as bias_en
-   rises. Over frames 1 to 14 the dark level moves by 0.20 mV at tt, 0.26 mV at ss and
-   0.38 mV at ff (``store``, printed as ``dark_rise_mv``). Two offsets are left and printed:
-   frame 0 sits 0.7 mV above frames 1 to 14 at tt and 1.2 mV at ff, while vbn is still about
-   1 mV above its settled level, and cell 15 sits about 0.4 mV below them, because no later
-   cell is written beside it (neighbouring cells couple by about 0.06 %). The light levels
-   carry the same offsets, so the steps do not.
+   rises. vpre's recovery from the same warm-up was the last part (see vpre filters held
+   until start-up). Over frames 1 to 14 the dark level now moves by 0.16 mV at tt, 0.09 mV
+   at ss and 0.33 mV at ff (``store``, printed as ``dark_rise_mv``). Two offsets are left and
+   printed: frame 0 sits 0.6 mV above frames 1 to 14 at tt and 1.0 mV at ff
+   (``dark_frame0_mv``), while vbn is still about 0.3 mV above its settled level, and cell 15
+   sits about 0.3 mV below them (``dark_frame15_mv``), because no later cell is written
+   beside it (neighbouring cells couple by about 0.06 %). The light levels carry the same
+   offsets, so the steps do not.
 
 Layout
 ------
@@ -305,10 +307,9 @@ Noise over the row (three attempts)
    The noise row stays in ``signoff/pending`` with 644 uV.
 
 CDS follower sink
-   The plan asked for sinks under 0.3 of the followers' gm. The shared 5 uA units give 0.39
-   (CDS follower) and 0.31 (write follower). The model puts the CDS follower's sinks at 99 of
-   193 uV on g, so a sink at half the gm would take the total from 644 to about 638 uV. It
-   would need its own bias line, and the units stay shared.
+   The plan asked for sinks under 0.3 of the followers' gm. The shared 5 uA units gave 0.39
+   (CDS follower) and 0.5 (SF1), and a weaker sink needs its own bias line, so the units first
+   stayed shared. The noise closure moved them onto vbs (see Sinks on their own line).
 
 vpre over its budget (three attempts)
    - A 4 MOhm and 2 pF filter on the replica took vpre from 416 to 224 uV at vpre. 172 uV of
@@ -320,7 +321,8 @@ vpre over its budget (three attempts)
    - Ordinary 4 MOhm filters on both and 2 pF on vpre gave 207 uV. Not kept, because the gain
      over the first filter was small for 3 pF more.
 
-   vpre is now counted in the noise row's term bias and has no row of its own.
+   The noise closure took up the pseudo-resistors again, with their shorts held until the
+   reference has started (see vpre filters held until start-up).
 
 Other noise attempts
    - 100 fF on SF1's output and on fo took those terms from 235 to 198 uV and from 226 to
@@ -331,6 +333,112 @@ Other noise attempts
    - The column source gate filter and the smaller bus capacitor (share ratio 0.34 to 0.46)
      took the read path from 435 to about 200 uV at FD, and the 4 pF on vbn took vbn from 270
      to 219 uV at vbn. Both are kept.
+
+Noise closure
+   The closure moved several terms at once, each first in the model's term table and then in
+   the circuit. Every total below is the ``model`` bench at tt on the extracted core
+   (``signoff sim signoff/ascura.toml model --corner tt``), on the commit named or on the
+   working tree of the step.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 16 16 48
+
+      * - Term (uV at FD)
+        - Before (50faaa4)
+        - After (47f5606)
+        - What moved it
+      * - cds_rst, cds_samp, mem
+        - 225, 231, 240
+        - 225, 230, 240
+        - fixed by the specification's capacitors
+      * - pix_sf
+        - 299
+        - 242
+        - about 50 fF on SF1's output, sinks at 0.27 of SF1's gm
+      * - cds_sf
+        - 237
+        - 224
+        - CDS follower's sink at 0.21 of its gm, on vbs
+      * - mem_sf, mem_rst
+        - 75, 37
+        - 75, 2
+        - the decode weight k now matches the read-back's share ratio
+      * - bias (vpre, vbn, vbs together)
+        - 236
+        - 99
+        - vpre filtered by pseudo-resistors (59 alone), vbn through the write sinks alone
+          (36), vbs filtered at 80 kHz (63)
+      * - column_sf, share_switch, bus_live
+        - 203, 62, 22
+        - 160, 54, 16
+        - bus MIM removed (k 0.426 by read-back), read terms referred through the read-back
+          slope
+      * - Total
+        - 644
+        - 560
+        -
+
+   The steps, in the order they were merged: the read path 644 to 632, the sinks on vbs 632
+   to 618, the SF1 filter 618 to 595, and the vpre filters 595 to 560. The three kT/C terms
+   still make 402 uV of it, so the 450 uV stretch row stays out of reach.
+
+   Band limits tried and not kept (schematic runs, so each compares with the schematic total
+   of 625 uV at tt; lag and step at ss, or ss and ff where named):
+
+   - Sample switch at W=1: 605 uV, lag 4.7 mV at ss. At W=0.5: 589 uV, lag 36 mV and step
+     error 18 mV at ss. At the end of a dark sample at ss the switch has only 180 mV of
+     overdrive, so its resistance there is several times that at tt and g no longer comes up
+     from a full-scale frame in the window.
+   - SF1's output filter at 100 fF: 600 uV, lag 0.71 mV at ss and 0.29 mV at ff. At 200 fF:
+     593 uV, lag 3.1 mV at ss and 1.5 mV at ff, because SF1 still rises after the 2.5 ns FD
+     reset and lifts the floating FD by an amount that depends on the previous frame. At
+     50 fF the lag was 0.20 mV at ss and 0.17 mV at ff with step errors of 1.2 and 0.9 mV,
+     and 50 fF is kept.
+   - The clamp wider (W=1 and W=2): 642 and 656 uV. The clamp low-passes SF1's noise onto X
+     until it opens, so a wider clamp lets more of it through. At L=0.2: 586 against
+     587 uV with the SF1 filter in, too little to pay for its slower settling.
+   - Averaging A, R and S over the settled tail of their windows was estimated from the read
+     deck's spectra and not built: about 13 uV off the total.
+
+Sinks on their own line
+   SF1's and the CDS follower's sinks are five units each (W=1 L=2), every unit degenerated
+   by a W=0.42 L=2 nfet held in triode by vdd (about 20 kOhm, 0.1 V). The sink's gm is 0.27 of
+   SF1's and 0.21 of the CDS follower's. At the old vbn the degenerated units would carry
+   about half their current, so they have their own line vbs, made by a copy of the trim
+   legs into one replica unit under a fifth of the pixel's bias_en switch, with its own 4 pF
+   and a 0.5 MOhm filter (vbs alone 104 to 58 uV at FD). The replica matches an in-pixel unit
+   within 1.3 % at every corner, dark and light (own row sink_match). The write sinks stay on
+   vbn, which now reaches the cell through them alone. The line costs 9 uW, and the column
+   source's diode branch idles while bias_en is high, with vbp held on its capacitors, which
+   saves 18 uW. The branch's cascodes first shared vcasc, and their channel charge kicked it
+   120 mV as the branch stopped, which moved vbn by 5.5 mV for 200 ns. They have their own
+   gate line now (0.6 mV on vbn). col_en cannot idle the branch, because it is low from
+   power-up and vbp would start the first readout from vdd.
+
+vpre filters held until start-up
+   The replica's 4 MOhm resistor is replaced by a pseudo-resistor (W=0.42 L=16 nfet at zero
+   Vds) whose gate sits one diode drop above g from a 1.4 nA copy of the reference, about
+   1.3 GOhm at tt on the 2 pF, and XPO's gate is filtered from pb in the same way onto 0.5 pF.
+   A switch shorts each pseudo-resistor until the start-up hold opens it: the start-up sense
+   holds a 0.24 pF capacitor at gnd while the reference is off, about 5 nA then charges it,
+   and an inverter opens the shorts 23 to 45 us after the reference has started. Neither
+   bias_en nor the sequencer's reset takes part. The switch, the pseudo-resistor and its
+   bias diode share a p-well tied to the filtered side's source node, so no junction on the
+   filtered node leaks to a supply. vpre is 50 uV at vpre at tt (10 uV below 20 kHz, against
+   172), settles within 1 mV 7 to 9 us after the supply ramp, and its settled level is within
+   0.02 mV of its level with the filters shorted (own rows vpre_settle and vpre_leak).
+
+   - A 2 pF capacitor on XPO's gate took start-up from 6.0 to 7.9 us at ss, because pb
+     charges it through the short. It is 0.5 pF.
+   - Even with both filters ideal, the buffer's own noise was about 65 uV on 1 pF, so vpre
+     carries 2 pF.
+   - nfets and pfets at W=0.42 and L=20 have no valid model at ss, so the nA bias sources are
+     four L=16 devices in series.
+   - The extra 1 pF slowed vpre's recovery from the followers' turn-on at the warm-up, which
+     dips vpre by 44 mV through the clamped X, and the dark level moved 0.6 mV over the
+     burst. The buffer now runs at 1.5 times the current in 1.5 times the width (XPF W=30,
+     XPO W=300), so its Vsg still matches the replica's, and the move is 0.16 mV at tt.
 
 Model bench
    - The .noise decks name devices, and extraction renumbers them. The bench finds each

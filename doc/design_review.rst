@@ -60,10 +60,9 @@ First review
      - serious
      - followers in their own p-wells, X under 5 fF, weak sinks, write follower noise from
        .noise with the switch in place
-     - ``model`` noise_uv and its term table at tt (row noise, still unmet at 644 uV and
-       listed in ``signoff/pending``). The sinks are at 0.39 of the followers' gm, not 0.3;
-       the model puts them at 26 % of the CDS follower term, and the note on the sink in
-       ``doc/design_notes.rst`` says why they were kept.
+     - ``model`` noise_uv and its term table at tt (row noise, 560 uV after the noise
+       closure). SF1's and the CDS follower's sinks are at 0.27 and 0.21 of their followers'
+       gm on their own line vbs (see V1).
    * - R7
      - Write-switch injection adds about 10 % of gain, so a model built from a run with the
        switch closed misses model_gain.
@@ -264,7 +263,7 @@ was run at five crossings. The findings and what was done here:
      - 600 uV at FD is about 46 e- with 9 fF of MIM on FD; a camera counts electrons.
      - minor
      - The ``model`` bench prints the conversion gain from the charge that the chain run draws
-       from FD (13.6 uV/e- at tt) and noise_e (47.4 e-); the datasheet states both
+       from FD (13.6 uV/e- at tt) and noise_e (41.2 e-); the datasheet states both
      - ``model`` conversion_gain_uv_per_e and noise_e; ``doc/datasheet.rst``
    * - Q15
      - A dark frame after a full-scale frame was stored about 4 mV off at ss.
