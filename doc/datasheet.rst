@@ -11,8 +11,9 @@ the bias once per die.
 
 These notes give what a user of the macro needs: the pins, the timing, the operating
 conditions, and every row of the specification with its figure at each corner and its
-source. Only a run that ends ``SIGNOFF PASS`` is signed off; the pixel's own configuration
-ends ``SIGNOFF OPEN`` because the noise row is still unmet.
+source. Only a run that ends ``SIGNOFF PASS`` is signed off. The pixel's own configuration and
+the three drawn blocks' configurations end ``SIGNOFF PASS`` (``make signoff`` on commit
+47f5606).
 
 Block diagram
 -------------
@@ -143,7 +144,7 @@ Operating conditions
 
 - Supply 1.71 to 1.89 V, temperature 0 to 70 C. The corners are tt (1.8 V, 27 C), ss
   (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C, both low).
-- Column load 1 pF. Burst power is 186 uW at tt.
+- Column load 1 pF. Burst power is 174 uW at tt.
 - The trim code is found at 27 C and 1.8 V and held at every other temperature and supply.
 - Between bursts FD is held in reset and X clamped, so both nodes sit at known levels.
 - After power-up, vpre is within 1 mV of its settled level 7.3 to 8.8 us after the supply
@@ -178,10 +179,10 @@ described in ``doc/design_notes.rst``.
 Bias spread
 -----------
 
-The column current is 20 uA at the target. Untrimmed, its error from target is 1.9 % at tt,
-9.0 % at ss and 14.7 % at ff, and its spread over 10 mismatch samples is 2.2 % (sigma/mean).
+The column current is 20 uA at the target. Untrimmed, its error from target is 1.7 % at tt,
+9.1 % at ss and 14.5 % at ff, and its spread over 10 mismatch samples is 1.9 % (sigma/mean).
 Trimmed, the worst error over each corner's own conditions and 0 to 70 C at 1.71 and 1.89 V
-is 2.0 % (ss), 3.5 % over 10 mismatch samples at tt, and the spread is 1.2 %.
+is 2.1 % (ss), 3.2 % over 10 mismatch samples at tt, and the spread is 1.3 %.
 
 .. image:: datasheet_trim.png
 
@@ -212,6 +213,6 @@ The sequencer, routed on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow
 Crossings
 ---------
 
-Each block's shortest bench was run outside CI at nine crossings of process, supply,
+Each block's shortest bench was run outside CI at ten crossings of process, supply,
 temperature and passives (``make crossings``). The record, with the commit it was run on, is
 ``doc/crossings.rst``.

@@ -401,6 +401,14 @@ Noise closure
    - Averaging A, R and S over the settled tail of their windows was estimated from the read
      deck's spectra and not built: about 13 uV off the total.
 
+FD-to-memory gain at ff and 0 C
+   A held-out check of the design before the closure put FD-to-memory gain at 1.92 at ff,
+   1.89 V and 0 C, which no bench ran. The crossing ff_cold_high_supply now runs store there.
+   It gave 1.80 on commit 4667dfc, before the closure's circuit changes, and 1.81 on fed28ac
+   (``make crossings``), inside the 1.9 of its margin row, so the X divider keeps its 16 fF.
+   The cause of the higher held-out figure was not found, since that run is not part of this
+   project.
+
 Sinks on their own line
    SF1's and the CDS follower's sinks are five units each (W=1 L=2), every unit degenerated
    by a W=0.42 L=2 nfet held in triode by vdd (about 20 kOhm, 0.1 V). The sink's gm is 0.27 of

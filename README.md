@@ -32,68 +32,75 @@ are schematic.
 
 ## Results
 
-Every figure below is from one run of `make signoff` on commit 54bda3a (the design of this
+Every figure below is from one run of `make signoff` on commit 47f5606 (the design of this
 release; `.ci/run` runs the same through `make test`): `signoff run` on `signoff/ascura.toml`
 (the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors high, ff 70 C 1.89 V
 with them low, fixed-seed mismatch where a row asks for it) and on the three block
-configurations. In the pixel benches cds_stage, passive_amp and memory_bank are simulated
-from their extracted netlists (capacitance only) and pixel_core and column_bias from their
-schematics. signoff's own table labels these rows "met on the schematic"; that label is listed
-in `signoff/pending` as a tool item, and the store, burst and model benches print
-`extracted_blocks = 3`. Margin is the least distance to the limit over the corners, as a
-fraction of the limit. Rows marked own are the project's. `doc/datasheet.rst` has every row
-with its figure at each corner.
+configurations. All four ended `SIGNOFF PASS`. In the pixel benches cds_stage, passive_amp and
+memory_bank are simulated from their extracted netlists (capacitance only) and pixel_core and
+column_bias from their schematics. signoff's own table labels these rows "met on the
+schematic"; that label is listed in `signoff/pending` as a tool item, and the store, burst and
+model benches print `extracted_blocks = 3`. Margin is the least distance to the limit over the
+corners, as a fraction of the limit. Rows marked own are the project's. `doc/datasheet.rst`
+has every row with its figure at each corner.
 
 | Row | Limit | tt | ss | ff | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
 | burst_typical: frames written and read back | at least 16 | 16 | | | 0 frames | extracted core | met |
 | burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | 0 frames | extracted core | met |
-| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 1.65 | 2.22 | 2.33 | 42 % | extracted core | met |
-| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.88 to 2.73 | | | 32 % | extracted core | met |
-| power: burst power | at most 200 uW | 186.4 | | | 7 % | extracted core | met |
-| amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.29 | 2.19 | 2.39 | 9 % | extracted core | met |
-| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.81 | 1.72 | 1.89 | 5.5 % | extracted core | met |
+| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 0.79 | 1.46 | 1.36 | 64 % | extracted core | met |
+| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.67 to 1.67 | | | 58 % | extracted core | met |
+| power: burst power | at most 200 uW | 174.2 | | | 13 % | extracted core | met |
+| amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.30 | 2.19 | 2.39 | 9 % | extracted core | met |
+| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.82 | 1.72 | 1.89 | 5.4 % | extracted core | met |
 | droop: stored-value droop over 2 us | at most 10 mV | | | 0.27 | 97 % | extracted core | met |
-| trim_error: trimmed bias current from target | at most 10 % | 1.86 | 2.05 | 1.10 | 80 % | schematic | met |
-| trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.57 to 3.45 | | | 66 % | schematic | met |
-| bias_error_untrimmed: untrimmed error, stated | none | 1.86 | 9.04 | 14.67 | | schematic | stated |
-| bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 2.2 % and 1.2 % | | | | schematic | stated |
-| bias_startup: start-up after the supply ramp | at most 10 us | 4.67 | 6.03 | 3.56 | 40 % | schematic | met |
-| followers_stable: worst follower overshoot | at most 10 % | 0.67 | 0.21 | 0.84 | 92 % | extracted core | met |
-| noise: at FD, 27 C, estimate from .noise plus kT/C terms | at most 600 uV | 644.4 | | | -7 % | model | not met, pending |
-| noise_stretch | at most 450 uV | 644.4 | | | | model | stretch, not met |
-| model_gain: model's stored-frame gain against the transistors | at most 5 % | 3.01 | 2.46 | 4.30 | 14 % | model | met |
+| trim_error: trimmed bias current from target | at most 10 % | 1.72 | 2.13 | 1.18 | 79 % | schematic | met |
+| trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.63 to 3.19 | | | 68 % | schematic | met |
+| bias_error_untrimmed: untrimmed error, stated | none | 1.72 | 9.11 | 14.54 | | schematic | stated |
+| bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 1.9 % and 1.3 % | | | | schematic | stated |
+| bias_startup: start-up after the supply ramp | at most 10 us | 5.80 | 7.46 | 4.44 | 25 % | schematic | met |
+| followers_stable: worst follower overshoot | at most 10 % | 0.22 | 0.20 | 0.24 | 98 % | extracted core | met |
+| noise: at FD, 27 C, estimate from .noise plus kT/C terms | at most 600 uV | 560.0 | | | 6.7 % | model | met |
+| noise_stretch | at most 450 uV | 560.0 | | | | model | stretch, not met |
+| model_gain: model's stored-frame gain against the transistors | at most 5 % | 2.57 | 2.25 | 3.85 | 23 % | model | met |
 | sequencer_bench and sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus | met |
 | sequencer_setup, _hold: worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.169, 0.104 | | | | routed | met |
 | sequencer_route: violations after detailed routing | 0 | 0 | | | | routed | met |
-| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 331 | 183 | 513 | 22 % | extracted core | met |
-| memory_headroom (own): lowest stored light level | at least 200 mV | 298 | 224 | 355 | 12 % | extracted core | met |
-| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 315 | 265 | 393 | 165 % | extracted core | met |
-| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 214 | 114 % | extracted core | met |
-| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.45 | 0.52 | 0.61 | 39 % | extracted core | met |
+| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 326 | 178 | 508 | 18 % | extracted core | met |
+| memory_headroom (own): lowest stored light level | at least 200 mV | 312 | 237 | 368 | 18 % | extracted core | met |
+| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 300 | 252 | 379 | 152 % | extracted core | met |
+| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 200 | 100 % | extracted core | met |
+| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.38 | 0.32 | 0.37 | 62 % | extracted core | met |
+| sink_match (own): in-pixel sink unit against its replica on vbs | at most 5 % | 0.71 | 0.25 | 1.30 | 74 % | extracted core | met |
 | share_gap (own): bus minus cell at the signal sample | at most 5 mV | 0.001 | 0.001 | 0.001 | 100 % | extracted core | met |
-| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.20 | 0.14 | 0.27 | 46 % | extracted core | met |
-| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0040 and 0.0098 | | | | extracted core | stated |
+| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.18 | 0.11 | 0.21 | 57 % | extracted core | met |
+| vpre_settle (own): vpre within 1 mV after the supply ramp | at most 100 us | 8.41 | 8.77 | 7.33 | 91 % | schematic | met |
+| vpre_leak (own): settled vpre against its filters shorted | at most 5 mV | 0.010 | 0.001 | 0.011 | 100 % | schematic | met |
+| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0055 and 0.0105 | | | | extracted core | stated |
 
-The conversion gain at FD is 13.6 uV/e- (tt), so the noise is 47.4 e-. The noise model
+The conversion gain at FD is 13.6 uV/e- (tt), so the noise is 41.2 e-. The noise model
 (`ascura/model.py`, bench `benches/model.py`) takes every parameter from block runs at its
-corner; its term table and the three attempts to meet 600 uV are in `doc/design_notes.rst`.
-The three kT/C terms that the specification's capacitors set come to 402 uV, and the row stays
-in `signoff/pending`.
+corner. The noise closure took it from 644 to 560 uV: SF1's and the CDS follower's sinks on
+their own bias line, vpre filtered by pseudo-resistors held shorted until the reference has
+started, 50 fF on SF1's output, and the bus MIM removed, with the read terms referred through
+the slope of the model's own read-back. The term tables before and after are in
+`doc/design_notes.rst` and the datasheet's noise plot. The three kT/C terms that the
+specification's capacitors set come to 402 uV, so the 450 uV stretch row stays out of reach.
 
 | Drawn block | DRC (KLayout, Magic) | LVS | Row on the extracted netlist | Area |
 |---|---|---|---|---|
-| cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 623 um2 |
+| cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 995 um2 |
 | passive_amp | 0 errors | match | gain 2.36 tt, 2.23 ss, 2.52 ff (2.0 to 3.5) | 123 um2 |
-| memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 1788 um2 |
+| memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 1751 um2 |
 
 The planted faults are caught: no_startup (start-up device left out, caught by bias_startup),
 cell_size (memory cell 8 drawn at a quarter of its length, caught by model_gain),
 write_pointer (frames counted from the flush slot, caught by the sequencer testbench) and
 cell_contact (a cell switch's drain contact left out of the layout, caught by LVS). The
-crossings (`make crossings` on commit 54bda3a) met all 63 figures at nine crossings, the
-least margins being sample_overdrive 155.5 mV (fs, 1.71 V, 0 C), store_step 3.29 mV and lag
-0.82 mV (sf, 1.71 V, 0 C), and amp_gain 2.15 (ff transistors with the passives high); they
+crossings (`make crossings` on commit fed28ac, the design of 47f5606) met all 70 figures at ten
+crossings, the least margins being sample_overdrive 151.2 mV (fs, 1.71 V, 0 C), store_step
+2.12 mV (sf, 1.71 V, 0 C) and amp_gain 2.15 (ff transistors with the passives high).
+FD-to-memory gain at ff, 1.89 V and 0 C is 1.81, inside its 1.9 margin row. They
 are recorded in `doc/crossings.rst`. `signoff/pending` lists every row and part that is not met or
 not built, with its reason.
 
@@ -103,8 +110,9 @@ The project needs the `signoff` command, which judges the benches against the sp
 limits, and the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 (numpy, pytest,
 gdstk and matplotlib, which make installs), and the sky130A PDK under `$PDK_ROOT`.
-Only a run that ends `SIGNOFF PASS` is signed off. The pixel's configuration ends
-`SIGNOFF OPEN` because the items in `signoff/pending` are still open.
+Only a run that ends `SIGNOFF PASS` is signed off. Every configuration in `signoff/` ends
+`SIGNOFF PASS` on this release. `signoff/pending` still lists a tool item and the column of
+pixels, which is not built.
 
 ```
 make burst    # one 16-frame burst and readout at tt, printing the stored and read-back frames
