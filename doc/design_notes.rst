@@ -389,7 +389,9 @@ Noise closure
    - Sample switch at W=1: 605 uV, lag 4.7 mV at ss. At W=0.5: 589 uV, lag 36 mV and step
      error 18 mV at ss. At the end of a dark sample at ss the switch has only 180 mV of
      overdrive, so its resistance there is several times that at tt and g no longer comes up
-     from a full-scale frame in the window.
+     from a full-scale frame in the window. Bringing g near its expected level before the
+     sample would take the previous frame out of it, but it needs another control line or a
+     longer sample window from the sequencer, and it was not built.
    - SF1's output filter at 100 fF: 600 uV, lag 0.71 mV at ss and 0.29 mV at ff. At 200 fF:
      593 uV, lag 3.1 mV at ss and 1.5 mV at ff, because SF1 still rises after the 2.5 ns FD
      reset and lifts the floating FD by an amount that depends on the previous frame. At
