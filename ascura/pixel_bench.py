@@ -61,14 +61,13 @@ def level_source(levels):
 
 
 def burst_controls(levels):
-    """Light levels and the burst's controls through kit buffers. The readout is held off but for
-    its first bus reset, from the burst's end."""
+    """Light levels and the burst's controls through kit buffers. Of the readout only the bus
+    resets run, so that the stored levels can be read with the bus at gnd."""
     controls = frames.CONTROLS + ["bus_rst", "col_en"]
     return [
         *level_source(levels),
         *[frames.pwl(name) for name in frames.CONTROLS],
-        f"Vbus_rst bus_rst_in 0 pwl(0 0 {{t0+s*{frames.BURST_END * frames.STEP:.4g}}} 0"
-        f" {{t0+s*{frames.BURST_END * frames.STEP:.4g}+{frames.EDGE:g}}} {{vdd}})",
+        frames.pwl("bus_rst", readout=True),
         "Vcol_en col_en_in 0 0",
         *buffers(controls),
     ]
