@@ -46,6 +46,49 @@ def fd_gain(mem_step, fd_step):
     return mem_step / fd_step
 
 
+# FLOATING DIFFUSION
+
+ELECTRON = 1.602176634e-19
+
+
+def conversion_gain(fd_steps, charges):
+    """Lowest FD step over the charge drawn from FD in the same frame, in uV per electron,
+    and the frame that has it."""
+    steps = _vector(fd_steps, "fd_steps")
+    charges = _vector(charges, "charges")
+    if steps.size != charges.size:
+        raise ValueError(f"{steps.size} FD steps against {charges.size} charges")
+    if not np.all(charges > 0):
+        raise ValueError("every charge must be above zero")
+    if not np.all(steps > 0):
+        raise ValueError("an FD step is zero or has the wrong sign")
+    gains = steps / (charges / ELECTRON) * 1e6
+    frame = int(np.argmin(gains))
+    return float(gains[frame]), frame
+
+
+def reset_level(time, fd, windows, supply):
+    """Highest FD level over the windows (start, stop), above the supply, and the window
+    that has it."""
+    time = _vector(time, "time")
+    fd = _vector(fd, "fd")
+    if time.size != fd.size:
+        raise ValueError(f"time has {time.size} samples, fd has {fd.size}")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not windows:
+        raise ValueError("no windows")
+    highest = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise ValueError(f"window {start:g} to {stop:g} is outside the record")
+        inside = (time > start) & (time < stop)
+        levels = np.concatenate((np.interp([start, stop], time, fd), fd[inside]))
+        highest.append(levels.max())
+    window = int(np.argmax(highest))
+    return float(highest[window] - supply), window
+
+
 # STEP RESPONSE
 
 def overshoot_pct(t, v, t_step, v_before=None, min_step=1e-3):

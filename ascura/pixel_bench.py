@@ -16,6 +16,7 @@ PIN_LEVEL = 1.6      # V, keeps TX in deep cut-off with its gate at vdd, as an e
 PD_CAPACITANCE = 10e-15
 TX_WINDOW = 10e-9    # s, at s = 1
 COLUMN_LOAD = 1e-12
+FULL_SCALE = 0.85e-15  # C, about 0.4 V at the memory node with FD near 3.8 fF
 
 
 def preamble(header, netlist):

@@ -10,7 +10,7 @@ from ascura import frames, measure, pixel_bench, tester
 from ascura.ngspice import run_deck
 
 PATTERN = [0, 3, 1, 2, 2, 0, 3, 1, 1, 2, 0, 3, 3, 1, 2, 0]
-FULL_SCALE = 2.4e-15         # C at level 3, about 0.4 V at the memory node
+FULL_SCALE = pixel_bench.FULL_SCALE  # C at level 3
 START_SEEN = 55e-9           # first rising clock edge that sees start
 SYNCHRONIZER = 10e-9         # two registers on start
 FRAME0 = START_SEEN + SYNCHRONIZER + 5e-9 + (frames.FLUSH + frames.WARM_UP) * frames.STEP

@@ -10,7 +10,7 @@ from ascura import frames, measure, pixel_bench, tester
 from ascura.ngspice import run_deck
 
 STEP_TARGET = 0.4
-Q_GUESS = 2.5e-15            # C, charge of the first calibration frame
+Q_GUESS = pixel_bench.FULL_SCALE  # C, charge of the first calibration frame
 SLOW = 4                     # calibration frames run 4 times slower
 START = 120e-9               # frame 0, after the warm-up and flush frames
 SLOW_START = 4 * START
@@ -27,6 +27,7 @@ HELD_AT = FRAME8 + 41.5e-9   # sample open, varactor still inverted
 BOOSTED_AT = FRAME8 + 61e-9  # boost done, cell 8 still connected
 LAG_PATTERN = [1, 0] * 8     # full-scale and dark frames in turn
 BUS_HELD_AT = 818e-9         # write over, bus still at the last frame's level
+RESET_OPEN = 5e-9            # FD reset open and its buffer's edge over, from the frame start
 
 
 def deck(header, netlist, code):
@@ -140,6 +141,18 @@ def main():
     print(f"bus_held_light_mv = {sample(light, BUS, held_at) * 1000:.4g}")
     print(f"bus_stored_mv = {max(sample(dark, BUS, stored_at), sample(light, BUS, stored_at)) * 1000:.4g}")
     print(f"frame0_offset_mv = {(steps[0] - np.mean(steps[1:])) * 1000:.4g}")
+
+    # conversion gain from the light burst's charge, and FD's dark level once the reset has opened
+    gain, frame = measure.conversion_gain(fd_steps, [printed["charge"]] * len(fd_steps))
+    print(f"conversion_gain_uv_per_e = {gain:.4g}")
+    print(f"conversion_gain_frame = {frame}")
+    print(f"full_scale_e = {printed['charge'] / measure.ELECTRON:.4g}")
+    begins = [START + k * frames.FRAME * frames.STEP for k in range(frames.FRAMES)]
+    level, frame = measure.reset_level(dark["time"], dark["v(fd)"],
+                                       [(begin + RESET_OPEN, begin + frames.FD_BEFORE_TX) for begin in begins],
+                                       float(os.environ["SIGNOFF_VDD"]))
+    print(f"fd_reset_level_mv = {level * 1000:.4g}")
+    print(f"fd_reset_level_frame = {frame}")
 
     fd_gains = [measure.fd_gain(step, fd_step) for step, fd_step in zip(steps, fd_steps)]
     for gain in fd_gains:

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ascura.measure import (decode_levels, fd_gain, overshoot_pct, read_slope, read_vectors, shared_level,
-                            step_error, worst_difference)
+from ascura.measure import (conversion_gain, decode_levels, fd_gain, overshoot_pct, read_slope, read_vectors,
+                            reset_level, shared_level, step_error, worst_difference)
 
 CASES = Path(__file__).resolve().parent / "cases"
 ZETA_HALF_OVERSHOOT = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))  # 16.30 %
@@ -64,6 +64,69 @@ def test_fd_gain_known_answer():
 def test_fd_gain_rejects_bad_input(mem, fd):
     with pytest.raises(ValueError):
         fd_gain(mem, fd)
+
+
+# CONVERSION GAIN AND RESET LEVEL
+
+def test_conversion_gain_known_answer():
+    # 4 fF: 1 fC moves FD by 0.25 V, and 6241.5 electrons give 40.05 uV each
+    gain, frame = conversion_gain([0.25, 0.25], [1e-15, 1e-15])
+    assert gain == pytest.approx(40.05, rel=1e-3)
+    assert frame == 0
+
+
+def test_conversion_gain_lowest_frame_first_and_last():
+    assert conversion_gain([0.20, 0.25, 0.25], [1e-15, 1e-15, 1e-15]) == (pytest.approx(32.04, rel=1e-3), 0)
+    assert conversion_gain([0.25, 0.25, 0.20], [1e-15, 1e-15, 1e-15]) == (pytest.approx(32.04, rel=1e-3), 2)
+
+
+def test_conversion_gain_follows_the_charge():
+    gain, frame = conversion_gain([0.25, 0.25], [1e-15, 0.5e-15])
+    assert (gain, frame) == (pytest.approx(40.05, rel=1e-3), 0)
+
+
+@pytest.mark.parametrize("steps, charges", [([0.25], [1e-15, 1e-15]), ([0.25], [0.0]), ([-0.25], [1e-15]),
+                                            ([0.25], [-1e-15]), ([float("nan")], [1e-15]), ([], [])])
+def test_conversion_gain_rejects_bad_input(steps, charges):
+    with pytest.raises(ValueError):
+        conversion_gain(steps, charges)
+
+
+def test_reset_level_known_answer():
+    time = np.linspace(0, 100e-9, 1001)
+    fd = np.full(time.size, 1.79)
+    fd[(time > 20e-9) & (time < 22e-9)] = 1.85       # the reset pulse itself, outside the windows
+    fd[(time > 60e-9) & (time < 70e-9)] = 1.81
+    level, window = reset_level(time, fd, [(25e-9, 45e-9), (55e-9, 95e-9)], 1.8)
+    assert level == pytest.approx(0.01, abs=1e-9)
+    assert window == 1
+
+
+def test_reset_level_highest_window_first_and_last():
+    time = np.linspace(0, 100e-9, 1001)
+    early = np.where(time < 50e-9, 1.82, 1.78)
+    late = np.where(time < 50e-9, 1.78, 1.82)
+    windows = [(5e-9, 45e-9), (55e-9, 95e-9)]
+    assert reset_level(time, early, windows, 1.8) == (pytest.approx(0.02), 0)
+    assert reset_level(time, late, windows, 1.8) == (pytest.approx(0.02), 1)
+
+
+def test_reset_level_below_supply_is_negative():
+    time = np.linspace(0, 10e-9, 11)
+    level, _ = reset_level(time, np.full(11, 1.7), [(1e-9, 9e-9)], 1.8)
+    assert level == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("time, fd, windows", [
+    (np.linspace(0, 1, 5), np.ones(4), [(0.1, 0.2)]),
+    (np.array([0, 1, 1, 2.0]), np.ones(4), [(0.1, 0.2)]),
+    (np.linspace(0, 1, 5), np.ones(5), []),
+    (np.linspace(0, 1, 5), np.ones(5), [(0.5, 2.0)]),
+    (np.linspace(0, 1, 5), np.array([1, 1, float("nan"), 1, 1]), [(0.1, 0.9)]),
+])
+def test_reset_level_rejects_bad_input(time, fd, windows):
+    with pytest.raises(ValueError):
+        reset_level(time, fd, windows, 1.8)
 
 
 # OVERSHOOT
