@@ -89,6 +89,35 @@ def reset_level(time, fd, windows, supply):
     return float(highest[window] - supply), window
 
 
+def full_well(charges, steps, fit_charge, tolerance):
+    """Largest charge whose stored step stays within tolerance of the straight line fitted
+    over the charges up to fit_charge, with every smaller charge within it too, and each
+    charge's deviation from that line. Past the last charge within tolerance the limit is
+    interpolated to where the deviation reaches it."""
+    charges = _vector(charges, "charges")
+    steps = _vector(steps, "steps")
+    if charges.size != steps.size:
+        raise ValueError(f"{charges.size} charges against {steps.size} steps")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("charges must rise")
+    if not tolerance > 0:
+        raise ValueError(f"tolerance {tolerance} is not above zero")
+    fitted = charges <= fit_charge
+    if fitted.sum() < 3:
+        raise ValueError(f"{int(fitted.sum())} charges up to {fit_charge:g} are too few for a line")
+    slope, offset = np.polyfit(charges[fitted], steps[fitted], 1)
+    deviation = steps - (slope * charges + offset)
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size and outside[0] < fitted.sum():
+        raise ValueError("the fitted range itself is outside the tolerance")
+    if not outside.size:
+        raise ValueError(f"every charge up to {charges[-1]:g} is within the tolerance, so the limit is past the sweep")
+    last, first = outside[0] - 1, outside[0]
+    over = np.abs(deviation[[last, first]])
+    limit = charges[last] + (tolerance - over[0]) / (over[1] - over[0]) * (charges[first] - charges[last])
+    return float(limit), deviation.tolist()
+
+
 # STEP RESPONSE
 
 def overshoot_pct(t, v, t_step, v_before=None, min_step=1e-3):

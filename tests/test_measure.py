@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ascura.measure import (conversion_gain, decode_levels, fd_gain, overshoot_pct, read_slope, read_vectors,
-                            reset_level, shared_level, step_error, worst_difference)
+from ascura.measure import (conversion_gain, decode_levels, fd_gain, full_well, overshoot_pct, read_slope,
+                            read_vectors, reset_level, shared_level, step_error, worst_difference)
 
 CASES = Path(__file__).resolve().parent / "cases"
 ZETA_HALF_OVERSHOOT = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))  # 16.30 %
@@ -127,6 +127,57 @@ def test_reset_level_below_supply_is_negative():
 def test_reset_level_rejects_bad_input(time, fd, windows):
     with pytest.raises(ValueError):
         reset_level(time, fd, windows, 1.8)
+
+
+# FULL WELL
+
+def compressed(charges, knee):
+    """0.4 V per unit of charge, losing 20 mV per unit past the knee."""
+    charges = np.asarray(charges, dtype=float)
+    return 0.4 * charges - 0.02 * np.clip(charges - knee, 0, None) ** 2 / 0.1
+
+
+def test_full_well_known_answer():
+    charges = np.linspace(0, 2.5, 51)
+    limit, deviation = full_well(charges, compressed(charges, 1.5), 1.0, 0.004)
+    # 0.2 * (q - 1.5)^2 = 0.004 at q = 1.5 + sqrt(0.02), interpolated between frames
+    assert limit == pytest.approx(1.5 + math.sqrt(0.02), abs=0.01)
+    assert abs(deviation[0]) < 1e-9
+
+
+def test_full_well_falling_steps_and_offset():
+    charges = np.linspace(0, 2.5, 51)
+    limit, _ = full_well(charges, -compressed(charges, 1.5) + 0.05, 1.0, 0.004)
+    assert limit == pytest.approx(1.5 + math.sqrt(0.02), abs=0.01)
+
+
+def test_full_well_earlier_knee_reads_lower():
+    charges = np.linspace(0, 2.5, 51)
+    early, _ = full_well(charges, compressed(charges, 1.2), 1.0, 0.004)
+    late, _ = full_well(charges, compressed(charges, 1.8), 1.0, 0.004)
+    assert early == pytest.approx(1.2 + math.sqrt(0.02), abs=0.01)
+    assert late == pytest.approx(1.8 + math.sqrt(0.02), abs=0.01)
+
+
+def test_full_well_first_miss_counts():
+    # a frame past the miss that lands back on the line does not extend the limit
+    charges = np.linspace(0, 2.5, 16)
+    steps = 0.4 * charges
+    steps[10] -= 0.01
+    limit, _ = full_well(charges, steps, 1.0, 0.004)
+    assert charges[9] < limit < charges[10]
+
+
+@pytest.mark.parametrize("charges, steps, fit", [
+    ([0, 1, 2], [0, 0.4], 1.0),
+    ([0, 2, 1, 3], [0, 0.8, 0.4, 1.0], 1.0),
+    ([0, 1, 2, 3], [0, 0.4, 0.8, 1.2], 1.0),
+    ([0, 1, 2, 3], [0, 0.4, 0.8, 1.2], 5.0),
+    ([0, 0.5, 1, 2], [0, 0.2, float("nan"), 0.5], 1.0),
+])
+def test_full_well_rejects_bad_input(charges, steps, fit):
+    with pytest.raises(ValueError):
+        full_well(charges, steps, fit, 0.004)
 
 
 # OVERSHOOT

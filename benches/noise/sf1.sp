@@ -28,26 +28,26 @@ Rhold xcds.x vpre 1e10 noisy=0
 .control
 * clamp release at 17.5 ns to sample release at 40 ns
 let delay = 22.5e-9
-set sources = ( xmsf xmen xms1 xms2 xms3 xms4 xms5 xmd1 xmd2 xmd3 xmd4 xmd5 )
+set sources = ( xcore.xmsf xcore.xmen xcore.xms1 xcore.xms2 xcore.xms3 xcore.xms4 xcore.xms5 xcore.xmd1 xcore.xmd2 xcore.xmd3 xcore.xmd4 xcore.xmd5 )
 
 * SF1 AND ITS SINK, CLAMP OPEN
 noise v(sf) Vfd dec 100 1k 10g 1
 setplot noise1
 let open_sf = 0 * frequency
 foreach device $sources
-  let open_sf = open_sf + onoise.m.xcore.{$device}.msky130_fd_pr__nfet_01v8^2
+  let open_sf = open_sf + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 noise v(xcds.x) Vfd dec 100 1k 10g 1
 setplot noise3
 let open_x = 0 * frequency
 foreach device $sources
-  let open_x = open_x + onoise.m.xcore.{$device}.msky130_fd_pr__nfet_01v8^2
+  let open_x = open_x + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 noise v(g) Vfd dec 100 1k 10g 1
 setplot noise5
 let open_g = 0 * frequency
 foreach device $sources
-  let open_g = open_g + onoise.m.xcore.{$device}.msky130_fd_pr__nfet_01v8^2
+  let open_g = open_g + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 
 * CLAMP CLOSED, SAMPLE OPEN
@@ -57,13 +57,13 @@ noise v(sf) Vfd dec 100 1k 10g 1
 setplot noise7
 let closed_sf = 0 * frequency
 foreach device $sources
-  let closed_sf = closed_sf + onoise.m.xcore.{$device}.msky130_fd_pr__nfet_01v8^2
+  let closed_sf = closed_sf + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 noise v(xcds.x) Vfd dec 100 1k 10g 1
 setplot noise9
 let closed_x = 0 * frequency
 foreach device $sources
-  let closed_x = closed_x + onoise.m.xcore.{$device}.msky130_fd_pr__nfet_01v8^2
+  let closed_x = closed_x + onoise.m.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 
 * CLAMP RELEASE MINUS SAMPLE RELEASE
