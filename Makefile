@@ -82,6 +82,13 @@ crossings: build/deps.stamp $(if $(CROSSINGS_SEQUENCED),$(IMAGE))
 		--commit $$commit --changed $$changed $$benches || exit 1; \
 	exit $$status
 
+# FULL WELL
+# Outside CI. A burst of charges rising past full scale at tt, ss and ff; the datasheet states
+# the result with its run.
+.PHONY: full-well
+full-well: all
+	signoff run sweeps/full_well.toml -j 3
+
 # SEQUENCER LAYOUT
 # The routed sequencer in build/flow and its picture in doc/. CI routes it again inside the
 # sequencer_flow bench.

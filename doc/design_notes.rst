@@ -381,7 +381,9 @@ Noise closure
 
    The steps, in the order they were merged: the read path 644 to 632, the sinks on vbs 632
    to 618, the SF1 filter 618 to 595, and the vpre filters 595 to 560. The three kT/C terms
-   still make 402 uV of it, so the 450 uV stretch row stays out of reach.
+   make 402 uV of it. The 450 uV stretch row is therefore not out of reach by arithmetic,
+   but it leaves about 200 uV for every other term together, against about 390 uV at the
+   end of the closure.
 
    Band limits tried and not kept (schematic runs, so each compares with the schematic total
    of 625 uV at tt; lag and step at ss, or ss and ff where named):
