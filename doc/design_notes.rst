@@ -70,6 +70,98 @@ Memory headroom at ss
    extra gain is taken out in front of the amplifier by a 34 fF MIM on X. The light level is
    225 mV at ss on the schematic.
 
+Floating diffusion and conversion gain
+--------------------------------------
+
+FD carried a 9 fF MIM capacitor, which set the conversion gain at 13.6 uV/e- and the noise at
+41 e-. The capacitor was there because the reset pfet's channel charge and its overlap kick,
+with TX's feedthrough, left a bare FD about 0.2 V above vdd, where the reset pfet leaks back
+into vdd (see "Gain that depended on frame time"). The capacitor is gone, and the kick is taken
+back where it arises.
+
+Reset dummy
+   A pfet dummy (W=0.42, L=0.15, the smallest the kit allows) sits on FD with source and drain
+   both on FD and its gate on fd_rst, the inverse of fd_rst_n, made by a minimum inverter in the
+   pixel. When the reset opens, the inverter's delay turns the dummy on just after, and its
+   channel forms from FD and takes the reset's charge back. Its channel is about half of the
+   reset pfet's, and its two overlaps match the reset's one at twice the width. The inverter
+   keeps the dummy's edge tied to the reset's without a new sequencer line, so every pixel of a
+   column gets the same edge order.
+
+   A small bench of pixel_core alone (tt, schematic, vbs at its burst level, SF1 loaded by the
+   coupling capacitor) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - FD
+        - Dark level after reset
+        - FD capacitance
+        - Conversion gain
+      * - 9 fF MIM (landed design)
+        - under vdd + 80 mV
+        - 11.8 fF
+        - 13.6 uV/e-
+      * - bare, no dummy
+        - vdd + 240 mV
+        - 2.7 fF
+        - 59.7 uV/e-
+      * - dummy W=0.42 L=0.15
+        - vdd - 16 mV
+        - 3.8 fF
+        - 42.2 uV/e-
+
+   The dummy's inverted channel, its overlaps and its two junctions cost 1.1 fF, which is the
+   price of the fix. A reset level below vdd was the other way out. It needs a reference that
+   tracks the kick at every corner, where the dummy tracks it by construction, so it was not
+   built. FD's dark level stays 0.2 V above the photodiode model's pinning level (1.6 V) at
+   tt and 0.1 V at ss with 1.71 V.
+
+   SF1's gain matters to the figure. Its gate-source capacitance (about 9 fF at W=5, L=0.5) is
+   bootstrapped by the gain of 0.99 at 25 uA. A first run of the small bench with vbs at
+   0.62 V left SF1 at 1.5 uA, its gain at 0.78, and FD at 6.3 fF (25.5 uV/e-).
+
+Lag from SF1's late rise
+   With FD at 3.8 fF, SF1 still rising after the 2.5 ns reset lifts the floating FD through
+   its gate-source capacitance, and the lift depends on the level of the frame before. The
+   50 fF filter on SF1's output slowed SF1 enough that the lag row failed at ss. Store at ss,
+   schematic pixel_core, and the model's noise at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Filter on SF1's output
+        - Lag at ss
+        - Step error at ss
+        - Noise at tt
+      * - 50 fF
+        - 1.11 mV
+        - 2.83 mV
+        - 560 uV (landed design, FD with its MIM)
+      * - 25 fF
+        - 0.62 mV
+        - 2.11 mV
+        - 566.7 uV
+      * - 12 fF (kept)
+        - 0.24 mV (0.30 mV at sf, 1.71 V, 0 C)
+        - 2.65 mV
+        - 573.6 uV
+      * - none
+        - -0.22 mV (0.28 mV at sf, 1.71 V, 0 C)
+        - 2.35 mV
+        - 583.2 uV
+
+   A 5 ns reset also cut the lag (X's lag in the small bench from 0.58 to 0.25 mV), but it
+   takes 2.5 ns from reset tracking or moves the sequencer's frame, so it was not built.
+
+Step error at ss
+   Without FD's capacitor, every cell's step at ss reads 2.6 mV above 0.4 V (1.46 mV before):
+   the burst's step at 20 Mfps sits 0.65 % above the step of the slow calibration frames at the
+   same charge. The reset pfet's leakage, which caused the old frame-time dependence, is pA at
+   ss and moves FD by well under 0.1 mV, so it is not the cause. The cause was not found. The
+   figure is inside the row's 4 mV.
+
+
 Readout
 -------
 
