@@ -6,7 +6,8 @@ concrete cases through the plan by reading and arithmetic, and the plan was fixe
 finding. A second reading of the plan raised five more cases (S1 to S5), which were checked
 here by the shortest simulation that shows each. The table keeps each finding, the fix, and
 the bench, test or run of this project that covers it. A third table keeps the review of the first cut
-(Q1 to Q15), and a fourth the review of the noise closure (V1 to V5).
+(Q1 to Q15), a fourth the review of the noise closure (V1 to V5), and a fifth the review of
+the plan beyond the specification (W1 to W6).
 
 First review
 ------------
@@ -334,4 +335,72 @@ reviewer who had no part in it, by hand arithmetic on the project's recorded fig
      - serious
      - Shared drivers scaled per pixel, crosstalk at N and 2N, droop over the whole readout
      - not built: the column of pixels is later work and stands in ``signoff/pending``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With every row met and the noise at 560 uV, the plan's next steps (a conversion gain that a
+camera needs, every block drawn and the pixel as one cell, CI's time, a column of pixels) were
+read by one reviewer who had no part in them, by reading and hand arithmetic on the netlists
+and the project's records, with some checks of the landed design that the project had not run.
+W1, W2 and W4 belong to the pixel cell and the column of pixels, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With sel[15:0], bus_rst and col_en on shared tracks, reading one pixel's cell k shares
+       every pixel's cell k onto its own bus, and charge-sharing readout is destructive.
+     - serious
+     - The readout controls stay ports of each pixel, gated by a row select or driven as row
+       lines.
+     - not built: the pixel cell and the column of pixels stand in ``signoff/pending``
+       (``pixel_cell``, ``column``), where a column bench decodes every frame of every pixel
+   * - W2
+     - Scaling vpre's buffer and vbn's diode per pixel loads pb, so bias_startup fails by
+       three pixels, and no bench runs column_bias with more than one pixel's load.
+     - serious
+     - The scaled drivers get their own diode, fed through one mirror.
+     - not built: ``column`` in ``signoff/pending`` (startup and vpre_settle at the largest N)
+   * - W3
+     - A capacitance-only extraction holds only the wiring, so a conversion gain from the
+       extracted FD capacitance leaves out SF1's gate, the junctions and the reset dummy, and
+       reads several times too high.
+     - serious
+     - The conversion gain is FD's step over the charge the bench draws from FD, simulated on
+       the extracted pixel_core.
+     - own row conversion_gain (at least 35 uV/e-) in ``store`` at every corner, and the row
+       of the same name on pixel_core alone (``signoff/pixel_core.toml``); own row
+       fd_reset_level (at most vdd + 20 mV) in ``store``
+   * - W4
+     - Deep n-well pockets nearer a cell edge than half the kit's spacings pass DRC on one
+       cell and fail when cells abut, and a column simulated from one cell's extraction has no
+       coupling between neighbours.
+     - serious
+     - Every deep n-well keeps 3.15 um and every n-well 2.25 um inside the drawn boundary of
+       pixel_core. The three-pixel abutted cell belongs to the pixel cell.
+     - pixel_core's boundary and margins (``layout/core.py``); the abutted cell and the
+       crosstalk on its middle pixel are not built (``signoff/pending``)
+   * - W5
+     - The CI budget of 80 CPU-minutes cannot be reached by the plan's examples, since the
+       store bench needs its dark, light and lag bursts.
+     - serious
+     - Budget of 110 CPU-minutes with pixel_core extracted, found in the benches' own shape;
+       the lag burst stays in every store run, since the lag row now also runs over
+       mismatch.
+     - ``.ci/run`` prints its CPU and wall time
+   * - W6
+     - FD-to-memory gain reaches 1.948 at sf, 1.89 V, 0 C and 1.922 at ff, 1.89 V, 0 C with
+       the passives low, and 1.98 at three sigma of mismatch, against the 2.0 limit.
+     - serious
+     - The X divider grows so that FD-to-memory gain keeps 5 % inside 2.0 there and over
+       mismatch.
+     - ``make crossings`` with fd_gain and fd_gain_margin (at most 1.9) at both crossings;
+       own row fd_gain_mismatch (mean plus three sigma at most 1.9) in ``store`` at tt
 
