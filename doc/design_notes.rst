@@ -157,9 +157,12 @@ Lag from SF1's late rise
 Step error at ss
    Without FD's capacitor, every cell's step at ss reads 2.6 mV above 0.4 V (1.46 mV before):
    the burst's step at 20 Mfps sits 0.65 % above the step of the slow calibration frames at the
-   same charge. The reset pfet's leakage, which caused the old frame-time dependence, is pA at
-   ss and moves FD by well under 0.1 mV, so it is not the cause. The cause was not found. The
-   figure is inside the row's 4 mV.
+   same charge. The error depends on the calibration's frame length: with calibration frames
+   at twice the frame length instead of four times it reads 2.30 mV, so something in the chain
+   settles over tens to hundreds of ns. Leakage onto FD is not it: FD held at 1.7, 1.6 and
+   1.5 V with the reset open drifts 0.34 mV/us at ss at every level, which is 0.03 mV over a
+   calibration frame. The cause was not found. The figure is inside the row's 4 mV, and the
+   store bench keeps its four-times calibration frames.
 
 
 Readout
