@@ -10,7 +10,7 @@ PIXEL = Path(__file__).resolve().parent.parent / "spice" / "pixel.spice"
 PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}" for k in range(16))
          + " wr_en bus_rst bias_en col_en trim0 trim1 trim2 trim3 col")
 
-DRAWN = ("cds_stage", "passive_amp", "memory_bank")
+DRAWN = ("cds_stage", "passive_amp", "memory_bank", "pixel_core")
 
 PIN_LEVEL = 1.6      # V, keeps TX in deep cut-off with its gate at vdd, as an empty pinned photodiode does
 PD_CAPACITANCE = 10e-15
