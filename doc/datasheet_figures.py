@@ -26,13 +26,13 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib.figure import Figure as Chart
 
-CONFIGURATIONS = ["ascura", "cds_stage", "passive_amp", "memory_bank"]
+CONFIGURATIONS = ["ascura", "pixel_core", "cds_stage", "passive_amp", "memory_bank"]
 PIXEL = "ascura"
 STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
 
 # Where each bench's figures come from. signoff's values.csv calls every pixel row
-# "schematic", although cds_stage, passive_amp and memory_bank are extracted in every
-# pixel bench that holds them, so the datasheet never takes the label from there.
+# "schematic", although pixel_core, cds_stage, passive_amp and memory_bank are extracted in
+# every pixel bench that holds them, so the datasheet never takes the label from there.
 SOURCES = {
     "ascura": {
         "burst": "extracted",
@@ -49,6 +49,7 @@ SOURCES = {
         "sequencer_reset": "RTL",
         "sequencer_flow": "routed",
     },
+    "pixel_core": {"conversion_gain": "extracted"},
     "cds_stage": {"cds": "extracted"},
     "passive_amp": {"amp": "extracted"},
     "memory_bank": {"droop": "extracted"},
