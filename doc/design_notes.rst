@@ -268,6 +268,22 @@ Planted cell fault that LVS stopped
    (LVS mismatch), so model_gain could not run under the fault. The planted slip now sizes
    the cell in the schematic and the layout alike, as a designer's wrong value would.
 
+FD's capacitance on the drawn core
+   The drawn pixel_core adds 1.26 fF of wiring to FD (``signoff extract``): 0.56 fF to out,
+   which SF1 bootstraps, 0.29 fF to vdd, 0.19 fF to gnd, 0.11 fF to fd_rst and the rest to
+   fd_rst_n, pd and tx. FD is one short met1 strap lying over SF1's p-well, so most of its
+   wiring lands on out. The reset pfet shares its FD diffusion with the dummy and its vdd
+   diffusion with the inverter's pfet. On the block alone (``signoff/pixel_core.toml``) the
+   conversion gain is 37.4, 36.5 and 38.1 uV/e- at tt, ss and ff, against 47.0 uV/e- for
+   the same bench on the schematic at tt.
+
+Dummy junction counted twice
+   With the dummy's source and drain both on FD, Magic gives the dummy's source the whole
+   FD p+ area (0.315 um2) while the reset keeps its own share, so 0.164 um2 of junction is
+   counted twice. On a copy of the tt deck that is 0.26 fF at FD: without it the block's
+   conversion gain is 39.8 uV/e- against 37.4. The error lowers the figure, so the row is
+   judged on the worse side and the extraction is used as it is.
+
 Noise
 -----
 
