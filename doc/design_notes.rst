@@ -411,6 +411,87 @@ FD-to-memory gain at ff and 0 C
    The cause of the higher held-out figure was not found, since that run is not part of this
    project.
 
+FD-to-memory gain at the cold, high-supply crossings
+   Held-out checks put FD-to-memory gain at 1.948 at sf, 1.89 V and 0 C and at 1.922 at ff,
+   1.89 V and 0 C, both with the resistors and capacitors low. With typical passives the
+   crossing ff_cold_high_supply had given 1.81, and the gain's spread over mismatch (sigma
+   0.0105 at tt) takes 1.948 to about 1.98. The crossings sf_cold_high_supply_passives_low
+   and ff_cold_high_supply_passives_low now run store with both FD-to-memory gain rows, and
+   store gave 1.949 and 1.924 there. The low capacitors cause it. The amplifier's boost
+   gain is 2.09 at sf and 2.08 at ff with them low, against 1.97 with them typical, because
+   its MIM on g is smaller, while the front gain stays at 0.92.
+
+   We lowered the front gain rather than G, which has its own row (at least 2.0). The X
+   divider XCx went from 2.75 to 3.04 um square (17.2 to 20.8 fF with the kit's typical MIM
+   terms), which takes FD-to-memory gain down by about 2.8 % at every corner. By the
+   measured slope 3.02 um would give about 1.899 at sf, which leaves nothing for the smaller
+   SF1 output capacitor that pixel_core is taking, so 3.04 um is kept. The larger plate fits
+   in the old outline of cds_stage (995 um2), and its configuration still ends
+   ``SIGNOFF PASS``. The table gives store's figures on 8e8054f and on this change, each
+   from ``signoff sim`` of one corner (``signoff/ascura.toml`` for tt, ss and ff, ``--samples
+   0``, and ``crossings/crossings.toml`` for the crossings). fd_gain is the highest frame,
+   and each cell reads before, then after.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 14 14 14 15 15
+
+      * - Corner
+        - fd_gain
+        - step_error_mv
+        - lag_mv
+        - sample_overdrive_mv
+        - light_level_mv
+      * - tt
+        - 1.819, 1.769
+        - 0.349, 0.306
+        - 0.870, 0.903
+        - 326.2, 326.3
+        - 311.3, 311.2
+      * - ss
+        - 1.735, 1.687
+        - 2.828, 2.740
+        - 1.112, 1.101
+        - 177.9, 177.9
+        - 236.4, 236.3
+      * - ff
+        - 1.894, 1.842
+        - 0.764, 0.731
+        - 0.523, 0.546
+        - 508.1, 508.2
+        - 367.8, 367.6
+      * - ff_cold_high_supply
+        - 1.814, 1.764
+        - 0.881, 0.849
+        - 0.556, 0.581
+        - 411.1, 411.2
+        - 296.1, 296.0
+      * - sf_cold_high_supply_passives_low
+        - 1.949, 1.895
+        - 0.957, 0.968
+        - 0.492, 0.518
+        - 426.4, 426.5
+        - 332.2, 332.0
+      * - ff_cold_high_supply_passives_low
+        - 1.924, 1.871
+        - 1.186, 1.170
+        - 0.308, 0.324
+        - 391.6, 391.7
+        - 375.9, 375.7
+
+   The larger divider adds about 0.03 mV of lag at tt, ff and the crossings. The lag at ss was
+   already over its 1 mV row on 8e8054f (1.112 mV) and is 1.101 mV after, so that row is
+   still missed at ss. This change does not address it. Over 6 mismatch samples at tt the
+   mean of the 16 frames' gains is 1.768 with sigma 0.0080, so mean plus three sigma is 1.792
+   (own row fd_gain_mismatch, at most 1.9, from ``signoff sim signoff/ascura.toml store
+   --corner tt``). The noise at FD was not
+   rerun. The lower gain is expected to add about 3 uV to it. The crossings now also state
+   dark_rise, the rise of the dark level over frames 1 to 14, wherever store runs. It was
+   0.18, 0.12 and 0.07 mV after the change at the three cold, high-supply crossings (sf with
+   the passives low, ff with them low, ff with them typical). The new crossing ss at 1.71 V
+   and 70 C with the passives high runs the block benches, and it was not run here, nor was
+   store at sf_cold and fs_cold.
+
 Sinks on their own line
    SF1's and the CDS follower's sinks are five units each (W=1 L=2), every unit degenerated
    by a W=0.42 L=2 nfet held in triode by vdd (about 20 kOhm, 0.1 V). The sink's gm is 0.27 of

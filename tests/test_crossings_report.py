@@ -181,3 +181,78 @@ def test_repeated_figure_reaches_the_table(tmp_path):
     values.write_text("row,where,value,unit,netlist\n"
                       "fd_gain,sf_cold,1.6,,schematic\nfd_gain,sf_cold,1.9,,schematic\n")
     assert [figure.value for figure in report.read_values(values)["fd_gain", "sf_cold"]] == [1.6, 1.9]
+
+
+# STATED ROWS
+
+STATED = CASES / "crossings_stated.toml"
+
+
+def generate_stated(tmp_path, values):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values)
+    out = tmp_path / "crossings.rst"
+    argv = ["--config", str(STATED), "--run", str(folder), "--out", str(out),
+            "--command", "signoff sim crossings/crossings.toml store", "--commit", COMMIT, "--changed", "0"]
+    return report.main(argv), out
+
+
+def test_stated_row_is_tabled_and_not_counted(tmp_path):
+    status, out = generate_stated(tmp_path, (CASES / "crossings_values_stated.csv").read_text())
+    text = out.read_text()
+    assert status == 0
+    assert table(text) == [
+        ("fd_gain_margin", "``ff_cold_high_supply_passives_low``", "1.92", "at most 1.9", "**missed**"),
+        ("dark_rise", "``sf_cold``", "0.41 mV", "none", "stated"),
+        ("dark_rise", "``ff_cold_high_supply_passives_low``", "0.12 mV", "none", "stated"),
+    ]
+    assert "0 of 1 figures meet their limit" in text
+    assert "largest figure over the crossings is 0.41 mV, at ``sf_cold``" in text
+
+
+def test_largest_stated_figure_in_both_orders(tmp_path):
+    lines = (CASES / "crossings_values_stated.csv").read_text().splitlines(True)
+    swapped = lines[:3] + [lines[4], lines[3]]
+    swapped = [line.replace("0.41", "0.05") if "sf_cold" in line else line for line in swapped]
+    status, out = generate_stated(tmp_path, "".join(swapped))
+    assert status == 0
+    assert "largest figure over the crossings is 0.12 mV, at ``ff_cold_high_supply_passives_low``" in out.read_text()
+
+
+def test_stated_worst_is_the_largest_magnitude_in_both_orders():
+    row = report.Row("dark_rise", "store", None, None, "mV", ["sf_cold"])
+    assert row.stated and row.limit() == "none" and row.meets(5.0) is None
+    assert row.worst(figures(0.2, -0.7)).value == -0.7
+    assert row.worst(figures(-0.7, 0.2)).value == -0.7
+    assert row.worst(figures(0.3, 0.1)).value == 0.3
+
+
+def test_missing_stated_figure_fails(tmp_path, capsys):
+    values = "".join(line for line in (CASES / "crossings_values_stated.csv").read_text().splitlines(True)
+                     if "dark_rise,sf_cold" not in line)
+    status, out = generate_stated(tmp_path, values)
+    assert status == 1
+    assert "no figure for dark_rise at sf_cold" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_verdict_without_an_item_for_the_stated_row():
+    results = [(report.Row("fd_gain_margin", "store", None, 1.9, "", ["ff"]), "ff", figures(1.92)[0], False),
+               (report.Row("dark_rise", "store", None, None, "mV", ["ff"]), "ff", figures(0.4)[0], None)]
+    report.check_verdict(results, {"fd_gain_margin": "fail"})
+    with pytest.raises(report.ReportError):
+        report.check_verdict(results, {"fd_gain_margin": "pass"})
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('stretch = true\nmax = 1.0\n', "stretch row with a limit"),
+    ('samples = 6\nstatistic = "3sigma"\nmax = 1.9\n', "sampled row"),
+    ('', "has no limit"),
+])
+def test_rows_the_report_does_not_cover_fail(tmp_path, entry, message):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+                      f'[[spec]]\nname = "row"\nfigure = "store.fd_gain_mean"\n{entry}')
+    with pytest.raises(report.ReportError, match=message):
+        report.load_config(config)
