@@ -517,15 +517,16 @@ Noise closure
      deck's spectra and not built: about 13 uV off the total.
 
 FD-to-memory gain at ff and 0 C
-   A held-out check of the design before the closure put FD-to-memory gain at 1.92 at ff,
+   A check outside this project, of the design before the closure, put FD-to-memory gain at 1.92 at ff,
    1.89 V and 0 C, which no bench ran. The crossing ff_cold_high_supply now runs store there.
    It gave 1.80 on commit 4667dfc, before the closure's circuit changes, and 1.81 on fed28ac
-   (``make crossings``), inside the 1.9 of its margin row, so the X divider keeps its 16 fF.
-   The cause of the higher held-out figure was not found, since that run is not part of this
+   (``make crossings``), inside the 1.9 of its margin row, so the X divider kept its 16 fF
+   then. The next note grows it.
+   The cause of the higher outside figure was not found, since that run is not part of this
    project.
 
 FD-to-memory gain at the cold, high-supply crossings
-   Held-out checks put FD-to-memory gain at 1.948 at sf, 1.89 V and 0 C and at 1.922 at ff,
+   Checks outside this project put FD-to-memory gain at 1.948 at sf, 1.89 V and 0 C and at 1.922 at ff,
    1.89 V and 0 C, both with the resistors and capacitors low. With typical passives the
    crossing ff_cold_high_supply had given 1.81, and the gain's spread over mismatch (sigma
    0.0105 at tt) takes 1.948 to about 1.98. The crossings sf_cold_high_supply_passives_low
@@ -592,9 +593,10 @@ FD-to-memory gain at the cold, high-supply crossings
         - 391.6, 391.7
         - 375.9, 375.7
 
-   The larger divider adds about 0.03 mV of lag at tt, ff and the crossings. The lag at ss was
-   already over its 1 mV row on 8e8054f (1.112 mV) and is 1.101 mV after, so that row is
-   still missed at ss. This change does not address it. Over 6 mismatch samples at tt the
+   The larger divider adds about 0.03 mV of lag at tt, ff and the crossings. These runs still
+   had SF1's 50 fF output filter of 8e8054f, with which the lag at ss was 1.11 mV, over its
+   row; the 12 fF filter kept since brings it to 0.24 mV (see "Lag from SF1's late rise").
+   Over 6 mismatch samples at tt the
    mean of the 16 frames' gains is 1.768 with sigma 0.0080, so mean plus three sigma is 1.792
    (own row fd_gain_mismatch, at most 1.9, from ``signoff sim signoff/ascura.toml store
    --corner tt``). The noise at FD was not
