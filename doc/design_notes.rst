@@ -607,6 +607,14 @@ FD-to-memory gain at the cold, high-supply crossings
    and 70 C with the passives high runs the block benches, and it was not run here, nor was
    store at sf_cold and fs_cold.
 
+Dark level over mismatch
+   In the 6 mismatch samples at tt, dark_rise reads 1.6 to 2.3 mV against 0.20 mV without
+   mismatch. The stored dark levels of those samples do not rise over the burst: each cell
+   sits up to about 1.2 mV from its neighbours in no order, because every cell switch
+   injects its own charge. That is a fixed pattern of the cells, which the step (light
+   against dark in the same cell) and a camera's dark frame take out. dark_rise is therefore
+   stated at the corners and crossings only, where it measures the rise over the burst.
+
 Sinks on their own line
    SF1's and the CDS follower's sinks are five units each (W=1 L=2), every unit degenerated
    by a W=0.42 L=2 nfet held in triode by vdd (about 20 kOhm, 0.1 V). The sink's gm is 0.27 of
