@@ -13,6 +13,7 @@ START = 120e-9               # frame 0, after the warm-up and flush frames
 TOP = 2.5                    # largest charge of the sweep, in units of FULL_SCALE
 LEVELS = [TOP * frame / 15 for frame in range(16)]
 TOLERANCE = 4e-3             # V, the store row's accuracy
+STEP = 0.4                   # V, the store row's memory-node step
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)"] + CELLS
 
@@ -60,7 +61,10 @@ def main():
               f"stored step {step * 1000:6.1f} mV  off the line {off * 1000:+6.2f} mV")
     fd_at = lambda time: float(np.interp(time, graded["time"], graded["v(fd)"]))
     lowest_fd = min(fd_at(START + frame * frames.FRAME * frames.STEP + frames.FD_AFTER_TX) for frame in range(16))
+    step_charge = float(np.interp(STEP, steps, charges))
     print(f"full_well_e = {limit / measure.ELECTRON:.4g}")
+    print(f"step_charge_e = {step_charge / measure.ELECTRON:.4g}")
+    print(f"full_well_over_step = {limit / step_charge:.4g}")
     print(f"full_well_step_mv = {np.interp(limit, charges, steps) * 1000:.4g}")
     print(f"fd_lowest_v = {lowest_fd:.4g}")
 
