@@ -17,12 +17,11 @@ SENSE_TNOM = 27.0
 
 BENCH = """
 * SUPPLY, TRIM LEVELS AND READOUT
-.param b0=0 b1=0 b2=0 b3=0
 Vdd vdd 0 {vdd}
-Vtrim0 trim0_in 0 {b0*vdd}
-Vtrim1 trim1_in 0 {b1*vdd}
-Vtrim2 trim2_in 0 {b2*vdd}
-Vtrim3 trim3_in 0 {b3*vdd}
+Vtrim0 trim0_in 0 0
+Vtrim1 trim1_in 0 0
+Vtrim2 trim2_in 0 0
+Vtrim3 trim3_in 0 0
 Rtrim0 trim0_in trim0 1k
 Rtrim1 trim1_in trim1 1k
 Rtrim2 trim2_in trim2 1k
@@ -52,12 +51,14 @@ def deck(conditions, codes=CODES):
     (condition, code) as icol_K_C, vdd_K_C and sense_K_C."""
     lines = [f".param column_v={COLUMN_V} sense_tc={SENSE_TC}", BENCH, ".control"]
     for index, (temperature, supply) in enumerate(conditions):
+        # reset restores the temperature of the netlist, so the option follows it
+        lines += [f"alterparam vdd={supply}", "reset", f"option temp={temperature}"]
         for code in codes:
             tag = f"{index}_{code}"
-            lines += [f"alterparam vdd={supply}"]
-            lines += [f"alterparam b{bit}={level}" for bit, level in enumerate(levels(code))]
-            # reset restores the temperature of the netlist, so the option follows it
-            lines += ["reset", f"option temp={temperature}", "op",
+            # The trim levels are altered on their sources, since a reset for each code would
+            # expand the kit's models again (about 0.15 s each). Every bit is set at every code.
+            lines += [f"alter vtrim{bit} dc = {level * supply:g}" for bit, level in enumerate(levels(code))]
+            lines += ["op",
                       f'echo "icol_{tag} = $&i(vcol)"',
                       f'echo "vdd_{tag} = $&v(vdd)"',
                       f'echo "sense_{tag} = $&i(vsense)"']

@@ -95,8 +95,23 @@ def test_levels_are_lsb_first():
 def test_deck_sets_each_point_before_its_op():
     lines = tester.deck([(70.0, 1.71)], codes=[8]).splitlines()
     point = lines[lines.index(".control") + 1:]
-    assert point[:8] == ["alterparam vdd=1.71", "alterparam b0=0", "alterparam b1=0",
-                         "alterparam b2=0", "alterparam b3=1", "reset", "option temp=70.0", "op"]
+    assert point[:8] == ["alterparam vdd=1.71", "reset", "option temp=70.0", "alter vtrim0 dc = 0",
+                         "alter vtrim1 dc = 0", "alter vtrim2 dc = 0", "alter vtrim3 dc = 1.71", "op"]
+
+
+def test_deck_sets_every_bit_at_every_code():
+    lines = tester.deck([(27.0, 1.8)], codes=[15, 0]).splitlines()
+    second = lines[[index for index, line in enumerate(lines) if line == "op"][0] + 1:]
+    assert [line for line in second if line.startswith("alter ")] == [
+        f"alter vtrim{bit} dc = 0" for bit in range(4)]
+
+
+def test_deck_resets_once_for_each_condition():
+    lines = tester.deck([(27.0, 1.8), (0.0, 1.71), (70.0, 1.89)]).splitlines()
+    assert lines.count("reset") == 3
+    assert lines.count("op") == 48
+    assert lines.index("option temp=0.0") < lines.index('echo "icol_1_0 = $&i(vcol)"')
+    assert "alter vtrim2 dc = 1.89" in lines
 
 
 # SWEEP READ-BACK
