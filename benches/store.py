@@ -11,12 +11,14 @@ from ascura.ngspice import run_deck
 
 STEP_TARGET = 0.4
 Q_GUESS = pixel_bench.FULL_SCALE  # C, charge of the first calibration frame
-SLOW = 4                     # calibration frames run 4 times slower
+SLOW = 4                     # the calibration pair runs 4 times slower
+GUESS_SLOW = 2               # and the pair at the first guess 2 times
 START = 120e-9               # frame 0, after the warm-up and flush frames
-SLOW_START = 4 * START
+PAIR = 2 * frames.FRAME + 8  # steps from frame 0 to the reading of cells 0 and 1
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 BUS = "v(xp.xmem.bus)"
 NODES = ["v(fd)", "v(xp.g)", BUS] + CELLS
+PAIR_CELLS = CELLS[:2]
 WRITE_SWITCH = "@m.xcell_replica.msky130_fd_pr__nfet_01v8"
 SAMPLE_SWITCH = "@m.xsample_replica.msky130_fd_pr__nfet_01v8"
 PROBED = NODES + [f"{device}[{part}]" for device in (WRITE_SWITCH, SAMPLE_SWITCH) for part in ("vgs", "vth")]
@@ -26,17 +28,26 @@ SAMPLED_AT = FRAME8 + 39.5e-9  # end of the sampling of frame 8
 HELD_AT = FRAME8 + 41.5e-9   # sample open, varactor still inverted
 BOOSTED_AT = FRAME8 + 61e-9  # boost done, cell 8 still connected
 LAG_PATTERN = [1, 0] * 8     # full-scale and dark frames in turn
+LAG_CELLS = [cell for cell, level in enumerate(LAG_PATTERN) if level == 0 and cell > 0]
 BUS_HELD_AT = 818e-9         # write over, bus still at the last frame's level
 RESET_OPEN = 5e-9            # FD reset open and its buffer's edge over, from the frame start
 
 
+def pair(slow):
+    """Start, end and reading time of a calibration pair run slow times slower."""
+    start = slow * START
+    end = start + slow * PAIR * frames.STEP
+    return start, end, end - slow * frames.STEP
+
+
 def deck(header, netlist, code):
-    calibration_end = SLOW_START + SLOW * (2 * frames.FRAME + 8) * frames.STEP
-    calibration_at = calibration_end - SLOW * frames.STEP
+    guess_start, guess_end, guess_at = pair(GUESS_SLOW)
+    slow_start, calibration_end, calibration_at = pair(SLOW)
     burst_end = START + frames.STORED_AT + 1e-9
+    lag_nodes = " ".join(CELLS[cell] for cell in LAG_CELLS)
     lines = [
         pixel_bench.preamble(header, netlist),
-        f".param t0={SLOW_START:g} s={SLOW} q={Q_GUESS:g}",
+        f".param t0={guess_start:g} s={GUESS_SLOW} q={Q_GUESS:g}",
         *pixel_bench.pixel(code),
         "",
         "* CONTROLS, KIT BUFFERS",
@@ -56,20 +67,23 @@ def deck(header, netlist, code):
         "Xsample_replica sample_drain sample_gate sample_source sample_source sky130_fd_pr__nfet_01v8 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
         ".control",
-        f"save {' '.join(NODES)}",
-        "",
-        "* two slow frames, dark into cell 0 and light into cell 1, at the first guess",
-        f"tran 0.1n {calibration_end:g}",
-        f"meas tran guess_dark find v(xp.xmem.m0) at={calibration_at:g}",
-        f"meas tran guess_light find v(xp.xmem.m1) at={calibration_at:g}",
+        "* dark into cell 0 and light into cell 1 at the first guess",
+        "* This pair only sets the charge of the slow pair, so it runs at half its length. At",
+        "* 20 Mfps it moved the calibrated charge by 0.03 % at ss.",
+        f"save {' '.join(PAIR_CELLS)}",
+        f"tran 0.1n {guess_end:g}",
+        f"meas tran guess_dark find v(xp.xmem.m0) at={guess_at:g}",
+        f"meas tran guess_light find v(xp.xmem.m1) at={guess_at:g}",
         f"let guess = {Q_GUESS:g} * {STEP_TARGET} / (guess_dark - guess_light)",
         "set guess = $&guess",
         "",
-        "* the same two frames again at the corrected charge, so that the final charge is",
+        "* the same two frames, slow, at the corrected charge, so that the final charge is",
         "* scaled from a step near 0.4 V and the chain's curvature drops out",
         "alterparam q=$guess",
+        f"alterparam s={SLOW}",
+        f"alterparam t0={slow_start:g}",
         "reset",
-        f"save {' '.join(NODES)}",
+        f"save {' '.join(PAIR_CELLS)}",
         f"tran 0.1n {calibration_end:g}",
         f"meas tran cal_dark find v(xp.xmem.m0) at={calibration_at:g}",
         f"meas tran cal_light find v(xp.xmem.m1) at={calibration_at:g}",
@@ -99,12 +113,12 @@ def deck(header, netlist, code):
         f"tran 0.1n {burst_end:g}",
         f"wrdata light.txt {' '.join(NODES)}",
         "",
-        "* full-scale and dark frames in turn",
+        "* full-scale and dark frames in turn, read in the dark cells",
         *[f"alterparam l{k}={level}" for k, level in enumerate(LAG_PATTERN)],
         "reset",
-        f"save {' '.join(CELLS)}",
+        f"save {lag_nodes}",
         f"tran 0.1n {burst_end:g}",
-        f"wrdata lag.txt {' '.join(CELLS)}",
+        f"wrdata lag.txt {lag_nodes}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -167,12 +181,11 @@ def main():
     print(f"write_gain = {measure.fd_gain(steps[8], boosted):.4g}")
 
     # dark frames after full-scale frames against dark frames after dark frames
-    lag = measure.read_vectors(folder / "lag.txt", CELLS)
-    dark_after = [cell for cell, level in enumerate(LAG_PATTERN) if level == 0 and cell > 0]
-    lag_levels = [sample(lag, CELLS[cell], stored_at) for cell in dark_after]
-    worst, index = measure.worst_difference(lag_levels, [dark_cells[cell] for cell in dark_after])
+    lag = measure.read_vectors(folder / "lag.txt", [CELLS[cell] for cell in LAG_CELLS])
+    lag_levels = [sample(lag, CELLS[cell], stored_at) for cell in LAG_CELLS]
+    worst, index = measure.worst_difference(lag_levels, [dark_cells[cell] for cell in LAG_CELLS])
     print(f"lag_mv = {worst * 1000:.4g}")
-    print(f"lag_signed_mv = {(lag_levels[index] - dark_cells[dark_after[index]]) * 1000:.4g}")
+    print(f"lag_signed_mv = {(lag_levels[index] - dark_cells[LAG_CELLS[index]]) * 1000:.4g}")
     print(f"dark_level_mv = {min(dark_cells) * 1000:.4g}")
     # the dark level over the burst: frames 1 to 14, then frame 0 and frame 15 against them
     middle = dark_cells[1:15]
