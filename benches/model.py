@@ -20,6 +20,8 @@ FULL_SCALE = pixel_bench.FULL_SCALE  # C at level 3
 LEVELS = [3 * frame / 15 for frame in range(16)]  # dark to full scale across the burst
 GAIN_FRAME = 8               # about half scale
 START = 120e-9               # frame 0, after the warm-up and flush frames
+NOISE_CORNERS = ("tt",)      # corners of rows noise and noise_stretch
+GAIN_DECKS = ("cds", "write")  # front_gain and write_gain of model_gain
 ELECTRON = 1.602176634e-19
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)"] + CELLS
@@ -76,11 +78,16 @@ def operating_point(label, names, prefix, devices, quantity):
 
 
 # CHAIN
-def chain_deck(header, netlist, code):
-    """Two bursts, dark and graded. The graded one runs on through the readout, whose column
-    the model reads back as the burst bench does."""
+def chain_deck(header, netlist, code, readout=True):
+    """Two bursts, dark and graded. With readout the graded one runs on through the readout,
+    whose column the model reads back as the burst bench does."""
     burst_end = START + frames.STORED_AT + 1e-9
     read_end = START + frames.READ_END * frames.STEP
+    graded = [f"save {' '.join(NODES)} {COLUMN}", f"tran 0.1n {read_end:g}",
+              f"wrdata chain_light.txt {' '.join(NODES)}", f"wrdata chain_read.txt {COLUMN}"]
+    if not readout:
+        graded = [f"save {' '.join(NODES)}", f"tran 0.1n {burst_end:g}",
+                  f"wrdata chain_light.txt {' '.join(NODES)}"]
     controls = frames.CONTROLS + ["bus_rst", "col_en"]
     return "\n".join([
         pixel_bench.preamble(header, netlist),
@@ -98,10 +105,7 @@ def chain_deck(header, netlist, code):
         f"wrdata chain_dark.txt {' '.join(NODES)}",
         *[f"alterparam l{k}={level:.6g}" for k, level in enumerate(LEVELS)],
         "reset",
-        f"save {' '.join(NODES)} {COLUMN}",
-        f"tran 0.1n {read_end:g}",
-        f"wrdata chain_light.txt {' '.join(NODES)}",
-        f"wrdata chain_read.txt {COLUMN}",
+        *graded,
         ".endc",
     ])
 
@@ -242,6 +246,12 @@ def main():
     figures.update(stages)
     # vpre at its own node is printed for the notes; every bias line counts in the total through vbn's deck
     runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": (), "vpre": ()}
+    # Where no row reads the noise, only model_gain's decks run, and the chain stops at the
+    # stored levels. The noise rows then fail for want of a figure if they are asked for there.
+    noise = os.environ["SIGNOFF_CORNER"] in NOISE_CORNERS
+    if not noise:
+        print(f"# noise left out: its rows are judged at {', '.join(NOISE_CORNERS)} alone")
+        runs = {deck: extra for deck, extra in runs.items() if deck in GAIN_DECKS}
     for deck, extra in runs.items():
         text = template(NOISE_DECKS / f"{deck}.sp", header, netlist, code, names, extra)
         if deck == "read":
@@ -253,10 +263,9 @@ def main():
         figures.update(run_deck(text, folder, f"noise_{deck}"))
 
     # WHOLE CHAIN
-    run_deck(chain_deck(header, netlist, code), folder, "chain")
+    run_deck(chain_deck(header, netlist, code, readout=noise), folder, "chain")
     dark = measure.read_vectors(folder / "chain_dark.txt", NODES)
     light = measure.read_vectors(folder / "chain_light.txt", NODES)
-    column = measure.read_vectors(folder / "chain_read.txt", [COLUMN])
     fd_steps, memory_steps = pixel_bench.frame_steps(dark, light, START, CELLS)
     with open(folder / "transfer.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -279,10 +288,13 @@ def main():
     print(f"model_stored_gain = {stored:.4g}")
     print(f"chain_stored_gain = {transistors:.4g}")
     print(f"gain_error_pct = {model.gain_error_pct(stored, transistors):.4g}")
+    if not noise:
+        return
 
     # READ GAIN
     # The read terms are referred to the cell through the slope of the decoded read-back. The
     # probes' k times the follower's gain is printed beside it and is not used.
+    column = measure.read_vectors(folder / "chain_read.txt", [COLUMN])
     figures["read_slope"], offset = read_back(light, column)
     if not figures["read_slope"] > 0:
         raise ValueError(f"read-back slope {figures['read_slope']:.4g} does not rise with the cell")

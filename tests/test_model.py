@@ -238,6 +238,20 @@ def test_readout_controls_follow_the_sequencer():
     assert "1.24e-06" not in frames.pwl("sel3")
 
 
+def test_chain_without_readout_stops_after_the_stored_levels():
+    bench = load_bench()
+    full = bench.chain_deck("header.spice", "cells.spice", 8).splitlines()
+    short = bench.chain_deck("header.spice", "cells.spice", 8, readout=False).splitlines()
+    runs = lambda lines: [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    stored = bench.START + frames.STORED_AT
+    assert runs(full) == pytest.approx([stored + 1e-9, bench.START + frames.READ_END * frames.STEP])
+    assert runs(short) == pytest.approx([stored + 1e-9] * 2)
+    assert not any("chain_read.txt" in line for line in short)
+    assert any(line.startswith("wrdata chain_read.txt") for line in full)
+    # the bursts themselves are the same in both
+    assert short[:short.index("reset")] == full[:full.index("reset")]
+
+
 def test_temperature_from_header(tmp_path):
     bench = load_bench()
     header = tmp_path / "header.spice"
