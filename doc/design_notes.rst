@@ -521,3 +521,164 @@ Routed sequencer
    - An output delay of 1.0 ns on both edges could not be met, because clock to output alone
      is about 1.2 ns at the slow corner for the set-type output registers. 0.5 ns is used,
      so an output settles within 2.0 ns and 0.5 ns of each step is left for its line buffer.
+
+
+CI time
+-------
+
+``.ci/run`` prints CI's CPU time at its end, the user plus system time of every child from
+bash's ``times``, in CPU-minutes, beside the wall time. It prints them on a failed run too,
+and the exit status is kept.
+
+Where the time goes
+   We timed one run each of the three longest benches at tt on commit 8e8054f
+   (``signoff sim signoff/ascura.toml BENCH --corner tt --samples 0 -j 1``, store with
+   ``--at vdd=1.8``), with user plus system time from ``/usr/bin/time``. Repeated runs on the
+   shared machine spread by up to 30 %, so every before and after below was run side by side.
+   The decks were then rerun alone with ngspice from their run folders.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 12 12 76
+
+      * - Bench
+        - CPU (s)
+        - Where it goes
+      * - store
+        - 130
+        - five transients of the whole pixel (guess pair 23 s, slow pair 22 s, dark, light and
+          lag bursts 28, 31 and 29 s), trim search 2.8 s, wrdata 0.1 s each
+      * - model
+        - 123
+        - chain 133 s alone, of which the readout is about half (11,000 time points in the
+          dark burst, 31,400 in the graded burst with its readout), vbn noise deck 16.6 s,
+          stages 8.8 s, the other five noise decks 0.9 to 2.4 s each, trim search 2.8 s
+      * - burst
+        - 116
+        - one co-simulated transient through the readout (32,500 time points)
+
+   Every transient runs at the 0.1 ns step that ``tran 0.1n`` sets as its largest, and 79 %
+   of the store's time points sit at that limit, so the cost follows the simulated time.
+
+Trim search
+   The search that store, burst and model start with ran an ``alterparam`` and a ``reset``
+   for each of the 16 codes, and each reset expands the kit's models again. The trim levels
+   are now altered on their sources, with one reset for each supply and temperature. The
+   supply and temperature read-back is unchanged. Every current of the search and of the
+   trim bench's six conditions came out identical at tt and ss (16 and 96 operating points).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20
+
+      * - Run
+        - Before (s)
+        - After (s)
+      * - search deck alone, tt
+        - 2.81
+        - 0.93
+      * - trim bench deck alone, tt
+        - 11.0
+        - 2.4
+      * - ``trim`` bench, tt
+        - 12.0
+        - 3.8
+
+Calibration pairs
+   Store calibrates with a pair of frames (dark into cell 0, light into cell 1) at the first
+   guess and the same pair again at the corrected charge, both 4 times slower than the burst.
+   The first pair only sets the charge of the second, so it now runs 2 times slower, which
+   halves its length. The slow pair, which the step error is measured against, is unchanged.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 13 13 13 13
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+      * - CPU (s)
+        - 129.8
+        - 112.4
+        - 130.8
+        - 113.6
+      * - step_error_mv
+        - 0.3486
+        - 0.3448
+        - 2.828
+        - 2.809
+      * - lag_mv
+        - 0.8696
+        - 0.8696
+        - 1.112
+        - 1.112
+      * - fd_gain
+        - 1.818 to 1.819
+        - 1.818 to 1.819
+        - 1.733 to 1.735
+        - 1.733 to 1.735
+
+   The calibrated charge moved by 0.004 % at ss. Two shorter calibrations were tried and
+   not kept, because they move the step error, which compares the burst with the slow pair:
+
+   - Both pairs 2 times slower took store at tt from 146 to 130 s, and its step error from
+     0.349 to 0.175 mV.
+   - The first pair at 20 Mfps took store at tt from 146 to 123 s and moved the step error
+     by 0.005 mV there, but by 0.108 mV at ss (2.828 to 2.720 mV), where the charge moved by
+     0.026 %.
+
+   The lag burst still runs in every mismatch sample, and row lag_mismatch reads it (6
+   samples at tt, at most 1 mV). signoff runs one set of samples for store_step_mismatch,
+   fd_gain_spread and lag_mismatch together (checked with ``--samples 2``, which gave
+   0.736 and 0.855 mV).
+
+Noise at tt alone
+   Rows noise and noise_stretch are judged at tt alone, and at ss and ff the model bench is
+   read by model_gain alone. There the bench now runs only the decks that model_gain needs
+   (stages, cds and write) and stops the graded burst at the stored levels, without the
+   readout. At tt it runs as before. The planted fault cell_size runs model at every corner,
+   so four of the six model runs in CI are the short ones. Note that ``signoff sim ... model
+   --corner ss`` now fails rows noise and noise_stretch for want of a figure.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20
+
+      * - model at ss
+        - Before
+        - After
+      * - CPU (s)
+        - 130.0
+        - 72.7
+      * - model_stored_gain, chain_stored_gain
+        - 1.709, 1.76
+        - 1.709, 1.76
+      * - gain_error_pct
+        - 2.873
+        - 2.873
+
+   transfer.csv came out identical, and every figure at tt is unchanged.
+
+Saved vectors
+   The calibration pairs now save cells 0 and 1 alone, and the lag burst the eight dark cells
+   it reads. Neither moved the CPU time measurably. Model and burst already save only what
+   they read.
+
+Left as they are
+   - The noise decks (``benches/noise``) cost 23 s of a model run at tt, most of it the vbn
+     deck, which runs every bias line alone for the notes as well as all three together.
+   - A larger time step pays but moves the figures. Store at tt with the largest step at
+     0.05, 0.1, 0.2 and 0.5 ns took 233, 128, 85 and 54 s. Its step error was 0.572, 0.345,
+     0.291 and 0.850 mV (the last with the first pair at 20 Mfps, 0.343 mV at 0.1 ns), and
+     its lag 0.872, 0.870, 0.941 and 1.532 mV. The step is kept at 0.1 ns. Note that the
+     step error moves by 0.23 mV between 0.05 and 0.1 ns, so a change of that size in it is
+     within its numerical error.
+
+CI as a whole was not run. With the runs that we take CI to make (store at tt, ss, ff, ff
+at 1.71 V and 6 samples; model at three corners and three times more for cell_size; trim at
+three corners and 10 samples), the changes save about 8.5 CPU-minutes at this machine's
+load while they were measured: 17 s in each of 10 store runs, 57 s in each of 4 model runs
+and 8 s in each of 13 trim runs. That is 12 % of the 68.2 CPU-minutes that CI took on
+commit a18ea8c. Model at ff was not run.
