@@ -21,7 +21,7 @@ LEVELS = [3 * frame / 15 for frame in range(16)]  # dark to full scale across th
 GAIN_FRAME = 8               # about half scale
 START = 120e-9               # frame 0, after the warm-up and flush frames
 NOISE_CORNERS = ("tt",)      # corners of rows noise and noise_stretch
-GAIN_DECKS = ("cds", "write")  # front_gain and write_gain of model_gain
+GAIN_DECKS = ("cds",)        # front_gain of model_gain; its write_gain comes from the stages deck
 ELECTRON = 1.602176634e-19
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)"] + CELLS
@@ -260,7 +260,12 @@ def main():
                 raise ValueError(f"the read deck's decode weight is not frames.SHARE ({frames.SHARE})")
         if deck == "vbn":
             text = replace_once(text, ".param boost=2.2 ", f".param boost={stages['gain']:.4g} ")
-        figures.update(run_deck(text, folder, f"noise_{deck}"))
+        printed = run_deck(text, folder, f"noise_{deck}")
+        if deck == "write":
+            # the write deck's gain is small-signal with the switch closed, and the stored gain
+            # takes the stages deck's, with the switch opened as in the burst
+            printed["write_ac_gain"] = printed.pop("write_gain")
+        figures.update(printed)
 
     # WHOLE CHAIN
     run_deck(chain_deck(header, netlist, code, readout=noise), folder, "chain")
@@ -290,6 +295,7 @@ def main():
     print(f"gain_error_pct = {model.gain_error_pct(stored, transistors):.4g}")
     if not noise:
         return
+    print(f"write_ac_gain = {figures['write_ac_gain']:.4g}")
 
     # READ GAIN
     # The read terms are referred to the cell through the slope of the decoded read-back. The
