@@ -668,6 +668,17 @@ Read gain of the model
    the cell switch's injection. A mean of ratios would fold that offset into the gain. The
    slope gives a share ratio of 0.426 against 0.448 from the probes, once the bus MIM is gone.
 
+Write gain of the model overwritten
+   The model's stored gain is meant to take the write stage's gain from the stages deck,
+   which opens the cell switch as in the burst, so that the switch's injection is in both
+   figures that model_gain compares. The write noise deck prints a small-signal gain under
+   the same name, with the switch closed, and it overwrote the first (0.957 against 1.002 at
+   tt). The model now keeps that one as write_ac_gain. At tt, on the design with pixel_core
+   drawn, gain_error_pct went from 2.6 to 2.0 % (the model's stored gain now sits above the
+   transistors') and the noise at FD from 571.4 to 572.7 uV. Between those two runs the
+   larger X divider was merged too, which took the front gain from 0.811 to 0.789.
+
+
 Column bias
 -----------
 
