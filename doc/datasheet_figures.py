@@ -407,7 +407,7 @@ def render_rows(loaded, run):
         "signoff's values.csv, which labels every pixel row as simulated on the schematic.",
         "The sources are:",
         "",
-        "- extracted: the drawn blocks (cds_stage, passive_amp and memory_bank) from their extracted",
+        "- extracted: the drawn blocks (pixel_core, cds_stage, passive_amp and memory_bank) from their extracted",
         "  netlists with capacitance only, and any other block of the bench from its schematic",
         "- schematic: column_bias alone, from its schematic",
         "- model: the Python model of errors and noise",

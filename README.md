@@ -9,14 +9,19 @@ gain. The chain follows the Type B pixel of "Analysis and Design of a CMOS Ultra
 Burst Mode Imager with In-Situ Storage Topology Featuring In-Pixel CDS Amplification"
 (sections 3.2 to 3.4), moved to 1.8 V devices.
 
+For a camera: the conversion gain at FD is 39.1 uV/e- and the read noise 14.6 e- rms at tt, the
+full well is 5562 to 6000 e- over the corners, and one pixel takes 175 uW during a burst. The
+four in-pixel blocks are drawn and cover 3500 um2 together, which is a 59 um pitch as a square
+pixel once they are assembled into one cell (later work).
+
 ```
       pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
       |    |    |               |        |            |   |              |
   +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
-  | pixel_core      |sf | 100 fF MIM, 16 fF on X,| g | nfet varactor| g | write follower (own      |  col
-  | TX, pfet reset, |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
-  | 9 fF FD, SF1,   |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
-  | 50 fF on sf     |   | sample switch          |   |              |   | reset to gnd, pfet read  |
+  | pixel_core      |sf | 100 fF MIM, 21 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | TX, pfet reset  |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
+  | and its dummy,  |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
+  | SF1, 12 fF on sf|   | sample switch          |   |              |   | reset to gnd, pfet read  |
   +--------^--------+   +----^------------^------+   +--------------+   | follower (own n-well)    |
            | vbs             | vpre       | vbs                         +----^----------------^----+
            |                 |            |                                  | vbn            | column source
@@ -27,20 +32,20 @@ Burst Mode Imager with In-Situ Storage Topology Featuring In-Pixel CDS Amplifica
   burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
 ```
 
-cds_stage, passive_amp and memory_bank are drawn (`layout/core.py`). pixel_core and column_bias
-are schematic.
+pixel_core, cds_stage, passive_amp and memory_bank are drawn (`layout/core.py`). column_bias is
+schematic.
 
 ## Results
 
-Every figure below is from one run of `make signoff` on commit 47f5606 (the design of this
+Every figure below is from one run of `make signoff` on commit 68c22dc (the design of this
 release; `.ci/run` runs the same through `make test`): `signoff run` on `signoff/ascura.toml`
 (the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors high, ff 70 C 1.89 V
-with them low, fixed-seed mismatch where a row asks for it) and on the three block
-configurations. All four ended `SIGNOFF PASS`. In the pixel benches cds_stage, passive_amp and
-memory_bank are simulated from their extracted netlists (capacitance only) and pixel_core and
-column_bias from their schematics. signoff's own table labels these rows "met on the
+with them low, fixed-seed mismatch where a row asks for it) and on the four block
+configurations. All five ended `SIGNOFF PASS`. In the pixel benches pixel_core, cds_stage,
+passive_amp and memory_bank are simulated from their extracted netlists (capacitance only) and
+column_bias from its schematic. signoff's own table labels these rows "met on the
 schematic"; that label is listed in `signoff/pending` as a tool item, and the store, burst and
-model benches print `extracted_blocks = 3`. Margin is the least distance to the limit over the
+model benches print `extracted_blocks = 4`. Margin is the least distance to the limit over the
 corners, as a fraction of the limit. Rows marked own are the project's. `doc/datasheet.rst`
 has every row with its figure at each corner.
 
@@ -48,47 +53,57 @@ has every row with its figure at each corner.
 |---|---|---|---|---|---|---|---|
 | burst_typical: frames written and read back | at least 16 | 16 | | | 0 frames | extracted core | met |
 | burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | 0 frames | extracted core | met |
-| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 0.79 | 1.46 | 1.36 | 64 % | extracted core | met |
-| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.67 to 1.67 | | | 58 % | extracted core | met |
-| power: burst power | at most 200 uW | 174.2 | | | 13 % | extracted core | met |
+| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 0.40 | 2.76 | 0.78 | 31 % | extracted core | met |
+| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.29 to 1.43 | | | 64 % | extracted core | met |
+| power: burst power | at most 200 uW | 174.9 | | | 13 % | extracted core | met |
 | amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.30 | 2.19 | 2.39 | 9 % | extracted core | met |
-| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.82 | 1.72 | 1.89 | 5.4 % | extracted core | met |
+| fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.77 | 1.68 | 1.84 | 7.9 % | extracted core | met |
 | droop: stored-value droop over 2 us | at most 10 mV | | | 0.27 | 97 % | extracted core | met |
 | trim_error: trimmed bias current from target | at most 10 % | 1.72 | 2.13 | 1.18 | 79 % | schematic | met |
 | trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.63 to 3.19 | | | 68 % | schematic | met |
 | bias_error_untrimmed: untrimmed error, stated | none | 1.72 | 9.11 | 14.54 | | schematic | stated |
 | bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 1.9 % and 1.3 % | | | | schematic | stated |
 | bias_startup: start-up after the supply ramp | at most 10 us | 5.80 | 7.46 | 4.44 | 25 % | schematic | met |
-| followers_stable: worst follower overshoot | at most 10 % | 0.22 | 0.20 | 0.24 | 98 % | extracted core | met |
-| noise: at FD, 27 C, estimate from .noise plus kT/C terms | at most 600 uV | 560.0 | | | 6.7 % | model | met |
-| noise_stretch | at most 450 uV | 560.0 | | | | model | stretch, not met |
-| model_gain: model's stored-frame gain against the transistors | at most 5 % | 2.57 | 2.25 | 3.85 | 23 % | model | met |
+| followers_stable: worst follower overshoot | at most 10 % | 0.15 | 0.20 | 0.15 | 98 % | extracted core | met |
+| noise: at FD, 27 C, estimate from .noise plus kT/C terms | at most 600 uV | 572.7 | | | 4.5 % | model | met |
+| noise_stretch | at most 450 uV | 572.7 | | | | model | stretch, not met |
+| model_gain: model's stored-frame gain against the transistors | at most 5 % | 2.00 | 1.07 | 1.60 | 60 % | model | met |
 | sequencer_bench and sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus | met |
 | sequencer_setup, _hold: worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.169, 0.104 | | | | routed | met |
 | sequencer_route: violations after detailed routing | 0 | 0 | | | | routed | met |
-| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 326 | 178 | 508 | 18 % | extracted core | met |
-| memory_headroom (own): lowest stored light level | at least 200 mV | 312 | 237 | 368 | 18 % | extracted core | met |
-| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 300 | 252 | 379 | 152 % | extracted core | met |
-| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 200 | 100 % | extracted core | met |
-| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.38 | 0.32 | 0.37 | 62 % | extracted core | met |
-| sink_match (own): in-pixel sink unit against its replica on vbs | at most 5 % | 0.71 | 0.25 | 1.30 | 74 % | extracted core | met |
+| conversion_gain (own): FD step over the charge drawn from FD | at least 35 uV/e- | 39.1 | 38.9 | 39.5 | 11 % | extracted core | met |
+| fd_reset_level (own): dark FD above vdd after the reset opens | at most 20 mV | -31.2 | -22.4 | -38.8 | 42 mV | extracted core | met |
+| sample_overdrive (own): sample switch overdrive, dark | at least 150 mV | 327 | 178 | 508 | 19 % | extracted core | met |
+| memory_headroom (own): lowest stored light level | at least 200 mV | 310 | 235 | 367 | 17 % | extracted core | met |
+| cell_overdrive (own): cell switch overdrive, dark write | at least 100 mV | 303 | 253 | 381 | 153 % | extracted core | met |
+| cell_overdrive_low_supply (own): the same at ff, 1.71 V | at least 100 mV | | | 203 | 103 % | extracted core | met |
+| lag (own): dark after full-scale against dark after dark | at most 1 mV | 0.42 | 0.58 | 0.30 | 42 % | extracted core | met |
+| lag_mismatch (own): the same, 6 samples at tt | at most 1 mV | 0.39 to 0.44 | | | 56 % | extracted core | met |
+| fd_gain_mismatch (own): mean of 16 frames, mean plus 3 sigma over 6 samples | at most 1.9 | 1.80 | | | 5.4 % | extracted core | met |
+| sink_match (own): in-pixel sink unit against its replica on vbs | at most 5 % | 0.71 | 0.29 | 1.30 | 74 % | extracted core | met |
 | share_gap (own): bus minus cell at the signal sample | at most 5 mV | 0.001 | 0.001 | 0.001 | 100 % | extracted core | met |
-| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.18 | 0.11 | 0.21 | 57 % | extracted core | met |
+| read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.18 | 0.12 | 0.26 | 49 % | extracted core | met |
 | vpre_settle (own): vpre within 1 mV after the supply ramp | at most 100 us | 8.41 | 8.77 | 7.33 | 91 % | schematic | met |
 | vpre_leak (own): settled vpre against its filters shorted | at most 5 mV | 0.010 | 0.001 | 0.011 | 100 % | schematic | met |
-| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0055 and 0.0105 | | | | extracted core | stated |
+| amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0057 and 0.0104 | | | | extracted core | stated |
 
-The conversion gain at FD is 13.6 uV/e- (tt), so the noise is 41.2 e-. The noise model
-(`ascura/model.py`, bench `benches/model.py`) takes every parameter from block runs at its
-corner. The noise closure took it from 644 to 560 uV: SF1's and the CDS follower's sinks on
-their own bias line, vpre filtered by pseudo-resistors held shorted until the reference has
-started, 50 fF on SF1's output, and the bus MIM removed, with the read terms referred through
-the slope of the model's own read-back. The term tables before and after are in
-`doc/design_notes.rst` and the datasheet's noise plot. The three kT/C terms that the
-specification's capacitors set come to 402 uV, so the 450 uV stretch row stays out of reach.
+The conversion gain at FD is 39.1 uV/e- at tt (row conversion_gain, the store bench's FD step
+over the charge it draws from FD), so the noise of 572.7 uV (row noise, the model bench at tt)
+is 14.6 e-. FD has no capacitor of its own: a minimum pfet dummy on FD, switched by the
+inverse of the reset, takes back the reset's channel charge and leaves FD's dark level 22 to
+39 mV under vdd. The full well is 5818 e- at tt, 5562 e- at ss and 6000 e- at ff, the largest
+charge whose stored step stays within 4 mV of the line through the steps up to the 0.4 V step
+(`make full-well`, `sweeps/full_well.toml`, run on commit 3f5c1a4 of the same design). The
+photodiode is a bench model that gives up all its charge, so the transfer's own limit is not
+in that figure. The noise model (`ascura/model.py`, bench `benches/model.py`) takes every
+parameter from block runs at its corner. The three kT/C terms that the specification's
+capacitors set come to 402 uV, so the 450 uV stretch row is not out of reach by arithmetic,
+but it leaves about 200 uV for every other term together, against 408 uV today. The term
+tables are in `doc/design_notes.rst` and the datasheet's noise plot.
 
 | Drawn block | DRC (KLayout, Magic) | LVS | Row on the extracted netlist | Area |
 |---|---|---|---|---|
+| pixel_core | 0 errors | match | conversion gain 37.4 tt, 36.5 ss, 38.1 ff (at least 35 uV/e-) | 630 um2 |
 | cds_stage | 0 errors | match | CDS follower overshoot 0.001 % at most (limit 10 %) | 995 um2 |
 | passive_amp | 0 errors | match | gain 2.36 tt, 2.23 ss, 2.52 ff (2.0 to 3.5) | 123 um2 |
 | memory_bank | 0 errors | match | droop 1.43 mV at ff (at most 10 mV) | 1751 um2 |
