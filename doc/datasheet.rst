@@ -12,8 +12,8 @@ the bias once per die.
 These notes give what a user of the macro needs: the pins, the timing, the operating
 conditions, and every row of the specification with its figure at each corner and its
 source. Only a run that ends ``SIGNOFF PASS`` is signed off. The pixel's own configuration and
-the three drawn blocks' configurations end ``SIGNOFF PASS`` (``make signoff`` on commit
-47f5606).
+the four drawn blocks' configurations end ``SIGNOFF PASS`` (``make signoff`` on commit
+68c22dc).
 
 Block diagram
 -------------
@@ -23,10 +23,10 @@ Block diagram
       pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
       |    |    |               |        |            |   |              |
   +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
-  | pixel_core      |sf | 100 fF MIM, 16 fF on X,| g | nfet varactor| g | write follower (own      |  col
-  | TX, pfet reset, |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
-  | 9 fF FD, SF1,   |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
-  | 50 fF on sf     |   | sample switch          |   |              |   | reset to gnd, pfet read  |
+  | pixel_core      |sf | 100 fF MIM, 21 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | TX, pfet reset  |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
+  | and its dummy,  |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
+  | SF1, 12 fF on sf|   | sample switch          |   |              |   | reset to gnd, pfet read  |
   +--------^--------+   +----^------------^------+   +--------------+   | follower (own n-well)    |
            | vbs             | vpre       | vbs                         +----^----------------^----+
            |                 |            |                                  | vbn            | column source
@@ -36,8 +36,8 @@ Block diagram
   +-----------------------------------------------------------------------------------------------+
   burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
 
-cds_stage, passive_amp and memory_bank are drawn, and their extracted netlists are simulated
-in every pixel bench. pixel_core and column_bias are simulated from their schematics.
+pixel_core, cds_stage, passive_amp and memory_bank are drawn, and their extracted netlists are
+simulated in every pixel bench. column_bias is simulated from its schematic.
 
 Pins
 ----
@@ -144,7 +144,7 @@ Operating conditions
 
 - Supply 1.71 to 1.89 V, temperature 0 to 70 C. The corners are tt (1.8 V, 27 C), ss
   (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C, both low).
-- Column load 1 pF. Burst power is 174 uW at tt.
+- Column load 1 pF. Burst power is 175 uW per pixel at tt, column_bias included.
 - The trim code is found at 27 C and 1.8 V and held at every other temperature and supply.
 - Between bursts FD is held in reset and X clamped, so both nodes sit at known levels.
 - After power-up, vpre is within 1 mV of its settled level 7.3 to 8.8 us after the supply
@@ -161,20 +161,90 @@ the bench, because signoff's own table labels every pixel row "schematic".
 
 .. include:: datasheet_rows.rst
 
-Conversion gain and noise
--------------------------
+Conversion gain, noise and full well
+------------------------------------
 
-The conversion gain at FD is 13.6 uV/e- at tt, from the charge that the ``model`` bench's
-whole-chain run draws from FD in frame 8 and the FD step it causes. The noise referred to FD
-is 560 uV rms at 27 C, which is 41.2 e-. It is an estimate from .noise plus kT/C terms,
-integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz. The three kT/C terms
-that the specification's 100 fF, 75 fF and 20 fF capacitors set come to 402 uV of it. The plot
-draws each term of this run beside the design before the noise closure (grey, 644 uV), whose
-term table is the ``model`` bench's terms.csv from ``signoff sim signoff/ascura.toml model
---corner tt`` on commit 50faaa4, kept as ``doc/noise_terms_before.csv``. The closure is
-described in ``doc/design_notes.rst``.
+FD carries no capacitor. A minimum pfet dummy on FD, turned on by the inverse of fd_rst_n just
+after the reset opens, takes back the reset's channel charge, and FD's dark level sits 31 mV
+under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV over vdd).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Conversion gain at FD, in the pixel (row conversion_gain)
+     - 39.1 uV/e-
+     - 38.9 uV/e-
+     - 39.5 uV/e-
+     - ``make signoff``, store
+   * - Conversion gain at FD, pixel_core alone (its configuration's row)
+     - 37.4 uV/e-
+     - 36.5 uV/e-
+     - 38.1 uV/e-
+     - ``make signoff``, conversion_gain
+   * - Charge of the 0.4 V memory step
+     - 5800 e-
+     - 6158 e-
+     - 5514 e-
+     - ``make signoff``, store
+   * - Full well
+     - 5818 e-
+     - 5562 e-
+     - 6000 e-
+     - ``make full-well``
+   * - Noise at FD, 27 C
+     - 572.7 uV, 14.6 e-
+     -
+     -
+     - ``make signoff``, model
+
+The conversion gain is FD's step over the charge that the bench draws from FD in the same
+frame, so it holds every device's capacitance on FD as well as the extracted wiring. The block
+alone reads about 4 % lower than the pixel, because Magic counts the dummy's shared FD junction
+twice (see ``doc/design_notes.rst``). The noise in electrons is the model's noise over the
+conversion_gain row at tt.
+
+The full well is the largest charge whose stored step stays within 4 mV (the store row's
+accuracy) of the line through the steps up to the 0.4 V step, from a burst whose charge rises
+from dark to 2.5 times full scale (``make full-well``, ``sweeps/full_well.toml``, on commit
+3f5c1a4). Past it the stored step compresses. The photodiode is a bench model
+that gives up all its charge, so the transfer's own limit, where FD nears the pinning level,
+is not in this figure.
+
+The noise referred to FD is 572.7 uV rms at 27 C. It is an estimate from .noise plus kT/C
+terms, integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz. The three kT/C
+terms that the specification's 100 fF, 75 fF and 20 fF capacitors set come to 402 uV of it. The
+plot draws each term of this run beside the design before the noise closure (grey, 644 uV),
+whose term table is the ``model`` bench's terms.csv from ``signoff sim signoff/ascura.toml model
+--corner tt`` on commit 50faaa4, kept as ``doc/noise_terms_before.csv``. The closure and the
+changes since are described in ``doc/design_notes.rst``.
 
 .. image:: datasheet_noise.png
+
+Dark level over the burst
+-------------------------
+
+The stored dark level rises by 0.23 mV over frames 1 to 14 at tt, 0.17 mV at ss and 0.37 mV at
+ff, and by 0.49 mV at ff with 1.71 V (``make signoff``, store). Over the crossings the largest
+rise is RISE_CROSSINGS (``make crossings``, ``doc/crossings.rst``). Frame 0 sits 0.19 to
+0.94 mV above frames 1 to 14 and frame 15 up to 0.16 mV below them. The step of each frame is
+taken against the same cell's dark level, so none of this enters the step. Over mismatch the
+cells spread by about 1 mV around the dark level in no order, a fixed pattern of the cell
+switches that a dark frame takes out.
+
+Pitch and power
+---------------
+
+The four in-pixel blocks are drawn with areas of 630 um2 (pixel_core), 995 um2 (cds_stage),
+123 um2 (passive_amp) and 1751 um2 (memory_bank), 3500 um2 together. Assembled into one cell,
+which is later work, that is a pitch of about 59 um for a square pixel, against 30 um for the
+reference's pixel with 108 cells. A pixel takes 175 uW during a burst at tt with its own
+column_bias (row power).
 
 Bias spread
 -----------
@@ -199,6 +269,8 @@ FD-to-memory transfer at each corner, from the ``model`` bench's graded burst:
 
 Layouts
 -------
+
+.. image:: layout_pixel_core.png
 
 .. image:: layout_cds_stage.png
 
