@@ -14,6 +14,7 @@ Q_GUESS = pixel_bench.FULL_SCALE  # C, charge of the first calibration frame
 SLOW = 4                     # the calibration pair runs 4 times slower
 GUESS_SLOW = 2               # and the pair at the first guess 2 times
 START = 120e-9               # frame 0, after the warm-up and flush frames
+STEP_LIMIT = 0.1e-9          # largest time step at 20 Mfps; a slow pair's grows with its frames
 PAIR = 2 * frames.FRAME + 8  # steps from frame 0 to the reading of cells 0 and 1
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 BUS = "v(xp.xmem.bus)"
@@ -40,18 +41,15 @@ def pair(slow):
     return start, end, end - slow * frames.STEP
 
 
-def deck(header, netlist, code):
-    guess_start, guess_end, guess_at = pair(GUESS_SLOW)
-    slow_start, calibration_end, calibration_at = pair(SLOW)
-    burst_end = START + frames.STORED_AT + 1e-9
-    lag_nodes = " ".join(CELLS[cell] for cell in LAG_CELLS)
-    lines = [
+def circuit(header, netlist, code, start, slow, levels):
+    """The pixel, its controls and the switch replicas, up to the control section."""
+    return [
         pixel_bench.preamble(header, netlist),
-        f".param t0={guess_start:g} s={GUESS_SLOW} q={Q_GUESS:g}",
+        f".param t0={start:g} s={slow} q={Q_GUESS:g}",
         *pixel_bench.pixel(code),
         "",
         "* CONTROLS, KIT BUFFERS",
-        *pixel_bench.burst_controls([0, 1] + [0] * 14),
+        *pixel_bench.burst_controls(levels),
         "",
         "* SWITCH REPLICAS",
         "* A drawn block's devices are renumbered by extraction, so each switch's threshold is",
@@ -66,12 +64,43 @@ def deck(header, netlist, code):
         "Bsample_source sample_source 0 v=v(xp.xcds.fo)",
         "Xsample_replica sample_drain sample_gate sample_source sample_source sky130_fd_pr__nfet_01v8 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
+    ]
+
+
+def dark_burst():
+    """The dark burst with the switch probes, from a reset at 20 Mfps."""
+    burst_end = START + frames.STORED_AT + 1e-9
+    return [
+        "reset",
+        f"save {' '.join(PROBED)}",
+        f"tran {STEP_LIMIT:g} {burst_end:g}",
+        f"wrdata dark.txt {' '.join(NODES)}",
+        f"meas tran write_vgs find {WRITE_SWITCH}[vgs] at={START + WRITE_AT:g}",
+        f"meas tran write_vth find {WRITE_SWITCH}[vth] at={START + WRITE_AT:g}",
+        f"meas tran boost_dark find v(xp.g) at={START + WRITE_AT:g}",
+        f"meas tran sample_vgs find {SAMPLE_SWITCH}[vgs] at={START + SAMPLED_AT:g}",
+        f"meas tran sample_vth find {SAMPLE_SWITCH}[vth] at={START + SAMPLED_AT:g}",
+    ]
+
+
+def dark_deck(header, netlist, code):
+    """The dark burst alone, for the switch overdrives, which no charge bears on."""
+    return "\n".join([*circuit(header, netlist, code, START, 1, [0] * 16), ".control", *dark_burst(), ".endc"])
+
+
+def deck(header, netlist, code):
+    guess_start, guess_end, guess_at = pair(GUESS_SLOW)
+    slow_start, calibration_end, calibration_at = pair(SLOW)
+    burst_end = START + frames.STORED_AT + 1e-9
+    lag_nodes = " ".join(CELLS[cell] for cell in LAG_CELLS)
+    lines = [
+        *circuit(header, netlist, code, guess_start, GUESS_SLOW, [0, 1] + [0] * 14),
         ".control",
         "* dark into cell 0 and light into cell 1 at the first guess",
         "* This pair only sets the charge of the slow pair, so it runs at half its length. At",
         "* 20 Mfps it moved the calibrated charge by 0.03 % at ss.",
         f"save {' '.join(PAIR_CELLS)}",
-        f"tran 0.1n {guess_end:g}",
+        f"tran {GUESS_SLOW * STEP_LIMIT:g} {guess_end:g}",
         f"meas tran guess_dark find v(xp.xmem.m0) at={guess_at:g}",
         f"meas tran guess_light find v(xp.xmem.m1) at={guess_at:g}",
         f"let guess = {Q_GUESS:g} * {STEP_TARGET} / (guess_dark - guess_light)",
@@ -84,7 +113,7 @@ def deck(header, netlist, code):
         f"alterparam t0={slow_start:g}",
         "reset",
         f"save {' '.join(PAIR_CELLS)}",
-        f"tran 0.1n {calibration_end:g}",
+        f"tran {SLOW * STEP_LIMIT:g} {calibration_end:g}",
         f"meas tran cal_dark find v(xp.xmem.m0) at={calibration_at:g}",
         f"meas tran cal_light find v(xp.xmem.m1) at={calibration_at:g}",
         f"let charge = $guess * {STEP_TARGET} / (cal_dark - cal_light)",
@@ -95,29 +124,21 @@ def deck(header, netlist, code):
         "alterparam s=1",
         f"alterparam t0={START:g}",
         "alterparam l1=0",
-        "reset",
-        f"save {' '.join(PROBED)}",
-        f"tran 0.1n {burst_end:g}",
-        f"wrdata dark.txt {' '.join(NODES)}",
-        f"meas tran write_vgs find {WRITE_SWITCH}[vgs] at={START + WRITE_AT:g}",
-        f"meas tran write_vth find {WRITE_SWITCH}[vth] at={START + WRITE_AT:g}",
-        f"meas tran boost_dark find v(xp.g) at={START + WRITE_AT:g}",
-        f"meas tran sample_vgs find {SAMPLE_SWITCH}[vgs] at={START + SAMPLED_AT:g}",
-        f"meas tran sample_vth find {SAMPLE_SWITCH}[vth] at={START + SAMPLED_AT:g}",
+        *dark_burst(),
         "",
         "* light burst",
         "alterparam q=$charge",
         *[f"alterparam l{k}=1" for k in range(16)],
         "reset",
         f"save {' '.join(NODES)}",
-        f"tran 0.1n {burst_end:g}",
+        f"tran {STEP_LIMIT:g} {burst_end:g}",
         f"wrdata light.txt {' '.join(NODES)}",
         "",
         "* full-scale and dark frames in turn, read in the dark cells",
         *[f"alterparam l{k}={level}" for k, level in enumerate(LAG_PATTERN)],
         "reset",
         f"save {lag_nodes}",
-        f"tran 0.1n {burst_end:g}",
+        f"tran {STEP_LIMIT:g} {burst_end:g}",
         f"wrdata lag.txt {lag_nodes}",
         ".endc",
     ]
@@ -128,12 +149,23 @@ def sample(vectors, node, time):
     return float(np.interp(time, vectors["time"], vectors[node]))
 
 
-def main():
+def overdrives(printed):
+    print(f"boost_dark_v = {printed['boost_dark']:.4g}")
+    print(f"cell_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
+    print(f"sample_overdrive_mv = {(printed['sample_vgs'] - printed['sample_vth']) * 1000:.4g}")
+
+
+def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     print(f"extracted_blocks = {len(pixel_bench.extracted_blocks(netlist))}")
     code = tester.search(header, netlist, folder)
     print(f"trim_code = {code}")
+    if argv == ["--dark"]:
+        overdrives(run_deck(dark_deck(header, netlist, code), folder, "store_dark"))
+        return
+    if argv:
+        raise SystemExit(f"usage: store.py [--dark], not {' '.join(argv)}")
     printed = run_deck(deck(header, netlist, code), folder, "store")
 
     dark = measure.read_vectors(folder / "dark.txt", NODES)
@@ -193,10 +225,8 @@ def main():
     print(f"dark_frame0_mv = {(dark_cells[0] - np.mean(middle)) * 1000:.4g}")
     print(f"dark_frame15_mv = {(dark_cells[15] - np.mean(middle)) * 1000:.4g}")
     print(f"light_level_mv = {min(light_cells) * 1000:.4g}")
-    print(f"boost_dark_v = {printed['boost_dark']:.4g}")
-    print(f"cell_overdrive_mv = {(printed['write_vgs'] - printed['write_vth']) * 1000:.4g}")
-    print(f"sample_overdrive_mv = {(printed['sample_vgs'] - printed['sample_vth']) * 1000:.4g}")
+    overdrives(printed)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -50,8 +50,9 @@ set settled = "$&settled"
 
 * 10 NS RAMP
 * A record that never enters the 1 mV band, or in which the shorts are not released, gets
-* 1000 us, which fails the row.
-tran 10n 300u 0 10n
+* 1000 us, which fails the row. A 50 ns step limit moved the settling time by 0.04 us
+* against 10 ns (tt), in a quarter of the time.
+tran 50n 300u 0 50n
 let error = abs(v(vpre) - $settled)
 meas tran fast_end find error at=300u
 meas tran fast_hold_end find v(xbias.hold) at=300u
@@ -74,7 +75,7 @@ set fast_end_mv = "$&fast_end_mv"
 * 100 US RAMP
 alterparam tramp=100u
 reset
-tran 10n 400u 0 10n
+tran 50n 400u 0 50n
 let error = abs(v(vpre) - $settled)
 meas tran slow_end find error at=400u
 meas tran slow_hold_end find v(xbias.hold) at=400u

@@ -37,6 +37,7 @@ SOURCES = {
     "ascura": {
         "burst": "extracted",
         "store": "extracted",
+        "store_dark": "extracted",
         "amp": "extracted",
         "droop": "extracted",
         "followers": "extracted",
