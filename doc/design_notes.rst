@@ -852,7 +852,7 @@ Calibration pairs
 Noise at tt alone
    Rows noise and noise_stretch are judged at tt alone, and at ss and ff the model bench is
    read by model_gain alone. There the bench now runs only the decks that model_gain needs
-   (stages, cds and write) and stops the graded burst at the stored levels, without the
+   (stages and cds) and stops the graded burst at the stored levels, without the
    readout. At tt it runs as before. The planted fault cell_size runs model at every corner,
    so four of the six model runs in CI are the short ones. Note that ``signoff sim ... model
    --corner ss`` now fails rows noise and noise_stretch for want of a figure.
@@ -891,9 +891,26 @@ Left as they are
      step error moves by 0.23 mV between 0.05 and 0.1 ns, so a change of that size in it is
      within its numerical error.
 
-CI as a whole was not run. With the runs that we take CI to make (store at tt, ss, ff, ff
-at 1.71 V and 6 samples; model at three corners and three times more for cell_size; trim at
-three corners and 10 samples), the changes save about 8.5 CPU-minutes at this machine's
-load while they were measured: 17 s in each of 10 store runs, 57 s in each of 4 model runs
-and 8 s in each of 13 trim runs. That is 12 % of the 68.2 CPU-minutes that CI took on
-commit a18ea8c. Model at ff was not run.
+Calibration pairs at their own step limit
+   With pixel_core drawn, CI was over its budget again (57.7 CPU-minutes for ``make
+   signoff`` against 55.6 for the landed design's whole ``.ci/run``). The calibration pairs
+   are the burst's frames stretched 2 and 4 times, and most of their time points sat at the
+   0.1 ns limit in the long flat stretches. Their step limit now stretches with them (0.2 and
+   0.4 ns). Their edges are the burst's and are still resolved, because every PWL corner is
+   a breakpoint. Store at tt went from a step error of 0.398 to 0.436 mV and at ss from 2.756
+   to 2.787 mV, with lag, fd_gain, the conversion gain and the overdrives unchanged.
+
+Low-supply overdrive on the dark burst
+   Row cell_overdrive_low_supply ran the whole store bench once more, at ff with 1.71 V, for
+   one figure of the dark burst. A second bench, store_dark, runs store's dark burst alone
+   (``benches/store.py --dark``), which no charge bears on. It gave 202.6 mV there, the figure
+   the whole bench gave.
+
+Followers and vpre_settle
+   followers ran at a 0.02 ns step limit and vpre_settle at 10 ns. At 0.05 ns the worst
+   overshoot at tt moved from 0.1507 to 0.1501 % and each run took 22 s instead of 55 s. At
+   50 ns vpre's settling time moved from 8.41 to 8.37 us and each run took 15 s instead of
+   58 s.
+
+Measured
+   MEASURED_TEXT

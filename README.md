@@ -126,8 +126,9 @@ limits, and the tools of the chip machine: ngspice 45, Icarus Verilog, Yosys, Op
 OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 (numpy, pytest,
 gdstk and matplotlib, which make installs), and the sky130A PDK under `$PDK_ROOT`.
 Only a run that ends `SIGNOFF PASS` is signed off. Every configuration in `signoff/` ends
-`SIGNOFF PASS` on this release. `signoff/pending` still lists a tool item and the column of
-pixels, which is not built.
+`SIGNOFF PASS` on this release. `signoff/pending` still lists a tool item and three parts that
+are not built: column_bias's layout, the pixel as one drawn cell that tiles, and the column of
+pixels.
 
 ```
 make burst    # one 16-frame burst and readout at tt, printing the stored and read-back frames
@@ -135,7 +136,9 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 Both commands build what they need (the Icarus image of the sequencer, the GDS of the drawn
-blocks, the Python packages). Outside CI, `make crossings` runs the crossings, `make plots`
+blocks, the Python packages). `.ci/run` calls `make test` and prints CI's CPU time (user plus
+system of every child) and wall time at its end. Outside CI, `make crossings` runs the
+crossings, `make full-well` the full-well sweep at tt, ss and ff, `make plots`
 redraws the layout pictures in `doc/`, `make flow` routes the sequencer into `build/flow` and
 draws it, and `make datasheet`, run after `make test`, writes the datasheet's tables and plots
 from the run folders.
@@ -153,6 +156,7 @@ from the run folders.
 | `tests/` | pytest cases, the sequencer testbenches, and the inputs they read in `tests/cases/` |
 | `signoff/` | the pixel's configuration, the drawn blocks' configurations, the specification's limits and the pending list |
 | `crossings/` | the configuration run outside CI (`make crossings`) and its report generator |
+| `sweeps/` | the full-well sweep, run outside CI (`make full-well`) |
 | `doc/` | datasheet and its generator, design review, design notes, the crossings record and the pictures |
 
 ## Operation
