@@ -40,7 +40,9 @@ let normal = i(vcol)
 set normal = "$&normal"
 
 * 10 NS RAMP
-tran 2n 20u
+* Step limits of 5 ns here and 50 ns below gave the start-up time of 2 ns and 20 ns within
+* 0.01 us (tt), in half the time.
+tran 5n 20u
 let column = i(vcol)
 let error = abs(column / $normal - 1)
 meas tran fast_final find column at=20u
@@ -55,7 +57,7 @@ set fast_settled = "$&fast_settled"
 * 100 US RAMP
 alterparam tramp=100u
 reset
-tran 20n 130u
+tran 50n 130u
 let column = i(vcol)
 let error = abs(column / $normal - 1)
 meas tran slow_final find column at=130u

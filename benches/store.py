@@ -14,7 +14,8 @@ Q_GUESS = pixel_bench.FULL_SCALE  # C, charge of the first calibration frame
 SLOW = 4                     # the calibration pair runs 4 times slower
 GUESS_SLOW = 2               # and the pair at the first guess 2 times
 START = 120e-9               # frame 0, after the warm-up and flush frames
-STEP_LIMIT = 0.1e-9          # largest time step at 20 Mfps; a slow pair's grows with its frames
+STEP_LIMIT = 0.1e-9          # largest time step at 20 Mfps; the slow pair's grows with its frames
+GUESS_STEP = 0.5e-9          # the first pair only aims the slow pair, so it runs coarse
 PAIR = 2 * frames.FRAME + 8  # steps from frame 0 to the reading of cells 0 and 1
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 BUS = "v(xp.xmem.bus)"
@@ -100,7 +101,7 @@ def deck(header, netlist, code):
         "* This pair only sets the charge of the slow pair, so it runs at half its length. At",
         "* 20 Mfps it moved the calibrated charge by 0.03 % at ss.",
         f"save {' '.join(PAIR_CELLS)}",
-        f"tran {GUESS_SLOW * STEP_LIMIT:g} {guess_end:g}",
+        f"tran {GUESS_STEP:g} {guess_end:g}",
         f"meas tran guess_dark find v(xp.xmem.m0) at={guess_at:g}",
         f"meas tran guess_light find v(xp.xmem.m1) at={guess_at:g}",
         f"let guess = {Q_GUESS:g} * {STEP_TARGET} / (guess_dark - guess_light)",

@@ -898,7 +898,9 @@ Calibration pairs at their own step limit
    0.1 ns limit in the long flat stretches. Their step limit now stretches with them (0.2 and
    0.4 ns). Their edges are the burst's and are still resolved, because every PWL corner is
    a breakpoint. Store at tt went from a step error of 0.398 to 0.436 mV and at ss from 2.756
-   to 2.787 mV, with lag, fd_gain, the conversion gain and the overdrives unchanged.
+   to 2.787 mV, with lag, fd_gain, the conversion gain and the overdrives unchanged. The first
+   pair only aims the slow pair at 0.4 V, so it then went to a 0.5 ns limit: the calibrated
+   charge moved by 2 ppm at ss and the step error by under 0.001 mV at tt and ss.
 
 Low-supply overdrive on the dark burst
    Row cell_overdrive_low_supply ran the whole store bench once more, at ff with 1.71 V, for
@@ -906,11 +908,14 @@ Low-supply overdrive on the dark burst
    (``benches/store.py --dark``), which no charge bears on. It gave 202.6 mV there, the figure
    the whole bench gave.
 
-Followers and vpre_settle
-   followers ran at a 0.02 ns step limit and vpre_settle at 10 ns. At 0.05 ns the worst
-   overshoot at tt moved from 0.1507 to 0.1501 % and each run took 22 s instead of 55 s. At
-   50 ns vpre's settling time moved from 8.41 to 8.37 us and each run took 15 s instead of
-   58 s.
+Block benches
+   followers ran at a 0.02 ns step limit, vpre_settle at 10 ns, startup at 2 and 20 ns and
+   amp at 0.05 ns. At 0.05 ns the worst overshoot at tt moved from 0.1507 to 0.1501 % and
+   each followers run took 22 s instead of 55 s. At 50 ns vpre's settling time moved from 8.41
+   to 8.37 us and each run took 15 s instead of 58 s. At 5 and 50 ns the start-up time moved
+   from 5.803 to 5.799 us, in 10 s instead of 20 s. At 0.1 ns the amplifier gain moved by
+   -0.004, +0.004 and +0.003 at tt, ss and ff, in 9 s instead of 15 s; the model's stages
+   deck follows it.
 
 Measured
    MEASURED_TEXT
