@@ -193,9 +193,9 @@ under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV 
      - 5514 e-
      - ``make signoff``, store
    * - Full well
-     - 5818 e-
-     - 5562 e-
-     - 6000 e-
+     - 7096 e-
+     - 6783 e-
+     - 7203 e-
      - ``make full-well``
    * - Noise at FD, 27 C
      - 572.7 uV, 14.6 e-
@@ -212,7 +212,8 @@ conversion_gain row at tt.
 The full well is the largest charge whose stored step stays within 4 mV (the store row's
 accuracy) of the line through the steps up to the 0.4 V step, from a burst whose charge rises
 from dark to 2.5 times full scale (``make full-well``, ``sweeps/full_well.toml``, on commit
-3f5c1a4). Past it the stored step compresses. The photodiode is a bench model
+b545bbb, the design of 68c22dc). It is 1.11 to 1.31 times the charge of the 0.4 V step (row
+full_well_over_step of that configuration, at least 1). Past it the stored step compresses. The photodiode is a bench model
 that gives up all its charge, so the transfer's own limit, where FD nears the pinning level,
 is not in this figure.
 
@@ -231,7 +232,8 @@ Dark level over the burst
 
 The stored dark level rises by 0.23 mV over frames 1 to 14 at tt, 0.17 mV at ss and 0.37 mV at
 ff, and by 0.49 mV at ff with 1.71 V (``make signoff``, store). Over the crossings the largest
-rise is RISE_CROSSINGS (``make crossings``, ``doc/crossings.rst``). Frame 0 sits 0.19 to
+rise is 0.67 mV, at ss, 1.71 V, 70 C with the passives high (``make crossings`` on commit
+b545bbb, ``doc/crossings.rst``). Frame 0 sits 0.19 to
 0.94 mV above frames 1 to 14 and frame 15 up to 0.16 mV below them. The step of each frame is
 taken against the same cell's dark level, so none of this enters the step. Over mismatch the
 cells spread by about 1 mV around the dark level in no order, a fixed pattern of the cell
@@ -285,6 +287,6 @@ The sequencer, routed on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow
 Crossings
 ---------
 
-Each block's shortest bench was run outside CI at ten crossings of process, supply,
+Each block's shortest bench was run outside CI at 13 crossings of process, supply,
 temperature and passives (``make crossings``). The record, with the commit it was run on, is
 ``doc/crossings.rst``.

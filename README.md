@@ -10,7 +10,7 @@ Burst Mode Imager with In-Situ Storage Topology Featuring In-Pixel CDS Amplifica
 (sections 3.2 to 3.4), moved to 1.8 V devices.
 
 For a camera: the conversion gain at FD is 39.1 uV/e- and the read noise 14.6 e- rms at tt, the
-full well is 5562 to 6000 e- over the corners, and one pixel takes 175 uW during a burst. The
+full well is 6783 to 7203 e- over the corners, and one pixel takes 175 uW during a burst. The
 four in-pixel blocks are drawn and cover 3500 um2 together, which is a 59 um pitch as a square
 pixel once they are assembled into one cell (later work).
 
@@ -91,9 +91,10 @@ The conversion gain at FD is 39.1 uV/e- at tt (row conversion_gain, the store be
 over the charge it draws from FD), so the noise of 572.7 uV (row noise, the model bench at tt)
 is 14.6 e-. FD has no capacitor of its own: a minimum pfet dummy on FD, switched by the
 inverse of the reset, takes back the reset's channel charge and leaves FD's dark level 22 to
-39 mV under vdd. The full well is 5818 e- at tt, 5562 e- at ss and 6000 e- at ff, the largest
-charge whose stored step stays within 4 mV of the line through the steps up to the 0.4 V step
-(`make full-well`, `sweeps/full_well.toml`, run on commit 3f5c1a4 of the same design). The
+39 mV under vdd. The full well is 7096 e- at tt, 6783 e- at ss and 7203 e- at ff, 1.11 to 1.31
+times the charge of the 0.4 V step, as the largest charge whose stored step stays within 4 mV
+of the line through the steps up to the 0.4 V step (`make full-well`, `sweeps/full_well.toml`,
+on commit b545bbb, the design of 68c22dc). The
 photodiode is a bench model that gives up all its charge, so the transfer's own limit is not
 in that figure. The noise model (`ascura/model.py`, bench `benches/model.py`) takes every
 parameter from block runs at its corner. The three kT/C terms that the specification's
@@ -112,11 +113,12 @@ The planted faults are caught: no_startup (start-up device left out, caught by b
 cell_size (memory cell 8 drawn at a quarter of its length, caught by model_gain),
 write_pointer (frames counted from the flush slot, caught by the sequencer testbench) and
 cell_contact (a cell switch's drain contact left out of the layout, caught by LVS). The
-crossings (`make crossings` on commit fed28ac, the design of 47f5606) met all 70 figures at ten
-crossings, the least margins being sample_overdrive 151.2 mV (fs, 1.71 V, 0 C), store_step
-2.12 mV (sf, 1.71 V, 0 C) and amp_gain 2.15 (ff transistors with the passives high).
-FD-to-memory gain at ff, 1.89 V and 0 C is 1.81, inside its 1.9 margin row. They
-are recorded in `doc/crossings.rst`. `signoff/pending` lists every row and part that is not met or
+crossings (`make crossings` on commit b545bbb, the design of 68c22dc) met all 89 figures at 13
+crossings, the least margins being fd_gain_margin 1.895 against 1.9 (sf, 1.89 V, 0 C with the
+passives low), sample_overdrive 151.7 mV against 150 (fs, 1.71 V, 0 C), store_step 2.06 mV (fs,
+1.71 V, 0 C) and amp_gain 2.16 (ff transistors with the passives high). The dark level's rise
+over frames 1 to 14 is stated there, at most 0.67 mV (ss, 1.71 V, 70 C with the passives high).
+They are recorded in `doc/crossings.rst`. `signoff/pending` lists every row and part that is not met or
 not built, with its reason.
 
 ## Using it
