@@ -33,13 +33,12 @@ Xamp vdd 0 g inv dep_n passive_amp
 Xmem vdd 0 g lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd lo bias_en lo vbn col memory_bank
 
 .control
-* A 0.1 ns step limit moves the gain by 0.004 against 0.05 ns (tt, ss, ff), in 60 % of the time.
-tran 0.1n 112n
+tran 0.05n 112n
 meas tran g1_dark find v(g) at=89.9n
 meas tran g2_dark find v(g) at=110n
 alterparam dstep=0.155
 reset
-tran 0.1n 112n
+tran 0.05n 112n
 meas tran g1_light find v(g) at=89.9n
 meas tran g2_light find v(g) at=110n
 let gain = (tran1.g2_dark - g2_light) / (tran1.g1_dark - g1_light)

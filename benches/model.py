@@ -133,7 +133,7 @@ def stage_deck(header, netlist, code):
                         "Xb4 dep_in 0 0 vdd vdd dep_n sky130_fd_sc_hd__buf_2\n"
                         "Vsel sel_in 0 pwl(0 0 95n 0 95.1n {vdd} 112.5n {vdd} 112.6n 0)\n"
                         "Xb5 sel_in 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2")
-    text = text.replace("tran 0.1n 112n", "tran 0.1n 125n")
+    text = text.replace("tran 0.05n 112n", "tran 0.05n 125n")
     text = replace_once(text, "meas tran g2_dark find v(g) at=110n",
                         "meas tran g2_dark find v(g) at=110n\nmeas tran cell_dark find v(xmem.m0) at=122n")
     text = replace_once(text, "meas tran g2_light find v(g) at=110n",

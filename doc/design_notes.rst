@@ -909,13 +909,16 @@ Low-supply overdrive on the dark burst
    the whole bench gave.
 
 Block benches
-   followers ran at a 0.02 ns step limit, vpre_settle at 10 ns, startup at 2 and 20 ns and
-   amp at 0.05 ns. At 0.05 ns the worst overshoot at tt moved from 0.1507 to 0.1501 % and
-   each followers run took 22 s instead of 55 s. At 50 ns vpre's settling time moved from 8.41
-   to 8.37 us and each run took 15 s instead of 58 s. At 5 and 50 ns the start-up time moved
-   from 5.803 to 5.799 us, in 10 s instead of 20 s. At 0.1 ns the amplifier gain moved by
-   -0.004, +0.004 and +0.003 at tt, ss and ff, in 9 s instead of 15 s; the model's stages
-   deck follows it.
+   followers ran at a 0.02 ns step limit, vpre_settle at 10 ns and startup at 2 and 20 ns. At
+   0.05 ns the worst overshoot at tt moved from 0.1507 to 0.1501 % and each followers run took
+   22 s instead of 55 s. At 50 ns vpre's settling time moved from 8.41 to 8.37 us and each
+   run took 15 s instead of 58 s. At 5 and 50 ns the start-up time moved from 5.803 to 5.799
+   us, in 10 s instead of 20 s.
+
+   amp at 0.1 ns instead of 0.05 ns was tried and not kept. The gain moved by -0.004, +0.004
+   and +0.003 at tt, ss and ff, in 9 s instead of 15 s, but the stated spread over 6
+   mismatch samples went from 0.0057 to 0.0069 (``.ci/run`` on e707ce6), so the step's own
+   error was as large as the mismatch it states.
 
 Measured
    MEASURED_TEXT
