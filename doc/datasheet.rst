@@ -12,8 +12,8 @@ the bias once per die.
 These notes give what a user of the macro needs: the pins, the timing, the operating
 conditions, and every row of the specification with its figure at each corner and its
 source. Only a run that ends ``SIGNOFF PASS`` is signed off. The pixel's own configuration and
-the four drawn blocks' configurations end ``SIGNOFF PASS`` (``make signoff`` on commit
-68c22dc).
+the four drawn blocks' configurations end ``SIGNOFF PASS`` (``.ci/run`` on a clean clone of
+commit d928b84).
 
 Block diagram
 -------------
@@ -155,8 +155,8 @@ Operating conditions
 Results
 -------
 
-The table below is generated from the run folders of ``make signoff`` by
-``doc/datasheet_figures.py`` (``make datasheet``). The source of each figure is taken from
+The table below is generated from the run folders of ``.ci/run`` on a clean clone of d928b84
+by ``doc/datasheet_figures.py`` (``make datasheet`` does the same after ``make signoff``). The source of each figure is taken from
 the bench, because signoff's own table labels every pixel row "schematic".
 
 .. include:: datasheet_rows.rst
@@ -181,17 +181,17 @@ under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV 
      - 39.1 uV/e-
      - 38.9 uV/e-
      - 39.5 uV/e-
-     - ``make signoff``, store
+     - ``.ci/run``, store
    * - Conversion gain at FD, pixel_core alone (its configuration's row)
      - 37.4 uV/e-
      - 36.5 uV/e-
      - 38.1 uV/e-
-     - ``make signoff``, conversion_gain
+     - ``.ci/run``, conversion_gain
    * - Charge of the 0.4 V memory step
      - 5800 e-
      - 6158 e-
      - 5514 e-
-     - ``make signoff``, store
+     - ``.ci/run``, store
    * - Full well
      - 7096 e-
      - 6783 e-
@@ -201,7 +201,7 @@ under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV 
      - 572.7 uV, 14.6 e-
      -
      -
-     - ``make signoff``, model
+     - ``.ci/run``, model
 
 The conversion gain is FD's step over the charge that the bench draws from FD in the same
 frame, so it holds every device's capacitance on FD as well as the extracted wiring. The block
@@ -231,7 +231,8 @@ Dark level over the burst
 -------------------------
 
 The stored dark level rises by 0.23 mV over frames 1 to 14 at tt, 0.17 mV at ss and 0.37 mV at
-ff, and by 0.49 mV at ff with 1.71 V (``make signoff``, store). Over the crossings the largest
+ff (``.ci/run`` on d928b84, store), and by 0.49 mV at ff with 1.71 V (``make signoff`` on
+68c22dc, the same circuits, when store still ran there). Over the crossings the largest
 rise is 0.67 mV, at ss, 1.71 V, 70 C with the passives high (``make crossings`` on commit
 b545bbb, ``doc/crossings.rst``). Frame 0 sits 0.19 to
 0.94 mV above frames 1 to 14 and frame 15 up to 0.16 mV below them. The step of each frame is

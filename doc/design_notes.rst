@@ -921,4 +921,24 @@ Block benches
    error was as large as the mismatch it states.
 
 Measured
-   MEASURED_TEXT
+   Both runs are ``.ci/run`` on a clean clone with an otherwise idle machine (8 cores), timed
+   by ``times`` after it as ``.ci/run`` itself now does.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20
+
+      * - Run
+        - CPU-minutes
+        - Wall (s)
+      * - landed design, a18ea8c
+        - 55.6
+        - 675
+      * - this design with pixel_core extracted, d928b84
+        - 40.5
+        - 493
+
+   That is 73 % of the landed design's CPU time. The same landed run beside other jobs had
+   taken 68.2 CPU-minutes and 924 s, so the CPU time of a run depends on the machine's load
+   by 20 % or more, and the two figures above were taken alike. ``make signoff`` alone on
+   a6acfdc, with other jobs started beside it for part of its run, took 50.5 CPU-minutes.

@@ -37,8 +37,8 @@ schematic.
 
 ## Results
 
-Every figure below is from one run of `make signoff` on commit 68c22dc (the design of this
-release; `.ci/run` runs the same through `make test`): `signoff run` on `signoff/ascura.toml`
+Every figure below is from one run of `.ci/run` on a clean clone of commit d928b84 (the design
+of this release), which runs `make test`: `signoff run` on `signoff/ascura.toml`
 (the pixel, tt 27 C 1.8 V, ss 0 C 1.71 V with resistors and capacitors high, ff 70 C 1.89 V
 with them low, fixed-seed mismatch where a row asks for it) and on the four block
 configurations. All five ended `SIGNOFF PASS`. In the pixel benches pixel_core, cds_stage,
@@ -53,8 +53,8 @@ has every row with its figure at each corner.
 |---|---|---|---|---|---|---|---|
 | burst_typical: frames written and read back | at least 16 | 16 | | | 0 frames | extracted core | met |
 | burst_corners: the same at every corner | at least 16 | 16 | 16 | 16 | 0 frames | extracted core | met |
-| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 0.40 | 2.76 | 0.78 | 31 % | extracted core | met |
-| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.29 to 1.43 | | | 64 % | extracted core | met |
+| store_step: worst 0.4 V step error over 16 frames | at most 4 mV | 0.44 | 2.79 | 0.85 | 30 % | extracted core | met |
+| store_step_mismatch: the same, 6 samples at tt | at most 4 mV | 0.32 to 1.59 | | | 60 % | extracted core | met |
 | power: burst power | at most 200 uW | 174.9 | | | 13 % | extracted core | met |
 | amp_gain: passive amplifier gain | 2.0 to 3.5 | 2.30 | 2.19 | 2.39 | 9 % | extracted core | met |
 | fd_gain: FD to memory gain, every frame | 1.0 to 2.0 | 1.77 | 1.68 | 1.84 | 7.9 % | extracted core | met |
@@ -63,7 +63,7 @@ has every row with its figure at each corner.
 | trim_error_mismatch: the same, 10 samples at tt | at most 10 % | 1.63 to 3.19 | | | 68 % | schematic | met |
 | bias_error_untrimmed: untrimmed error, stated | none | 1.72 | 9.11 | 14.54 | | schematic | stated |
 | bias_spread_untrimmed and _trimmed: sigma/mean, 10 samples | none | 1.9 % and 1.3 % | | | | schematic | stated |
-| bias_startup: start-up after the supply ramp | at most 10 us | 5.80 | 7.46 | 4.44 | 25 % | schematic | met |
+| bias_startup: start-up after the supply ramp | at most 10 us | 5.80 | 7.45 | 4.42 | 25 % | schematic | met |
 | followers_stable: worst follower overshoot | at most 10 % | 0.15 | 0.20 | 0.15 | 98 % | extracted core | met |
 | noise: at FD, 27 C, estimate from .noise plus kT/C terms | at most 600 uV | 572.7 | | | 4.5 % | model | met |
 | noise_stretch | at most 450 uV | 572.7 | | | | model | stretch, not met |
@@ -83,7 +83,7 @@ has every row with its figure at each corner.
 | sink_match (own): in-pixel sink unit against its replica on vbs | at most 5 % | 0.71 | 0.29 | 1.30 | 74 % | extracted core | met |
 | share_gap (own): bus minus cell at the signal sample | at most 5 mV | 0.001 | 0.001 | 0.001 | 100 % | extracted core | met |
 | read_settle (own): column change in the last 10 ns | at most 0.5 mV | 0.18 | 0.12 | 0.26 | 49 % | extracted core | met |
-| vpre_settle (own): vpre within 1 mV after the supply ramp | at most 100 us | 8.41 | 8.77 | 7.33 | 91 % | schematic | met |
+| vpre_settle (own): vpre within 1 mV after the supply ramp | at most 100 us | 8.39 | 8.76 | 7.28 | 91 % | schematic | met |
 | vpre_leak (own): settled vpre against its filters shorted | at most 5 mV | 0.010 | 0.001 | 0.011 | 100 % | schematic | met |
 | amp_gain_spread and fd_gain_spread (own): sigma, 6 samples | none | 0.0057 and 0.0104 | | | | extracted core | stated |
 
