@@ -212,7 +212,7 @@ conversion_gain row at tt.
 The full well is the largest charge whose stored step stays within 4 mV (the store row's
 accuracy) of the line through the steps up to the 0.4 V step, from a burst whose charge rises
 from dark to 2.5 times full scale (``make full-well``, ``sweeps/full_well.toml``, on commit
-b545bbb, the design of 68c22dc). It is 1.11 to 1.31 times the charge of the 0.4 V step (row
+b545bbb, with the circuits of this release). It is 1.11 to 1.31 times the charge of the 0.4 V step (row
 full_well_over_step of that configuration, at least 1). Past it the stored step compresses. The photodiode is a bench model
 that gives up all its charge, so the transfer's own limit, where FD nears the pinning level,
 is not in this figure.

@@ -94,7 +94,7 @@ inverse of the reset, takes back the reset's channel charge and leaves FD's dark
 39 mV under vdd. The full well is 7096 e- at tt, 6783 e- at ss and 7203 e- at ff, 1.11 to 1.31
 times the charge of the 0.4 V step, as the largest charge whose stored step stays within 4 mV
 of the line through the steps up to the 0.4 V step (`make full-well`, `sweeps/full_well.toml`,
-on commit b545bbb, the design of 68c22dc). The
+on commit b545bbb, with the circuits of this release). The
 photodiode is a bench model that gives up all its charge, so the transfer's own limit is not
 in that figure. The noise model (`ascura/model.py`, bench `benches/model.py`) takes every
 parameter from block runs at its corner. The three kT/C terms that the specification's
@@ -113,7 +113,7 @@ The planted faults are caught: no_startup (start-up device left out, caught by b
 cell_size (memory cell 8 drawn at a quarter of its length, caught by model_gain),
 write_pointer (frames counted from the flush slot, caught by the sequencer testbench) and
 cell_contact (a cell switch's drain contact left out of the layout, caught by LVS). The
-crossings (`make crossings` on commit b545bbb, the design of 68c22dc) met all 89 figures at 13
+crossings (`make crossings` on commit b545bbb, with the circuits of this release) met all 89 figures at 13
 crossings, the least margins being fd_gain_margin 1.895 against 1.9 (sf, 1.89 V, 0 C with the
 passives low), sample_overdrive 151.7 mV against 150 (fs, 1.71 V, 0 C), store_step 2.06 mV (fs,
 1.71 V, 0 C) and amp_gain 2.16 (ff transistors with the passives high). The dark level's rise
