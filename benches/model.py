@@ -22,7 +22,6 @@ GAIN_FRAME = 8               # about half scale
 START = 120e-9               # frame 0, after the warm-up and flush frames
 NOISE_CORNERS = ("tt",)      # corners of rows noise and noise_stretch
 GAIN_DECKS = ("cds",)        # front_gain of model_gain; its write_gain comes from the stages deck
-ELECTRON = 1.602176634e-19
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)"] + CELLS
 COLUMN = "v(col)"
@@ -281,7 +280,7 @@ def main():
     # CONVERSION GAIN
     # from the charge that the photodiode model draws from FD in frame 8
     charge = FULL_SCALE / 3 * LEVELS[GAIN_FRAME]
-    conversion_gain = fd_steps[GAIN_FRAME] / (charge / ELECTRON) * 1e6
+    conversion_gain, _ = measure.conversion_gain([fd_steps[GAIN_FRAME]], [charge])
     print(f"conversion_gain_uv_per_e = {conversion_gain:.4g}")
 
     # GAIN

@@ -14,6 +14,7 @@ Q_GUESS = pixel_bench.FULL_SCALE  # C, charge of the first calibration frame
 SLOW = 4                     # the calibration pair runs 4 times slower
 GUESS_SLOW = 2               # and the pair at the first guess 2 times
 START = 120e-9               # frame 0, after the warm-up and flush frames
+BURST_END = START + frames.STORED_AT + 1e-9
 STEP_LIMIT = 0.1e-9          # largest time step at 20 Mfps; the slow pair's grows with its frames
 GUESS_STEP = 0.5e-9          # the first pair only aims the slow pair, so it runs coarse
 PAIR = 2 * frames.FRAME + 8  # steps from frame 0 to the reading of cells 0 and 1
@@ -70,11 +71,10 @@ def circuit(header, netlist, code, start, slow, levels):
 
 def dark_burst():
     """The dark burst with the switch probes, from a reset at 20 Mfps."""
-    burst_end = START + frames.STORED_AT + 1e-9
     return [
         "reset",
         f"save {' '.join(PROBED)}",
-        f"tran {STEP_LIMIT:g} {burst_end:g}",
+        f"tran {STEP_LIMIT:g} {BURST_END:g}",
         f"wrdata dark.txt {' '.join(NODES)}",
         f"meas tran write_vgs find {WRITE_SWITCH}[vgs] at={START + WRITE_AT:g}",
         f"meas tran write_vth find {WRITE_SWITCH}[vth] at={START + WRITE_AT:g}",
@@ -92,7 +92,6 @@ def dark_deck(header, netlist, code):
 def deck(header, netlist, code):
     guess_start, guess_end, guess_at = pair(GUESS_SLOW)
     slow_start, calibration_end, calibration_at = pair(SLOW)
-    burst_end = START + frames.STORED_AT + 1e-9
     lag_nodes = " ".join(CELLS[cell] for cell in LAG_CELLS)
     lines = [
         *circuit(header, netlist, code, guess_start, GUESS_SLOW, [0, 1] + [0] * 14),
@@ -132,14 +131,14 @@ def deck(header, netlist, code):
         *[f"alterparam l{k}=1" for k in range(16)],
         "reset",
         f"save {' '.join(NODES)}",
-        f"tran {STEP_LIMIT:g} {burst_end:g}",
+        f"tran {STEP_LIMIT:g} {BURST_END:g}",
         f"wrdata light.txt {' '.join(NODES)}",
         "",
         "* full-scale and dark frames in turn, read in the dark cells",
         *[f"alterparam l{k}={level}" for k, level in enumerate(LAG_PATTERN)],
         "reset",
         f"save {lag_nodes}",
-        f"tran {STEP_LIMIT:g} {burst_end:g}",
+        f"tran {STEP_LIMIT:g} {BURST_END:g}",
         f"wrdata lag.txt {lag_nodes}",
         ".endc",
     ]
