@@ -165,6 +165,14 @@ Step error at ss
    store bench keeps its four-times calibration frames.
 
 
+Full-well sweep without a binding row
+   The first run of ``sweeps/full_well.toml`` measured the full well at every corner but
+   ended ``SIGNOFF FAIL``, because a configuration of kind models with no binding row is not
+   a sign-off. It now holds the full well to at least the charge of the 0.4 V step (row
+   full_well_over_step, 1.11 to 1.31), which the store row needs, and states the full well
+   beside it.
+
+
 Readout
 -------
 
@@ -276,13 +284,6 @@ FD's capacitance on the drawn core
    diffusion with the inverter's pfet. On the block alone (``signoff/pixel_core.toml``) the
    conversion gain is 37.4, 36.5 and 38.1 uV/e- at tt, ss and ff, against 47.0 uV/e- for
    the same bench on the schematic at tt.
-
-Full-well sweep without a binding row
-   The first run of ``sweeps/full_well.toml`` measured the full well at every corner but
-   ended ``SIGNOFF FAIL``, because a configuration of kind models with no binding row is not
-   a sign-off. It now holds the full well to at least the charge of the 0.4 V step (row
-   full_well_over_step, 1.11 to 1.31), which the store row needs, and states the full well
-   beside it.
 
 Dummy junction counted twice
    With the dummy's source and drain both on FD, Magic gives the dummy's source the whole
