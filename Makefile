@@ -40,8 +40,8 @@ sequencer-tb: $(SEQUENCER_TB) $(RESET_TB)
 # LAYOUT
 gds: $(GDS)
 
-$(GDS) &: layout/core.py build/deps.stamp
-	$(PYTHON) layout/core.py build/gds
+$(GDS) &: $(wildcard layout/*.py) build/deps.stamp
+	$(PYTHON) layout/build.py build/gds
 
 plots: $(GDS)
 	klayout -zz -r layout/plot.py -rd gds=build/gds -rd out=doc

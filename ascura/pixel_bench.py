@@ -8,7 +8,7 @@ from .ngspice import includes
 PIXEL = Path(__file__).resolve().parent.parent / "spice" / "pixel.spice"
 
 PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}" for k in range(16))
-         + " wr_en bus_rst bias_en col_en trim0 trim1 trim2 trim3 col")
+         + " wr_en bus_rst bias_en col_en vbn vbs vpre col")
 
 DRAWN = ("cds_stage", "passive_amp", "memory_bank", "pixel_core")
 
@@ -40,8 +40,9 @@ def pixel(code):
         f"Cpd pd 0 {PD_CAPACITANCE:g}",
         f"Bph fd 0 i={{q/(s*{TX_WINDOW:g})}}*v(level)*min(max((v(tx)-0.3*vdd)/(0.4*vdd),0),1)",
         "",
-        "* PIXEL",
+        "* PIXEL AND ITS COLUMN BIAS",
         f"Xp {PORTS} pixel",
+        "Xbias vdd 0 trim0 trim1 trim2 trim3 bias_en vbn vbs vpre col column_bias",
         "",
         "* COLUMN LINE",
         "* wire of a column of pixels and its sampler",

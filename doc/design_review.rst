@@ -385,7 +385,7 @@ W1, W2 and W4 belong to the pixel cell and the column of pixels, which are not b
      - serious
      - Every deep n-well keeps 3.15 um and every n-well 2.25 um inside the drawn boundary of
        pixel_core. The three-pixel abutted cell belongs to the pixel cell.
-     - pixel_core's boundary and margins (``layout/core.py``); the abutted cell and the
+     - pixel_core's boundary and margins (``layout/pixel_core.py``); the abutted cell and the
        crosstalk on its middle pixel are not built (``signoff/pending``)
    * - W5
      - The CI budget of 80 CPU-minutes cannot be reached by the plan's examples, since the

@@ -32,7 +32,7 @@ pixel once they are assembled into one cell (later work).
   burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
 ```
 
-pixel_core, cds_stage, passive_amp and memory_bank are drawn (`layout/core.py`). column_bias is
+pixel_core, cds_stage, passive_amp and memory_bank are drawn (`layout/`, one file a block over the device drawers in `layout/devices.py`). column_bias is
 schematic.
 
 ## Results
