@@ -8,7 +8,9 @@ from pixel_core import pixel_core
 
 # SHARED TRACKS
 # Lines that a column shares, on metal 3 from the bottom edge to the top edge, (name, width).
-SHARED = [("gnd", 0.8), ("vdd", 0.8), ("col", 0.5), ("vbn", 0.5), ("vbs", 0.5), ("vpre", 0.5),
+# The bias lines lie between gnd and vdd, away from the column line and the burst controls,
+# which would couple their edges into them along the whole column.
+SHARED = [("col", 0.5), ("gnd", 0.8), ("vbn", 0.5), ("vbs", 0.5), ("vpre", 0.5), ("vdd", 0.8),
           ("bias_en", 0.5), ("wr_en", 0.5), ("tx", 0.5), ("fd_rst_n", 0.5), ("clamp_n", 0.5),
           ("sample", 0.5), ("inv", 0.5), ("dep_n", 0.5)]
 TRACK_EDGE = 0.6     # first track's left side
@@ -26,13 +28,12 @@ READOUT_WIDTH = 0.2
 BLOCK_X = 16.8
 MEMORY_Y = 4.5
 READOUT_Y = 17.2     # lowest readout line, from the memory bank's origin
-CDS_Y = MEMORY_Y + 29.8
+AMP_X = BLOCK_X + 3.0
+AMP_Y = MEMORY_Y + 20.4
+CDS_Y = MEMORY_Y + 30.1
 CORE_Y = CDS_Y + 20.9
-AMP_X = BLOCK_X + 49.6
-AMP_Y = CDS_Y + 1.0
 HEIGHT = CORE_Y + 9.48
 WIDTH = BLOCK_X + 84.5
-G_X = 14.2           # local column of g beside the tracks
 
 PIN_LAYER = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
 
@@ -88,16 +89,24 @@ def pixel(pins=None):
     def stub(name, found, end=None):
         """A metal 2 wire at the port's height from its track to the port's wire."""
         _, (px, py), ((x0, y0), (x1, y1)) = found
-        x = tracks[name][0] if name in tracks else G_X
+        x = tracks[name][0]
         hwire(cell, "m2", x, end if end is not None else x0 + 0.185, py)
         via(cell, x, py, "m2", "m3")
+
+    def dogleg(name, y, x, port_y):
+        """A metal 2 wire from its track at y to x, and down or up to the port's height."""
+        hwire(cell, "m2", tracks[name][0], x, y)
+        via(cell, tracks[name][0], y, "m2", "m3")
+        vwire(cell, "m2", x, y, port_y)
 
     # memory bank
     for name in ("col", "vdd", "gnd", "vbn"):
         stub(name, memory(name))
+    # bias_en keeps 2 um from the bias lines' stubs, whose sinks it switches, so that its edges
+    # couple no more into them than the sinks do
     _, (px, py), _ = memory("bias_en")
     via(cell, px, py, "m1", "m2")
-    stub("bias_en", memory("bias_en"), px)
+    dogleg("bias_en", MEMORY_Y + 5.5, px, py)
 
     # wr_en leaves on metal 1 first, clear of the write switch's drain on metal 2
     _, (px, py), _ = memory("wr_en")
@@ -106,22 +115,30 @@ def pixel(pins=None):
     hwire(cell, "m2", tracks["wr_en"][0], px - 0.8, py)
     via(cell, tracks["wr_en"][0], py, "m2", "m3")
 
-    # g, from the write follower's gate to cds_stage's output and the varactor
-    _, (px, py), _ = memory("in")
-    py -= 0.095                  # keeps the metal 2 clear of the gnd shield above the gate
-    via(cell, px, py, "m1", "m2")
-    hwire(cell, "m2", G_X, px, py)
-    via(cell, G_X, py, "m2", "m3")
-    g_bottom = py
-
     # cds_stage
     for name in ("vdd", "clamp_n", "vpre", "sample", "vbs", "gnd"):
         stub(name, cds(name))
     _, (px, py), _ = cds("bias_en")
-    stub("bias_en", cds("bias_en"), px - 1.0)
+    dogleg("bias_en", CDS_Y + 6.0, px - 1.0, py)
+
+    # passive_amp, in the corner that the readout lines leave free below cds_stage
+    for name in ("gnd", "vdd", "inv", "dep_n"):
+        stub(name, amp(name))
+
+    # g on one metal 3 column through the varactor's via stack, from the write follower's
+    # gate up to cds_stage's output
+    _, (g_x, g_y), _ = amp("g")
+    _, (px, py), _ = memory("in")
+    py -= 0.095                  # keeps the metal 2 clear of the gnd shield above the gate
+    via(cell, px, py, "m1", "m2")
+    hwire(cell, "m2", g_x, px, py)
+    via(cell, g_x, py, "m2", "m3")
+    g_bottom = py
     _, (px, py), _ = cds("out")
-    hwire(cell, "m2", G_X, px, py)
-    via(cell, G_X, py, "m2", "m3")
+    hwire(cell, "m2", px, g_x, py)
+    via(cell, g_x, py, "m2", "m3")
+    vwire(cell, "m3", g_x, g_bottom, py)
+    label(cell, "m3", "g", g_x, (g_y + py) / 2)
 
     # sf on metal 3, from the coupling capacitor's bottom plate straight up to pixel_core's
     # filter via on out
@@ -131,32 +148,19 @@ def pixel(pins=None):
     vwire(cell, "m3", sf_x, iy - 0.4, oy)
     label(cell, "m3", "sf", sf_x, (iy + oy) / 2)
 
-    # passive_amp, on metal 4 across cds_stage below its capacitors
-    amp_lines = {"vdd": None, "gnd": None, "inv": None, "dep_n": 6.5 - 5.6}
-    for name, rise in amp_lines.items():
-        _, (px, py), _ = amp(name)
-        via(cell, px, py, "m2", "m4")
-        y = py + (rise or 0)
-        if rise:
-            vwire(cell, "m4", px, py, y)
-        hwire(cell, "m4", tracks[name][0], px, y)
-        via(cell, tracks[name][0], y, "m3", "m4")
-    _, (px, py), _ = amp("g")
-    g_top = AMP_Y + 2.0
-    vwire(cell, "m4", px, g_top, py)
-    hwire(cell, "m4", G_X, px, g_top)
-    via(cell, G_X, g_top, "m3", "m4")
-    vwire(cell, "m3", G_X, g_bottom, g_top)
-    label(cell, "m3", "g", G_X, (g_bottom + g_top) / 2)
-
     # pixel_core
-    for name in ("vdd", "gnd", "fd_rst_n", "vbs"):
+    for name in ("vdd", "gnd", "fd_rst_n"):
         stub(name, core(name))
-    _, (px, py), _ = core("bias_en")
-    stub("bias_en", core("bias_en"), px - 1.0)
     _, (px, py), _ = core("tx")
     via(cell, px, py, "m1", "m2")
     stub("tx", core("tx"), px)
+
+    # vbs comes in under the follower's p-well and bias_en over it, since across it they added
+    # 0.2 fF to FD
+    _, (px, py), _ = core("bias_en")
+    dogleg("bias_en", CORE_Y + 9.0, px - 1.0, py)
+    _, (px, py), ((x0, _), _) = core("vbs")
+    dogleg("vbs", CORE_Y + 0.3, x0 + 0.185, py)
 
     # pd and fd, the photodiode model's and charge source's nodes
     _, (px, py), _ = core("pd")
