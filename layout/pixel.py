@@ -49,11 +49,15 @@ def track_positions():
 def port(block, name):
     """Label point and wire of a block's port: the box of the longest piece of its metal under
     the label."""
-    text = next(one for one in block.labels if one.text == name)
+    text = next((one for one in block.labels if one.text == name), None)
+    if text is None:
+        raise KeyError(f"{block.name} has no port {name}")
     layer = next(key for key, value in TEXT.items() if value == (text.layer, text.texttype))
     drawing = LAYERS[layer]
     pieces = [polygon.bounding_box() for polygon in block.polygons
               if (polygon.layer, polygon.datatype) == drawing and polygon.contain(text.origin)]
+    if not pieces:
+        raise KeyError(f"the label {name} of {block.name} lies on no {layer} shape")
     box = max(pieces, key=lambda box: max(box[1][0] - box[0][0], box[1][1] - box[0][1]))
     return layer, text.origin, box
 
@@ -208,7 +212,7 @@ def lef(cell, pins):
     flat = cell.copy(cell.name).flatten()
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}", "  CLASS BLOCK ;", f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;",
-             f"  SIZE {WIDTH:.3f} BY {HEIGHT:.3f} ;", "  SYMMETRY X Y ;"]
+             f"  SIZE {WIDTH:.3f} BY {HEIGHT:.3f} ;"]
     for name, layer, box in pins:
         use = {"vdd": "POWER", "gnd": "GROUND"}.get(name, "SIGNAL")
         direction = "INOUT" if name in ("vdd", "gnd", "col", "pd", "fd") else "INPUT"
