@@ -22,18 +22,21 @@ READOUT_PITCH = 0.5
 READOUT_WIDTH = 0.2
 
 # PLACEMENT (um)
-# Block origins from the cell's lower left corner. The deep n-wells of cds_stage and pixel_core
-# stack in x, so pixel_core sits 6.3 above the top of cds_stage's deep n-well. The memory bank's
-# deep n-well keeps 4.5 from the bottom edge and pixel_core's 3.15 from the top edge.
+# Block origins from the cell's lower left corner. pixel_core sits in the memory bank's outline,
+# right of its sink and below its cells, and passive_amp in the corner that the readout lines
+# leave free below cds_stage. The memory bank's deep n-well keeps 4.5 from the bottom edge and
+# cds_stage's 3.15 from the top edge.
 BLOCK_X = 16.8
 MEMORY_Y = 4.5
 READOUT_Y = 17.2     # lowest readout line, from the memory bank's origin
-AMP_X = BLOCK_X + 3.0
+CORE_X = BLOCK_X + 42.3
+CORE_Y = MEMORY_Y + 0.6
+AMP_X = BLOCK_X - 1.7
 AMP_Y = MEMORY_Y + 20.4
 CDS_Y = MEMORY_Y + 30.1
-CORE_Y = CDS_Y + 20.9
-HEIGHT = CORE_Y + 9.48
-WIDTH = BLOCK_X + 84.5
+SF_X = BLOCK_X + 10.6  # sf's column, between the memory bank's reader and its cells
+HEIGHT = round(CDS_Y + 14.595 + 3.15, 3)
+WIDTH = BLOCK_X + 89.3
 
 PIN_LAYER = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
 
@@ -82,7 +85,7 @@ def pixel(pins=None):
     memory = place(cell, blocks["memory"], BLOCK_X, MEMORY_Y)
     cds = place(cell, blocks["cds"], BLOCK_X, CDS_Y)
     amp = place(cell, blocks["amp"], AMP_X, AMP_Y)
-    core = place(cell, blocks["core"], BLOCK_X, CORE_Y)
+    core = place(cell, blocks["core"], CORE_X, CORE_Y)
 
     # shared tracks
     for name, (x, width) in tracks.items():
@@ -144,25 +147,41 @@ def pixel(pins=None):
     vwire(cell, "m3", g_x, g_bottom, py)
     label(cell, "m3", "g", g_x, (g_y + py) / 2)
 
-    # sf on metal 3, from the coupling capacitor's bottom plate straight up to pixel_core's
-    # filter via on out
+    # sf on metal 3, from pixel_core's filter via down below the memory bank's lines, left and up
+    # its own column into the coupling capacitor's bottom plate
     _, (ox, oy), _ = core("out")
-    _, (ix, iy), _ = cds("in")
-    sf_x = ox + 9.24 - 1.78
-    vwire(cell, "m3", sf_x, iy - 0.4, oy)
-    label(cell, "m3", "sf", sf_x, (iy + oy) / 2)
+    filter_x = ox + 9.24 - 1.78
+    sf_y = MEMORY_Y - 3.8
+    vwire(cell, "m3", filter_x, sf_y, oy)
+    hwire(cell, "m3", SF_X, filter_x, sf_y)
+    vwire(cell, "m3", SF_X, sf_y, CDS_Y + 8.8)
+    label(cell, "m3", "sf", SF_X, MEMORY_Y + 5.0)
 
     # pixel_core
-    for name in ("vdd", "gnd", "fd_rst_n"):
+    # gnd runs on from the memory bank's, and vdd comes along the memory bank's below it and up
+    # to the n-well ring on metal 1, across gnd
+    _, (px, py), ((x0, _), _) = core("gnd")
+    _, (mx, my), ((_, _), (mx1, _)) = memory("gnd")
+    rect(cell, "m2", mx1 - 0.2, min(py, my) - 0.185, x0 + 0.2, max(py, my) + 0.185)
+    _, (px, py), _ = core("vdd")
+    _, (mx, my), ((_, _), (mx1, _)) = memory("vdd")
+    hwire(cell, "m2", mx1 - 0.185, px, my)
+    via(cell, px, my, "m1", "m2")
+    vwire(cell, "m1", px, my, py, 0.23)
+    for name in ("fd_rst_n",):
         stub(name, core(name))
     _, (px, py), _ = core("tx")
     via(cell, px, py, "m1", "m2")
     stub("tx", core("tx"), px)
 
-    # vbs comes in under the follower's p-well and bias_en over it, since across it they added
-    # 0.2 fF to FD
+    # vbs comes in under the follower's p-well and bias_en on metal 4 over it, since across it
+    # they added 0.2 fF to FD, and bias_en on metal 2 beside g's stub added 1.5 fF to g
     _, (px, py), _ = core("bias_en")
-    dogleg("bias_en", CORE_Y + 9.0, px - 1.0, py)
+    y = CORE_Y + 8.4
+    hwire(cell, "m4", tracks["bias_en"][0], px - 1.0, y)
+    via(cell, tracks["bias_en"][0], y, "m3", "m4")
+    via(cell, px - 1.0, y, "m2", "m4")
+    vwire(cell, "m2", px - 1.0, y, py)
     _, (px, py), ((x0, _), _) = core("vbs")
     dogleg("vbs", CORE_Y + 0.3, x0 + 0.185, py)
 
