@@ -95,7 +95,7 @@ def pixel(pins=None):
 
     def stub(name, found, end=None):
         """A metal 2 wire at the port's height from its track to the port's wire."""
-        _, (px, py), ((x0, y0), (x1, y1)) = found
+        _, (px, py), ((x0, _), _) = found
         x = tracks[name][0]
         hwire(cell, "m2", x, end if end is not None else x0 + 0.185, py)
         via(cell, x, py, "m2", "m3")
@@ -168,8 +168,7 @@ def pixel(pins=None):
     hwire(cell, "m2", mx1 - 0.185, px, my)
     via(cell, px, my, "m1", "m2")
     vwire(cell, "m1", px, my, py, 0.23)
-    for name in ("fd_rst_n",):
-        stub(name, core(name))
+    stub("fd_rst_n", core("fd_rst_n"))
     _, (px, py), _ = core("tx")
     via(cell, px, py, "m1", "m2")
     stub("tx", core("tx"), px)
@@ -241,8 +240,8 @@ def lef(cell, pins):
     lines.append("  OBS")
     for layer in ("li", "m1", "m2", "m3", "m4"):
         shapes = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
-        pins = [gdstk.rectangle(box[:2], box[2:]) for _, pin_layer, box in pins if pin_layer == layer]
-        rest = gdstk.boolean(shapes, pins, "not") if pins else gdstk.boolean(shapes, [], "or")
+        holes = [gdstk.rectangle(box[:2], box[2:]) for _, pin_layer, box in pins if pin_layer == layer]
+        rest = gdstk.boolean(shapes, holes, "not")
         if not rest:
             continue
         lines.append(f"    LAYER {PIN_LAYER[layer]} ;")

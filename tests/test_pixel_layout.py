@@ -66,6 +66,12 @@ def test_lef_size_and_pins(drawn):
     assert re.search(r"PIN vdd\s+DIRECTION INOUT ;\s+USE POWER ;", text)
     assert "CLASS BLOCK" in text and "  OBS" in text
 
+    # the tracks are pins, so no obstruction on metal 3 runs from edge to edge
+    obstructions = text[text.index("  OBS"):]
+    metal3 = obstructions[obstructions.index("LAYER met3"):obstructions.index("LAYER met4")]
+    spans = [list(map(float, line.split()[1:-1]))[1::2] for line in metal3.splitlines() if "POLYGON" in line]
+    assert spans and not any(min(ys) == 0 and max(ys) == pytest.approx(layout.HEIGHT) for ys in spans)
+
 
 def test_missing_port_fails():
     block = gdstk.Cell("empty")
