@@ -8,7 +8,7 @@ IMAGE := build/rtl/burst_sequencer.vvp
 SEQUENCER_TB := build/tests/tb_burst_sequencer.vvp
 RESET_TB := build/tests/tb_sequencer_reset.vvp
 
-GDS := $(addprefix build/gds/,passive_amp.gds cds_stage.gds memory_bank.gds pixel_core.gds)
+GDS := $(addprefix build/gds/,passive_amp.gds cds_stage.gds memory_bank.gds pixel_core.gds column_bias.gds)
 
 .PHONY: all burst test pytest sequencer-tb signoff tables clean gds plots datasheet
 

@@ -4,11 +4,12 @@ from pathlib import Path
 import gdstk
 
 from cds_stage import cds_stage
+from column_bias import column_bias
 from memory_bank import memory_bank
 from passive_amp import passive_amp
 from pixel_core import pixel_core
 
-CELLS = (passive_amp, cds_stage, memory_bank, pixel_core)
+CELLS = (passive_amp, cds_stage, memory_bank, pixel_core, column_bias)
 
 
 def main(out):

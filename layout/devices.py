@@ -5,7 +5,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "boundary": (235, 4),
+    "poly_res": (66, 13), "rpm": (86, 20), "boundary": (235, 4),
 }
 TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -263,3 +263,27 @@ def deep_well(cell, x0, y0, x1, y1, hole):
     rect(cell, "nwell", x0 - 0.4, hy0, hx0, hy1)
     rect(cell, "nwell", hx1, hy0, x1 + 0.4, hy1)
 
+
+
+# POLY RESISTOR
+def poly_resistor(cell, x, y, length):
+    """sky130_fd_pr__res_high_po_0p35 along x from (x, y), y being the strip's lower edge.
+
+    length is the device's l, the length of the 66/13 marker. As Magic writes it, the marker
+    reaches 0.08 into each 2.16 long contact head, up to the head's one 0.19 x 2.0 licon.
+    The caller draws psdm, npc and rpm over the whole bank. Returns the met1 centres of the
+    two heads.
+    """
+    head = 2.16
+    rect(cell, "poly", x, y, x + length + 2 * head - 0.16, y + 0.35)
+    rect(cell, "poly_res", x + head - 0.08, y, x + head - 0.08 + length, y + 0.35)
+    ends = []
+    for left in (x, x + head - 0.16 + length):
+        rect(cell, "licon", left + 0.08, y + 0.08, left + 2.08, y + 0.27)
+        rect(cell, "li", left, y, left + head, y + 0.35)
+        centre = left + head / 2
+        for offset in (-0.36, 0, 0.36):
+            rect(cell, "mcon", centre + offset - 0.085, y + 0.09, centre + offset + 0.085, y + 0.26)
+        rect(cell, "m1", centre - 0.58, y + 0.03, centre + 0.58, y + 0.32)
+        ends.append((centre, y + 0.175))
+    return ends

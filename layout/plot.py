@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from picture import draw
 
-BLOCKS = ["cds_stage", "passive_amp", "memory_bank", "pixel_core"]
+BLOCKS = ["cds_stage", "passive_amp", "memory_bank", "pixel_core", "column_bias"]
 
 # layer, datatype, fill colour, dither pattern (0 solid, 1 hollow, 5 sparse hatch)
 STYLE = [

@@ -31,7 +31,24 @@ XPS pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=59 L=1 ad=17.11 as=17.11 pd=118.58 p
 * TRIM
 * Legs are gate switched, so no switch sits in the current path. Each bit is built from
 * identical 8 um units: narrower units fall in another model bin and gave steps 20 % off.
-XLB vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=1 ad=44.95 as=44.95 pd=310.58 ps=310.58  ; 0.70 of nominal, 17.5 units; wide devices give less current per um than the 8 um units
+XLBA vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; base leg, 18 units: 0.72 of nominal
+XLBB vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBC vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBD vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBE vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBF vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBG vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBH vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBI vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBJ vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBK vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBL vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBM vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBN vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBO vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBP vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBQ vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLBR vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL0A vbn gl0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit, 0.04 of nominal (0.2 uA)
 XL1A vbn gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
 XL1B vbn gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
@@ -104,7 +121,24 @@ XCV4 vbn gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 * VBS LEGS
 * vbs biases the degenerated sinks of SF1 and the CDS follower. Its legs are a copy of the vbn
 * legs on the same gates, so every trim step moves both lines alike.
-XSLB vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=1 ad=44.95 as=44.95 pd=310.58 ps=310.58  ; as XLB
+XSLBA vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; as XLBA
+XSLBB vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBC vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBD vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBE vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBF vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBG vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBH vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBI vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBJ vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBK vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBL vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBM vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBN vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBO vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBP vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBQ vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSLBR vbsr pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSL0A vbsr gl0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; as XL0A
 XSL1A vbsr gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
 XSL1B vbsr gl1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit
@@ -196,9 +230,4 @@ XHC dl gnd sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1  ; 0.24 pF, the delay
 XHP hold dl vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; inverter, trips at dl near 0.7 V (tt)
 XHN hold dl gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD
-Cwvbn vbn gnd 20f  ; wire estimate
-Cwvbs vbs gnd 20f  ; wire estimate
-Cwvpre vpre gnd 20f  ; wire estimate
-Cwcol col gnd 50f  ; wire estimate
 .ends column_bias

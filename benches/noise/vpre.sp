@@ -31,10 +31,5 @@ let vpre_band_low_hz = frequency[0]
 let vpre_band_high_hz = frequency[last]
 print vpre_noise_uv vpre_band_low_hz vpre_band_high_hz vpre_f99_hz vpre_below_20k_uv
 
-* POLY RESISTOR NOISE
-* printed to show that the kit's poly resistors make noise in .noise (the replica resistor)
-setplot noise2
-let replica_resistor_uv = onoise_total_r.xbias.xrl.x0.rbody * 1e6
-print replica_resistor_uv
 .endc
 .end
