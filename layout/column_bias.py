@@ -249,7 +249,7 @@ def order(net):
 
 
 def row_nets(items, kind):
-    """Source and drain nets, then body nets, in order of first use."""
+    """Source, drain and body nets of a row, in track order."""
     below, body = [], "gnd" if kind == "n" else "vdd"
     bodies = [body]
     for item in items:
@@ -261,12 +261,12 @@ def row_nets(items, kind):
     return sorted(below + [net for net in bodies if net not in below], key=order)
 
 
-def place_row(cell, wiring, kind, cursor, items, well_net="vdd"):
+def place_row(cell, wiring, kind, cursor, items):
     """Devices left to right from x = 0 with their diffusion bottoms above cursor, source and
     drain tracks below and gate tracks above. Returns the devices by name and the row's top."""
     y = cursor + 0.9 + len(row_nets(items, kind)) * TRACK
     x, placed, taps, wells = 0.0, {}, [], []
-    body = "gnd" if kind == "n" else well_net
+    body = "gnd" if kind == "n" else "vdd"
     segment = [x, body]
     tallest = 0.0
     for item in items:

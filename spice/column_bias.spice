@@ -31,7 +31,7 @@ XPS pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=59 L=1 ad=17.11 as=17.11 pd=118.58 p
 * TRIM
 * Legs are gate switched, so no switch sits in the current path. Each bit is built from
 * identical 8 um units: narrower units fall in another model bin and gave steps 20 % off.
-XLBA vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; base leg, 18 units: 0.72 of nominal
+XLBA vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; base leg, 18 units (0.72 of nominal): one W=155 device lies past the 100 um model bin and gave less current per um
 XLBB vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLBC vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLBD vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -221,9 +221,10 @@ XCP2 vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF
 * START-UP HOLD
 * hold keeps XFS and XOS on until the reference has run for a delay longer than the 10 us
 * start-up limit. The start-up sense st holds dl at gnd while n1 sits at gnd; once the
-* reference runs, XHI (about 5 nA) charges XHC and the inverter drops hold 23 to 45 us after
-* st falls (ss to ff), after the end of a 100 us supply ramp. Nothing in the block's inputs
-* (bias_en, the sequencer's reset) releases it. Once dl reaches vdd no current flows.
+* reference runs, XHI (about 5 nA) charges XHC and the inverter drops hold 37 to 81 us after
+* st falls (ss to ff, extracted, where dl's wiring adds about 0.1 pF), after the end of a
+* 100 us supply ramp. Nothing in the block's inputs (bias_en, the sequencer's reset)
+* releases it. Once dl reaches vdd no current flows.
 XHI dl pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small copy of XPS, off while the reference is
 XHS dl st gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; the start-up sense holds dl discharged
 XHC dl gnd sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1  ; 0.24 pF, the delay
