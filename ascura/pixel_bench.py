@@ -10,7 +10,7 @@ PIXEL = Path(__file__).resolve().parent.parent / "spice" / "pixel.spice"
 PORTS = ("vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n " + " ".join(f"sel{k}" for k in range(16))
          + " wr_en bus_rst bias_en col_en vbn vbs vpre col")
 
-DRAWN = ("cds_stage", "passive_amp", "memory_bank", "pixel_core")
+DRAWN = ("cds_stage", "passive_amp", "memory_bank", "pixel_core", "column_bias")
 
 PIN_LEVEL = 1.6      # V, keeps TX in deep cut-off with its gate at vdd, as an empty pinned photodiode does
 PD_CAPACITANCE = 10e-15
@@ -149,19 +149,31 @@ def _devices(lines):
 def device_names(schematic, netlist, block):
     """Instances in netlist of each transistor of block's schematic, matched by model,
     terminals and size. Extraction renumbers devices but keeps the labelled nets, and a
-    device drawn as fingers is matched by their summed width."""
+    device drawn as fingers is matched by their summed width. Devices found whole are taken
+    first, so that a finger never stands in for one. Parallel copies drawn as fingers share
+    the fingers out in turn, which is all that their equal nets allow."""
     wanted = _devices(_subcircuit(Path(schematic).read_text(), block))
     found = _devices(_subcircuit(Path(netlist).read_text(), block))
+    order = lambda name: (len(name), name)
     names, used = {}, set()
-    for name, (model, nets, width, length) in sorted(wanted.items()):
-        free = sorted(other for other in found if other not in used)
-        whole = [other for other in free if found[other] == (model, nets, width, length)]
-        fingers = [other for other in free if found[other][:2] == (model, nets) and found[other][3] == length]
+    for name, size in sorted(wanted.items()):
+        whole = [other for other in sorted(found, key=order) if other not in used and found[other] == size]
         if whole:
             names[name] = whole[:1]
-        elif fingers and abs(sum(found[other][2] for other in fingers) - width) < 1e-3:
-            names[name] = fingers
-        else:
+            used.add(whole[0])
+    for name, (model, nets, width, length) in sorted(wanted.items()):
+        if name in names:
+            continue
+        picked, total = [], 0.0
+        for other in sorted(found, key=order):
+            model_found, nets_found, width_found, length_found = found[other]
+            if other in used or (model_found, nets_found, length_found) != (model, nets, length):
+                continue
+            if total + width_found < width + 1e-3:
+                picked.append(other)
+                total += width_found
+        if not picked or abs(total - width) >= 1e-3:
             raise ValueError(f"{netlist}: no transistor of {block} matches {name} ({model} {nets} W={width} L={length})")
-        used.update(names[name])
+        names[name] = picked
+        used.update(picked)
     return names

@@ -14,7 +14,8 @@ from ascura.ngspice import includes, run_deck
 NOISE_DECKS = ROOT / "benches" / "noise"
 AMP_DECK = ROOT / "benches" / "amp.sp"
 SCHEMATICS = ROOT / "spice"
-BLOCKS = {"xcore": "pixel_core", "xcds": "cds_stage", "xmem": "memory_bank", "xamp": "passive_amp"}
+BLOCKS = {"xcore": "pixel_core", "xcds": "cds_stage", "xmem": "memory_bank", "xamp": "passive_amp",
+          "xbias": "column_bias"}
 GAMMA = 2 / 3                # thermal noise coefficient of the equations, long-channel saturation
 FULL_SCALE = pixel_bench.FULL_SCALE  # C at level 3
 LEVELS = [3 * frame / 15 for frame in range(16)]  # dark to full scale across the burst
@@ -25,7 +26,7 @@ GAIN_DECKS = ("cds",)        # front_gain of model_gain; its write_gain comes fr
 CELLS = [f"v(xp.xmem.m{k})" for k in range(16)]
 NODES = ["v(fd)"] + CELLS
 COLUMN = "v(col)"
-DEVICE = re.compile(r"\b(xcore|xcds|xmem|xamp)\.(xm\w+)\b")
+DEVICE = re.compile(r"\b(xcore|xcds|xmem|xamp|xbias)\.(x\w+)\b")
 
 
 # DECKS

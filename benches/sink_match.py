@@ -73,19 +73,11 @@ print sink_match_pct
 """
 
 
-def replica_probe(schematic, netlist, folder):
-    """Drain current of the replica sink in netlist, whose instance extraction renumbers.
-
-    Only the replica's line of the schematic is matched. device_names matches every transistor
-    it is given, and parallel copies drawn as fingers (XPC1 and XPC2) cannot be told apart.
-    """
-    lines = [line for line in Path(schematic).read_text().splitlines()
-             if line.lower().startswith((".subckt column_bias", f"{REPLICA} ", ".ends column_bias"))]
-    if len(lines) != 3:
+def replica_probe(schematic, netlist):
+    """Drain current of the replica sink in netlist, whose instance extraction renumbers."""
+    names = pixel_bench.device_names(schematic, netlist, "column_bias").get(REPLICA)
+    if names is None:
         raise ValueError(f"{schematic}: no {REPLICA} in column_bias")
-    single = Path(folder) / "replica.spice"
-    single.write_text("\n".join(lines) + "\n")
-    names = pixel_bench.device_names(single, netlist, "column_bias")[REPLICA]
     if len(names) != 1:
         raise ValueError(f"{netlist}: the replica sink is drawn as {len(names)} devices, not one")
     return f"@m.xbias.{names[0]}.msky130_fd_pr__nfet_01v8[id]"
@@ -93,7 +85,7 @@ def replica_probe(schematic, netlist, folder):
 
 def main():
     header, netlist, folder = environment()
-    probe = replica_probe(SCHEMATIC, netlist, folder)
+    probe = replica_probe(SCHEMATIC, netlist)
     print(f"# replica sink: {probe}")
     figures = run_deck(includes(header, netlist) + DECK.format(replica=probe), folder, "sink_match",
                        expect=["sink_match_pct"])

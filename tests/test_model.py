@@ -277,6 +277,14 @@ def test_device_names_fail_on_a_missing_finger():
         device_names(CASES / "model_schematic.spice", CASES / "model_extracted.spice", "nothing")
 
 
+def test_device_names_share_fingers_between_parallel_copies():
+    names = device_names(CASES / "parallel_schematic.spice", CASES / "parallel_extracted.spice", "block")
+    assert names["xps"] == ["x3"]
+    assert names["xpc1"] == ["x7", "x9"] and names["xpc2"] == ["x10", "x12"]
+    with pytest.raises(ValueError):
+        device_names(CASES / "parallel_schematic.spice", CASES / "parallel_extracted_short.spice", "block")
+
+
 def test_rename_expands_fingers_in_lists_only():
     bench = load_bench()
     names = {"xcds": {"xmf": ["x2", "x3"], "xmsa": ["x6"]}, "xmem": {}, "xamp": {}}

@@ -8,7 +8,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_extracted_blocks_known_netlist():
-    assert extracted_blocks(CASES / "netlist_drawn.spice") == ["cds_stage", "memory_bank", "pixel_core"]
+    assert extracted_blocks(CASES / "netlist_drawn.spice") == ["cds_stage", "memory_bank", "pixel_core", "column_bias"]
 
 
 def test_extracted_blocks_follow_the_order_asked():
