@@ -26,13 +26,13 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib.figure import Figure as Chart
 
-CONFIGURATIONS = ["ascura", "pixel_core", "cds_stage", "passive_amp", "memory_bank"]
+CONFIGURATIONS = ["ascura", "pixel_core", "cds_stage", "passive_amp", "memory_bank", "column_bias", "pixel"]
 PIXEL = "ascura"
 STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
 
 # Where each bench's figures come from. signoff's values.csv calls every pixel row
-# "schematic", although pixel_core, cds_stage, passive_amp and memory_bank are extracted in
-# every pixel bench that holds them, so the datasheet never takes the label from there.
+# "schematic", although the five drawn blocks are extracted in every pixel bench that holds
+# them, so the datasheet never takes the label from there.
 SOURCES = {
     "ascura": {
         "burst": "extracted",
@@ -41,10 +41,10 @@ SOURCES = {
         "amp": "extracted",
         "droop": "extracted",
         "followers": "extracted",
-        "trim": "schematic",
-        "startup": "schematic",
+        "trim": "extracted",
+        "startup": "extracted",
         "sink_match": "extracted",
-        "vpre_settle": "schematic",
+        "vpre_settle": "extracted",
         "model": "model",
         "sequencer": "RTL",
         "sequencer_reset": "RTL",
@@ -54,6 +54,8 @@ SOURCES = {
     "cds_stage": {"cds": "extracted"},
     "passive_amp": {"amp": "extracted"},
     "memory_bank": {"droop": "extracted"},
+    "column_bias": {"vpre_settle": "extracted"},
+    "pixel": {"transfer": "extracted"},
 }
 
 ROWS_FILE = "datasheet_rows.rst"

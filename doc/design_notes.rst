@@ -292,6 +292,38 @@ Dummy junction counted twice
    conversion gain is 39.8 uV/e- against 37.4. The error lowers the figure, so the row is
    judged on the worse side and the extraction is used as it is.
 
+g and sf lines across the pixel cell
+   In the first floorplan of the pixel cell passive_amp sat right of cds_stage and g ran
+   57 um on met4 across cds_stage. g carried 16.4 fF of wiring (2.1 fF to dep_n and 1.7 fF
+   to inv) and the FD-to-memory gain on the extracted pixel fell to 1.563 at tt. The amplifier
+   now sits under cds_stage and g is one met3 column (8.6 fF), which gives 1.708. sf leaves
+   pixel_core on its own met3 column into the coupling capacitor's bottom plate.
+
+Inter-block wiring in the pixel cell
+   The same transfer deck gives an FD-to-memory gain of 1.695 on the extracted pixel cell and
+   1.784 on the four leaf extractions at tt (the latter run by hand with ngspice, outside
+   signoff). The cell adds 4.5 fF on g (9.0 against 4.5 fF) and 11 fF on sf (21.5 against
+   10.4 fF), which the leaf extractions of the pixel benches do not see. Scaling the terms
+   that the model refers from the cell (mem, mem_sf, mem_rst, bias, column_sf, share_switch
+   and bus_live, 313 uV together at tt) by that 5 % gives about 582 uV of noise at FD against
+   572.6 uV, by arithmetic and not by a run.
+
+Stubs next to FD and the bias lines
+   pixel_core's bias_en and vbs stubs first crossed SF1's p-well and put 0.2 fF on FD. vbs
+   now enters below the p-well and bias_en above it on met4. Parallel bias_en stubs gave
+   4.3 fF to vbs and 2.7 fF to vbn; moved 1.5 to 2 um away they give 1.05 and 0.89 fF. Where
+   pixel_core's bias_en riser crossed the vbs stub, LVS found the two shorted, and the stubs
+   swapped order.
+
+Spacing to a MIM
+   sf's met3 column first ran 0.51 um from passive_amp's capm, where the kit asks 1.34 um
+   from capm to met3 of another net (capm.11). The amplifier moved 0.9 um left.
+
+Pin shapes in the obstructions
+   The LEF writer cut the pin shapes out of the obstructions on the first metal only,
+   because a loop reassigned the list it was cutting from. A test of the LEF now fails on
+   that code.
+
 Noise
 -----
 

@@ -94,7 +94,7 @@ def test_source_comes_from_the_bench_table(document):
     # values.csv says schematic for every pixel row
     assert {name: rows["ascura", name]["Source"] for name in
             ("store_step", "amp_gain", "trim_error", "noise", "sequencer_bench", "sequencer_setup")} == {
-        "store_step": "extracted", "amp_gain": "extracted", "trim_error": "schematic", "noise": "model",
+        "store_step": "extracted", "amp_gain": "extracted", "trim_error": "extracted", "noise": "model",
         "sequencer_bench": "RTL", "sequencer_setup": "routed"}
     assert rows["passive_amp", "amp_gain"]["Source"] == "extracted"
     assert "and not from\nsignoff's values.csv" in text
@@ -332,7 +332,7 @@ def test_every_row_of_the_project_has_a_source(tmp_path):
                for configuration in loaded for row in configuration.rows}
     assert sources["ascura", "store_step"] == "extracted"
     assert sources["ascura", "followers_stable"] == "extracted"
-    assert sources["ascura", "bias_startup"] == "schematic"
+    assert sources["ascura", "bias_startup"] == "extracted"
     assert sources["ascura", "model_gain"] == "model"
     assert sources["ascura", "sequencer_reset"] == "RTL"
     assert sources["ascura", "sequencer_route"] == "routed"
