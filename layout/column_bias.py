@@ -132,14 +132,46 @@ PROBED = ["g", "gf", "pb", "pbo", "hold", "st", "a", "b", "sr", "vbsr", "rd", "r
 
 # The filter nodes float on GOhm once the hold releases, so a moving net beside them leaves
 # its step on vpre for milliseconds. dl rising 1.1 V after the release moved vpre 3.3 mV
-# through 6.5 fF of wiring. Their met3 lines and met4 straps get quiet neighbours.
+# through 6.5 fF of wiring. Their met3 lines and met4 straps have quiet neighbours.
 QUIET = ["gf", "pbo"]
 STATIC = ["gnd", "vdd"]
 
+# ROW TRACKS
+# Source, drain and body tracks from the devices down, gate tracks from the devices up.
+TRACKS = {
+    "CORE": (["s", "m2", "n1", "y", "pg", "mc", "pb", "x", "st", "dl", "hold", "run", "gnd"],
+             ["n1", "y", "st", "dl", "bias_en", "gnd"]),
+    "SOURCE": (["e1", "e2", "vbn", "kd", "vbpd", "vbph", "vbsr", "rd", "rs", "gl0", "pb", "gl1", "gl2", "gl3", "b",
+                "gnd"],
+               ["vbn", "vcasc", "vck", "run", "vbsr", "trim0", "trim1", "trim2", "trim3", "b", "vdd"]),
+    "LONG": (["vcasc", "vck", "g", "gnd"], ["vcasc", "vck"]),
+    "POCKETS": (["vdd", "g", "gbg", "gf", "pb", "gbo", "pbo", "a", "sr"], ["gbg", "hold", "gbo", "sr"]),
+    "MIRRORS": (["y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "sr", "g", "vdd"], ["pg", "pb", "vbpd", "vbp", "g"]),
+    "BUFFER": (["sr", "vpre", "vdd", "gnd"], ["pbo", "gf", "pb"]),
+    "REPLICA_BIAS": (["xfb1", "xfb2", "xfb3", "gbg", "dl", "vdd"], ["pb"]),
+    "BUFFER_BIAS": (["xob1", "xob2", "xob3", "gbo", "st", "gl0", "gl1", "gl2", "gl3", "run", "hold", "vdd"],
+                    ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl"]),
+}
+
+# MIM STRAPS
+# met4 straps below each MIM row, nearest the row first. A gnd strap parts a quiet net from a
+# moving one.
+STRAPS = [["vbn"], ["vbs"], ["vpre", "vdd", "vbp"], ["gf", "vdd", "pbo", "gnd", "dl", "run", "vbs"]]
+
+# SPINE
+# x of each shared net's vertical met3 line. Nets whose spans do not meet share an x.
+SPINE = {
+    "gnd": -2.5, "s": -3.4, "gf": -3.4, "x": -5.2, "pbo": -5.2, "vbph": -7.0, "vbn": -7.0, "vbp": -7.9,
+    "vbsr": -8.8, "vbs": -9.7, "a": -10.6, "gbg": -10.6, "b": -11.5, "g": -11.5, "run": -12.4, "hold": -13.3,
+    "dl": -14.2, "st": -15.1, "pb": -16.0, "pg": -16.9, "y": -17.8, "vpre": -17.8, "n1": -18.7, "bias_en": -19.6,
+    "gl3": -20.5, "gl2": -21.4, "gl1": -22.3, "gl0": -23.2, "vbpd": -24.1, "vcasc": -25.0, "vck": -25.9,
+    "trim0": -26.8, "trim1": -27.7, "trim2": -28.6, "trim3": -29.5, "vdd": -30.4, "sr": -31.3, "gbo": -32.2,
+    "col": -33.1,
+}
+
 TRACK = 0.6          # met2 track pitch
 GAP = 0.7            # between devices in a row
-SPINE = 0.9          # met3 line pitch
-GROUND_LINE = -2.5   # the gnd line, next to the MIM sheets that join it
+STRAP_PITCH = 0.9
 MIM_COLUMN = 24.0
 MIM_X = 1.0
 
@@ -186,13 +218,12 @@ def well_strip(cell, x0, x1, y):
 
 
 class Wiring:
-    """met2 tracks of every row and met4 straps of the MIM rows, each joined on the left to a
-    vertical met3 line of its net when the net leaves the row."""
+    """met2 tracks of every row and met4 straps of the MIM rows. A net with a line in SPINE is
+    joined to it at the end of each of its tracks."""
 
     def __init__(self, cell):
         self.cell = cell
         self.tracks = []          # (net, y, x0, x1, layer)
-        self.spine = {}
         self.points = []          # (net, y) that a line must reach without a track
 
     def track(self, net, y, x0, x1, layer="m2"):
@@ -206,65 +237,37 @@ class Wiring:
         uses = {}
         for net, y, *_ in self.tracks:
             uses.setdefault(net, set()).add(round(y, 3))
-        shared = {net for net, ys in uses.items() if len(ys) > 1 or net in PORTS}
+        for net, ys in uses.items():
+            assert net in SPINE or (len(ys) == 1 and net not in PORTS), f"{net} needs a line in SPINE"
 
-        # one line per net, packed into slots where the nets' spans do not overlap
+        # lines from the lowest to the highest track of their net
         spans = {}
         for net, y in [(net, y) for net, y, *_ in self.tracks] + self.points:
-            if net in shared:
+            if net in SPINE:
                 low, high = spans.get(net, (y, y))
                 spans[net] = (min(low, y), max(high, y))
-        slots = [[], [(-1e9, 1e9)], [], [(-1e9, 1e9)]]   # quiet lines each beside an empty slot
-        self.spine["gnd"] = GROUND_LINE
-        for index, net in enumerate(QUIET):
-            self.spine[net] = GROUND_LINE - SPINE * (2 * index + 1)
-            slots[2 * index].append(spans[net])
-        for net in sorted(spans, key=lambda name: spans[name][0]):
-            if net == "gnd" or net in QUIET:
-                continue
-            low, high = spans[net]
-            for index, taken in enumerate(slots):
-                if all(high + 1.2 < other_low or low > other_high + 1.2 for other_low, other_high in taken):
-                    taken.append((low, high))
-                    break
-            else:
-                index = len(slots)
-                slots.append([(low, high)])
-            self.spine[net] = GROUND_LINE - SPINE * (index + 1)
         for net, (low, high) in spans.items():
-            vwire(cell, "m3", self.spine[net], low, high, 0.5)
+            for other, (other_low, other_high) in spans.items():
+                if other != net and SPINE[other] == SPINE[net]:
+                    assert high + 1.2 < other_low or low > other_high + 1.2, f"{net} and {other} lines meet"
+            vwire(cell, "m3", SPINE[net], low, high, 0.5)
 
         for net, y, x0, x1, layer in self.tracks:
-            if net in shared:
-                x0 = min(x0, self.spine[net])
-                via(cell, self.spine[net], y, layer if layer == "m2" else "m3", "m4" if layer == "m4" else "m3")
+            if net in SPINE:
+                x0, x1 = min(x0, SPINE[net]), max(x1, SPINE[net])
+                via(cell, SPINE[net], y, layer if layer == "m2" else "m3", "m4" if layer == "m4" else "m3")
             if x1 > x0:
                 hwire(cell, layer, x0, x1, y, 0.37 if layer == "m2" else 0.4)
         return spans
 
 
-def order(net):
-    """Quiet tracks next to the devices, supplies outermost beside the next row's tracks."""
-    return 0 if net in QUIET else 2 if net in STATIC else 1
-
-
-def row_nets(items, kind):
-    """Source, drain and body nets of a row, in track order."""
-    below, body = [], "gnd" if kind == "n" else "vdd"
-    bodies = [body]
-    for item in items:
-        if isinstance(item, tuple) and item[0] == "well":
-            bodies.append(item[1])
-        elif isinstance(item, tuple):
-            source, drain = item[-3], item[-1]
-            below += [net for net in (source, drain) if net not in below]
-    return sorted(below + [net for net in bodies if net not in below], key=order)
-
-
-def place_row(cell, wiring, kind, cursor, items):
+def place_row(cell, wiring, kind, cursor, name):
     """Devices left to right from x = 0 with their diffusion bottoms above cursor, source and
-    drain tracks below and gate tracks above. Returns the devices by name and the row's top."""
-    y = cursor + 0.9 + len(row_nets(items, kind)) * TRACK
+    drain tracks below and gate tracks above, in the order TRACKS gives. Returns the devices by
+    name and the row's top."""
+    items = globals()[name]
+    below, above = TRACKS[name]
+    y = cursor + 0.9 + len(below) * TRACK
     x, placed, taps, wells = 0.0, {}, [], []
     body = "gnd" if kind == "n" else "vdd"
     segment = [x, body]
@@ -304,11 +307,6 @@ def place_row(cell, wiring, kind, cursor, items):
             rect(cell, "nwell", left - 0.4, y - 0.4, right + 0.4, y + tallest + 0.4)
 
     # source and drain tracks below, gate tracks above
-    below, above = row_nets(items, kind), []
-    for device in placed.values():
-        if device["nets"][1] not in above:
-            above.append(device["nets"][1])
-    above.sort(key=order)
     low = {net: y - 0.9 - index * TRACK for index, net in enumerate(below)}
     top = y + tallest + 1.2
     high = {net: top + index * TRACK for index, net in enumerate(above)}
@@ -362,12 +360,7 @@ def pockets(cell, wiring, y):
     for (_, end, *_), (start, *_) in zip(holes, holes[1:]):
         rect(cell, "nwell", end, row - 0.6, start, hole_top)
 
-    below, above = ["vdd"], []
-    for device in placed.values():
-        source, gate, drain = device["nets"]
-        below += [net for net in (source, drain) if net not in below]
-        above += [gate] if gate not in above else []
-    below += [body for _, _, body, *_ in holes if body not in below]
+    below, above = TRACKS["POCKETS"]
     low = {net: y - 0.9 - index * TRACK for index, net in enumerate(below)}
     top = hole_top + 1.03 + 1.0
     high = {net: top + index * TRACK for index, net in enumerate(above)}
@@ -473,7 +466,7 @@ def capacitors(cell, wiring, top):
     """MIM rows from top down, each with its met4 straps in the gap below it. Returns the
     bottom of the lowest row."""
     row_top = top
-    for row in MIMS:
+    for row, strap_order in zip(MIMS, STRAPS):
         side = max(size for _, _, _, size, _ in row)
         row_y = row_top - side
         contacts, grounded, sheet = [], [], True
@@ -491,23 +484,15 @@ def capacitors(cell, wiring, top):
             if name == "XCBP2":
                 rect(cell, "m3", x - MIM_COLUMN + size, row_y - 0.14, x, row_y + size + 0.14)
         if grounded:
-            rect(cell, "m3", GROUND_LINE - 0.25, row_y - 0.14, max(grounded) + 0.14, row_y + side + 0.14)
+            rect(cell, "m3", SPINE["gnd"] - 0.25, row_y - 0.14, max(grounded) + 0.14, row_y + side + 0.14)
             wiring.reach("gnd", row_y)
             wiring.reach("gnd", row_y + side)
 
-        # straps: the net that reaches least far right runs nearest the row, and a gnd strap
-        # runs between a quiet net and a moving one
         reach = {}
         for contact_x, net, _ in contacts:
             reach[net] = max(reach.get(net, contact_x), contact_x)
-        order = sorted(reach, key=reach.get)
-        straps = []
-        for index, net in enumerate(order):
-            straps.append((net, reach[net]))
-            following = order[index + 1] if index + 1 < len(order) else None
-            if following and following not in STATIC and (net in QUIET or following in QUIET and net not in STATIC):
-                straps.append(("gnd", reach[net]))
-        strap_y = [row_y - 1.6 - index * SPINE for index in range(len(straps))]
+        straps = [(net, reach[net]) for net in strap_order]
+        strap_y = [row_y - 1.6 - index * STRAP_PITCH for index in range(len(straps))]
         for contact_x, net, contact_y in contacts:
             own = strap_y[[name for name, _ in straps].index(net)]
             crossed = [name for (name, end), y in zip(straps, strap_y) if y > own and end > contact_x - 0.8]
@@ -525,12 +510,12 @@ def column_bias():
 
     # bottom up: resistors, nfet rows, p-wells, pfet rows, trim legs
     cursor = resistors(cell, wiring, 0.0)
-    for items in (CORE, SOURCE, LONG):
-        _, cursor = place_row(cell, wiring, "n", cursor + 0.5, items)
+    for name in ("CORE", "SOURCE", "LONG"):
+        _, cursor = place_row(cell, wiring, "n", cursor + 0.5, name)
     _, cursor = pockets(cell, wiring, cursor + 0.9 + 10 * TRACK)
     cursor += 4.5
-    for items in (MIRRORS, BUFFER, REPLICA_BIAS, BUFFER_BIAS):
-        _, cursor = place_row(cell, wiring, "p", cursor + 0.5, items)
+    for name in ("MIRRORS", "BUFFER", "REPLICA_BIAS", "BUFFER_BIAS"):
+        _, cursor = place_row(cell, wiring, "p", cursor + 0.5, name)
     top = trim_legs(cell, wiring, cursor + 0.9 + 3 * TRACK)
 
     capacitors(cell, wiring, top)
@@ -539,7 +524,7 @@ def column_bias():
     # ports and probed nets on their met3 lines
     for net in PORTS + PROBED:
         if net in spans:
-            label(cell, "m3", net, wiring.spine[net], spans[net][0])
+            label(cell, "m3", net, SPINE[net], spans[net][0])
         else:
             net_y = next(y for name, y, *_ in wiring.tracks if name == net)
             x0 = next(x for name, y, x, *_ in wiring.tracks if name == net)
