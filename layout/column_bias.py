@@ -105,15 +105,16 @@ BUFFER_BIAS = [
 HALF = ["pb", "gl3", "pb", "gl2", "pb", "gl3", "pb", "pb", "gl1", "pb", "gl3", "pb", "gl2", "pb", "gl3", "pb"]
 LEGS = HALF + ["gl0"] + HALF[::-1]
 
-# Resistors as strips in series: (name, ends, l of each strip). Every extra strip adds one
-# head resistance (590 Ohm), so the strips are shortened by 0.53 um for each.
+# Resistors as strips in series, in two columns: (name, ends, l of each strip). Every extra
+# strip adds one head resistance (590 Ohm), so the strips are shortened by 0.53 um for each.
+# The left column lies under the met3 lines, and the right one sits half a pitch higher so
+# that its end tracks pass between the left one's.
 RESISTORS = [
-    ("XRB", ("s", "gnd"), [47.835] * 2),
-    ("XRC", ("x", "gnd"), [72.785] * 8),
-    ("XRP", ("vbph", "vbp"), [66.315] * 3),
-    ("XRS", ("vbsr", "vbs"), [70.975] * 7),
-    ("XRL", ("a", "b"), [58.645] * 3),
+    [("XRC", ("x", "gnd"), [58.125] * 10), ("XRP", ("vbph", "vbp"), [49.6] * 4)],
+    [("XRS", ("vbsr", "vbs"), [55.085] * 9), ("XRB", ("s", "gnd"), [47.835] * 2),
+     ("XRL", ("a", "b"), [58.645] * 3)],
 ]
+RESISTOR_X = [-33.1, 30.5]
 
 # MIMs in rows from the top: (name, top plate, bottom plate, side, column offset)
 MIMS = [
@@ -437,29 +438,28 @@ def trim_legs(cell, wiring, y):
 
 def resistors(cell, wiring, y):
     """Every poly resistor as strips stacked at 1.2 um, joined in series at alternate ends on li."""
-    x, pitch = 0.0, 1.2
-    longest = max(max(strips) for _, _, strips in RESISTORS)
-    strip_y = y
-    first = strip_y
-    for name, (start, end), strips in RESISTORS:
-        heads = []
-        for index, length in enumerate(strips):
-            left = x
-            heads.append(poly_resistor(cell, left, strip_y, length))
-            strip_y += pitch
-        for index in range(len(heads) - 1):
-            side = 1 if index % 2 == 0 else 0
-            (ax, ay), (bx, by) = heads[index][side], heads[index + 1][side]
-            rect(cell, "li", min(ax, bx) - 1.08, ay - 0.175, max(ax, bx) + 1.08, by + 0.175)
-        for net, (head_x, head_y) in ((start, heads[0][0]), (end, heads[-1][len(heads) % 2 and 1 or 0])):
-            via(cell, head_x, head_y, "m1", "m2")
-            wiring.track(net, head_y, head_x, head_x)
-    strip_y -= pitch
-    right = x + longest + 4.16
-    rect(cell, "psdm", x - 0.125, first - 0.125, right + 0.125, strip_y + 0.35 + 0.125)
-    rect(cell, "npc", x - 0.095, first - 0.095, right + 0.095, strip_y + 0.35 + 0.095)
-    rect(cell, "rpm", x - 0.2, first - 0.2, right + 0.2, strip_y + 0.35 + 0.2)
-    return strip_y + 0.35 + 1.0
+    pitch, top = 1.2, y
+    for column, (x, bank) in enumerate(zip(RESISTOR_X, RESISTORS)):
+        strip_y = first = y + column * pitch / 2
+        for name, (start, end), strips in bank:
+            heads = []
+            for length in strips:
+                heads.append(poly_resistor(cell, x, strip_y, length))
+                strip_y += pitch
+            for index in range(len(heads) - 1):
+                side = 1 if index % 2 == 0 else 0
+                (ax, ay), (bx, by) = heads[index][side], heads[index + 1][side]
+                rect(cell, "li", min(ax, bx) - 1.08, ay - 0.175, max(ax, bx) + 1.08, by + 0.175)
+            for net, (head_x, head_y) in ((start, heads[0][0]), (end, heads[-1][len(heads) % 2 and 1 or 0])):
+                via(cell, head_x, head_y, "m1", "m2")
+                wiring.track(net, head_y, head_x, head_x)
+        strip_y -= pitch
+        right = x + max(max(strips) for _, _, strips in bank) + 4.16
+        rect(cell, "psdm", x - 0.125, first - 0.125, right + 0.125, strip_y + 0.35 + 0.125)
+        rect(cell, "npc", x - 0.095, first - 0.095, right + 0.095, strip_y + 0.35 + 0.095)
+        rect(cell, "rpm", x - 0.2, first - 0.2, right + 0.2, strip_y + 0.35 + 0.2)
+        top = max(top, strip_y + 0.35 + 1.0)
+    return top
 
 
 def capacitors(cell, wiring, top):
