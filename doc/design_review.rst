@@ -343,7 +343,8 @@ With every row met and the noise at 560 uV, the plan's next steps (a conversion 
 camera needs, every block drawn and the pixel as one cell, CI's time, a column of pixels) were
 read by one reviewer who had no part in them, by reading and hand arithmetic on the netlists
 and the project's records, with some checks of the landed design that the project had not run.
-W1, W2 and W4 belong to the pixel cell and the column of pixels, which are not built yet.
+W1 and W4 are answered by the pixel cell. W2 and the crosstalk half of W4 belong to the
+column of pixels, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -360,8 +361,11 @@ W1, W2 and W4 belong to the pixel cell and the column of pixels, which are not b
      - serious
      - The readout controls stay ports of each pixel, gated by a row select or driven as row
        lines.
-     - not built: the pixel cell and the column of pixels stand in ``signoff/pending``
-       (``pixel_cell``, ``column``), where a column bench decodes every frame of every pixel
+     - The drawn cell pixel has sel0 to sel15, bus_rst and col_en as its own pins at its right
+       edge, off the shared tracks (``tests/test_pixel_layout.py``, readout ports end in the
+       cell). LVS of the three-pixel cell pixel_column3 in ``signoff/pixel.toml`` holds each
+       pixel's readout ports apart. How a column drives them and a bench that decodes every
+       frame of every pixel are the column's (``column`` in ``signoff/pending``).
    * - W2
      - Scaling vpre's buffer and vbn's diode per pixel loads pb, so bias_startup fails by
        three pixels, and no bench runs column_bias with more than one pixel's load.
@@ -384,14 +388,16 @@ W1, W2 and W4 belong to the pixel cell and the column of pixels, which are not b
        coupling between neighbours.
      - serious
      - Every deep n-well keeps 3.15 um and every n-well 2.25 um inside the drawn boundary of
-       pixel_core. The three-pixel abutted cell belongs to the pixel cell.
-     - pixel_core's boundary and margins (``layout/pixel_core.py``); the abutted cell and the
-       crosstalk on its middle pixel are not built (``signoff/pending``)
+       pixel_core, column_bias and the pixel cell. Three pixels abutted as a column places
+       them form the cell pixel_column3.
+     - ``tests/test_pixel_layout.py`` (wells keep half spacing from the edges); KLayout and
+       Magic DRC and LVS of pixel_column3 in ``signoff/pixel.toml``. The crosstalk on its
+       middle pixel is the column's (``column`` in ``signoff/pending``).
    * - W5
      - The CI budget of 80 CPU-minutes cannot be reached by the plan's examples, since the
        store bench needs its dark, light and lag bursts.
      - serious
-     - Budget of 110 CPU-minutes with pixel_core extracted, found in the benches' own shape;
+     - Budget of 110 CPU-minutes with every block extracted, found in the benches' own shape;
        the lag burst stays in every store run, since the lag row now also runs over
        mismatch.
      - ``.ci/run`` prints its CPU and wall time
