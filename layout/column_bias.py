@@ -138,36 +138,37 @@ QUIET = ["gf", "pbo"]
 STATIC = ["gnd", "vdd"]
 
 # ROW TRACKS
-# Source, drain and body tracks from the devices down, gate tracks from the devices up.
+# Source, drain and body tracks from the devices down, gate tracks from the devices up. Nets
+# in one entry share a lane and must not meet along it.
 TRACKS = {
-    "CORE": (["s", "m2", "n1", "y", "pg", "mc", "pb", "x", "st", "dl", "hold", "run", "gnd"],
+    "CORE": (["s", "m2 mc", "n1", "y", "pg", "pb", "x", "st", "dl", "hold", "run", "gnd"],
              ["n1", "y", "st", "dl", "bias_en", "gnd"]),
-    "SOURCE": (["e1", "e2", "vbn", "kd", "vbpd", "vbph", "vbsr", "rd", "rs", "gl0", "pb", "gl1", "gl2", "gl3", "b",
-                "gnd"],
-               ["vbn", "vcasc", "vck", "run", "vbsr", "trim0", "trim1", "trim2", "trim3", "b", "vdd"]),
+    "SOURCE": (["e1 kd rs", "e2 rd", "vbn", "vbpd", "vbph", "vbsr", "gl0", "pb", "gl1", "gl2", "gl3", "b", "gnd"],
+               ["vbn", "vcasc", "vck", "vbsr", "b", "trim0", "trim1", "trim2", "trim3", "run", "vdd"]),
     "LONG": (["vcasc", "vck", "g", "gnd"], ["vcasc", "vck"]),
     "POCKETS": (["vdd", "g", "gbg", "gf", "pb", "gbo", "pbo", "a", "sr"], ["gbg", "hold", "gbo", "sr"]),
     "MIRRORS": (["y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "sr", "g", "vdd"], ["pg", "pb", "vbpd", "vbp", "g"]),
     "BUFFER": (["sr", "vpre", "vdd", "gnd"], ["pbo", "gf", "pb"]),
-    "REPLICA_BIAS": (["xfb1", "xfb2", "xfb3", "gbg", "dl", "vdd"], ["pb"]),
-    "BUFFER_BIAS": (["xob1", "xob2", "xob3", "gbo", "st", "gl0", "gl1", "gl2", "gl3", "run", "hold", "vdd"],
+    "REPLICA_BIAS": (["xfb1 xfb2 xfb3", "gbg", "dl", "vdd"], ["pb"]),
+    "BUFFER_BIAS": (["xob1 xob2 xob3", "gbo", "st", "gl0", "gl1", "gl2", "gl3", "run", "hold", "vdd"],
                     ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl"]),
 }
 
 # MIM STRAPS
 # met4 straps below each MIM row, nearest the row first. A gnd strap parts a quiet net from a
-# moving one.
-STRAPS = [["vbn"], ["vbs"], ["vpre", "vdd", "vbp"], ["gf", "vdd", "pbo", "gnd", "dl", "run", "vbs"]]
+# moving one. The shield, a gnd strap as long as the one before it, keeps run off vbs: their
+# wiring adds to XCK, which is sized to cancel the sinks' charge alone.
+STRAPS = [["vbn"], ["vbs"], ["vpre", "vdd", "vbp"], ["gf", "vdd", "pbo", "gnd", "dl", "vbs", "shield", "run"]]
 
 # SPINE
 # x of each shared net's vertical met3 line. Nets whose spans do not meet share an x.
 SPINE = {
-    "gnd": -2.5, "s": -3.4, "gf": -3.4, "x": -5.2, "pbo": -5.2, "vbph": -7.0, "vbn": -7.0, "vbp": -7.9,
-    "vbsr": -8.8, "vbs": -9.7, "a": -10.6, "gbg": -10.6, "b": -11.5, "g": -11.5, "run": -12.4, "hold": -13.3,
+    "gnd": -2.5, "s": -3.4, "gf": -3.4, "x": -5.2, "pbo": -5.2, "vbph": -12.4, "vbn": -7.0, "vbp": -7.9,
+    "vbsr": -8.8, "vbs": -9.7, "a": -10.6, "gbg": -10.6, "b": -11.5, "g": -11.5, "hold": -13.3,
     "dl": -14.2, "st": -15.1, "pb": -16.0, "pg": -16.9, "y": -17.8, "vpre": -17.8, "n1": -18.7, "bias_en": -19.6,
     "gl3": -20.5, "gl2": -21.4, "gl1": -22.3, "gl0": -23.2, "vbpd": -24.1, "vcasc": -25.0, "vck": -25.9,
     "trim0": -26.8, "trim1": -27.7, "trim2": -28.6, "trim3": -29.5, "vdd": -30.4, "sr": -31.3, "gbo": -32.2,
-    "col": -33.1,
+    "col": -33.1, "run": -34.0,
 }
 
 TRACK = 0.6          # met2 track pitch
@@ -247,6 +248,18 @@ class Wiring:
             if net in SPINE:
                 low, high = spans.get(net, (y, y))
                 spans[net] = (min(low, y), max(high, y))
+        # nets that share a lane
+        lanes = {}
+        for net, y, x0, x1, layer in self.tracks:
+            if layer == "m2":
+                if net in SPINE:
+                    x0, x1 = min(x0, SPINE[net]), max(x1, SPINE[net])
+                lanes.setdefault(round(y, 3), []).append((x0, x1, net))
+        for y, spans_here in lanes.items():
+            spans_here.sort()
+            for (_, end, net), (start, _, other) in zip(spans_here, spans_here[1:]):
+                assert net == other or start - end > 0.6, f"{net} and {other} meet at y = {y}"
+
         for net, (low, high) in spans.items():
             for other, (other_low, other_high) in spans.items():
                 if other != net and SPINE[other] == SPINE[net]:
@@ -308,9 +321,9 @@ def place_row(cell, wiring, kind, cursor, name):
             rect(cell, "nwell", left - 0.4, y - 0.4, right + 0.4, y + tallest + 0.4)
 
     # source and drain tracks below, gate tracks above
-    low = {net: y - 0.9 - index * TRACK for index, net in enumerate(below)}
+    low = {net: y - 0.9 - index * TRACK for index, lane in enumerate(below) for net in lane.split()}
     top = y + tallest + 1.2
-    high = {net: top + index * TRACK for index, net in enumerate(above)}
+    high = {net: top + index * TRACK for index, lane in enumerate(above) for net in lane.split()}
 
     reach = {}
     for device in placed.values():
@@ -477,6 +490,10 @@ def capacitors(cell, wiring, top):
             sheet = sheet and bottom_net == "gnd"
             if sheet:
                 grounded.append(x + size)          # on the sheet that reaches the gnd line
+            elif name == "XCK":
+                rect(cell, "m3", x + size - 1.0, row_y - 1.3, x + size + 0.14, row_y)
+                via(cell, x + size - 0.43, row_y - 0.8, "m3", "m4")
+                contacts.append((x + size - 0.43, bottom_net, row_y - 0.8))
             elif name != "XCBP2":
                 rect(cell, "m3", x - 0.14, row_y - 1.3, x + 1.0, row_y)
                 via(cell, x + 0.43, row_y - 0.8, "m3", "m4")
@@ -491,15 +508,23 @@ def capacitors(cell, wiring, top):
         reach = {}
         for contact_x, net, _ in contacts:
             reach[net] = max(reach.get(net, contact_x), contact_x)
-        straps = [(net, reach[net]) for net in strap_order]
+        straps, starts = [], []
+        for net in strap_order:
+            if net == "shield":
+                before = straps[-1][0]
+                straps.append(("gnd", reach[before]))
+                starts.append(SPINE[before] - 0.5)
+            else:
+                straps.append((net, reach[net]))
+                starts.append(MIM_X)
         strap_y = [row_y - 1.6 - index * STRAP_PITCH for index in range(len(straps))]
         for contact_x, net, contact_y in contacts:
             own = strap_y[[name for name, _ in straps].index(net)]
             crossed = [name for (name, end), y in zip(straps, strap_y) if y > own and end > contact_x - 0.8]
             assert not crossed, f"{net} strap stub crosses {crossed}"
             rect(cell, "m4", contact_x - 0.2, own - 0.2, contact_x + 0.2, contact_y)
-        for (net, end), y in zip(straps, strap_y):
-            wiring.track(net, y, MIM_X, end, "m4")
+        for (net, end), start, y in zip(straps, starts, strap_y):
+            wiring.track(net, y, start, end, "m4")
         row_top = strap_y[-1] - 1.4
     return row_top
 
