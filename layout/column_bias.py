@@ -1,6 +1,6 @@
 import gdstk
 
-from devices import (active, contact_column, deep_well, down, fingers, hwire, label, mim, mos, poly_contact,
+from devices import (SD, active, contact_column, deep_well, down, fingers, hwire, label, mim, mos, poly_contact,
                      poly_resistor, rect, tap, via, vwire)
 
 # DEVICE SIZES (um), as in spice/column_bias.spice
@@ -9,7 +9,12 @@ from devices import (active, contact_column, deep_well, down, fingers, hwire, la
 GND_DUMMY = (8, 2, 1, "gnd", "gnd", "gnd")
 VDD_DUMMY = (8, 1, 1, "vdd", "vdd", "vdd")
 
-CORE = [
+# BANDS
+# Devices stand top-aligned in each band, with their source and drain lanes over them and their
+# gate lanes above. ("up", name, w, l, bottom, gate, top) is a long gate stood on end.
+# ("well", body) opens a pfet well, ("substrate",) an nfet stretch, and ("deep",) to ("enddeep",)
+# the p-wells of one deep n-well, each from ("hole", body) to ("endhole",).
+BAND_A = [
     "tap", GND_DUMMY,
     ("XM2A", 8, 2, 1, "s", "n1", "m2"), ("XM2B", 8, 2, 1, "s", "n1", "m2"),
     ("XM1", 8, 2, 1, "gnd", "n1", "n1"),
@@ -22,10 +27,6 @@ CORE = [
     ("XSN", 8, 1, 2, "gnd", "n1", "st"), ("XS1", 0.42, 1, 1, "n1", "st", "pg"),
     ("XHS", 0.42, 1, 1, "gnd", "st", "dl"), ("XHN", 0.42, 1, 1, "gnd", "dl", "hold"),
     ("XIN", 0.42, 0.15, 1, "gnd", "bias_en", "run"), "tap",
-]
-
-SOURCE = [
-    "tap",
     ("XDB", 1, 2, 1, "gnd", "vbn", "e1"), ("XKB1", 1, 2, 1, "gnd", "vbn", "e2"),
     ("XKB2", 1, 2, 1, "gnd", "vbn", "e2"),
     ("XDC", 8, 0.5, 1, "e1", "vcasc", "vbn"), ("XKC1", 8, 0.5, 1, "e2", "vck", "kd"),
@@ -38,27 +39,32 @@ SOURCE = [
     ("XGN0", 0.42, 0.15, 1, "gl0", "trim0", "pb"), ("XGN1", 0.42, 0.15, 1, "gl1", "trim1", "pb"),
     ("XGN2", 0.42, 0.15, 1, "gl2", "trim2", "pb"), ("XGN3", 0.42, 0.15, 1, "gl3", "trim3", "pb"),
     "tap",
-    ("XVR", 10, 2, 10, "gnd", "b", "b"),
-    "tap",
+    ("up", "XCB", 0.42, 16, "gnd", "vcasc", "vcasc"), "tap", ("up", "XKG", 0.42, 16, "gnd", "vck", "vck"), "tap",
+    ("up", "XGS", 0.42, 16, "gnd", "vcasc", "g"), "tap",
 ]
 
-LONG = [
+BAND_C = [
     "tap",
-    ("XCB", 0.42, 16, 1, "gnd", "vcasc", "vcasc"), "tap", ("XKG", 0.42, 16, 1, "gnd", "vck", "vck"), "tap",
-    ("XGS", 0.42, 16, 1, "gnd", "vcasc", "g"),
+    ("up", "XFBA", 0.42, 16, "vdd", "pb", "xfb1"), ("up", "XFBB", 0.42, 16, "xfb2", "pb", "xfb1"), "tap",
+    ("up", "XFBC", 0.42, 16, "xfb2", "pb", "xfb3"), ("up", "XFBD", 0.42, 16, "gbg", "pb", "xfb3"), "tap",
+    ("up", "XOBA", 0.42, 16, "vdd", "pb", "xob1"), ("up", "XOBB", 0.42, 16, "xob2", "pb", "xob1"), "tap",
+    ("up", "XOBC", 0.42, 16, "xob2", "pb", "xob3"), ("up", "XOBD", 0.42, 16, "gbo", "pb", "xob3"), "tap",
+    ("up", "XHI", 0.42, 16, "vdd", "pb", "dl"), ("up", "XSP", 0.42, 8, "vdd", "n1", "st"), "tap",
+    ("XGP0", 0.42, 0.15, 1, "vdd", "trim0", "gl0"), ("XGP1", 0.42, 0.15, 1, "vdd", "trim1", "gl1"),
+    ("XGP2", 0.42, 0.15, 1, "vdd", "trim2", "gl2"), ("XGP3", 0.42, 0.15, 1, "vdd", "trim3", "gl3"),
+    ("XIP", 0.42, 0.15, 1, "vdd", "bias_en", "run"), ("XHP", 0.42, 1, 1, "vdd", "dl", "hold"),
     "tap",
+    ("deep",),
+    ("hole", "g"), ("XFD", 10, 1, 1, "g", "gbg", "gbg"), ("up", "XFR", 0.42, 16, "g", "gbg", "gf"),
+    ("XFS", 0.42, 0.15, 1, "g", "hold", "gf"), ("endhole",),
+    ("hole", "pb"), ("XOD", 10, 1, 4, "pb", "gbo", "gbo"), ("up", "XOR", 0.42, 16, "pb", "gbo", "pbo"),
+    ("XOS", 0.42, 0.15, 1, "pb", "hold", "pbo"), ("endhole",),
+    ("hole", "a"), ("XCR", 1, 0.5, 1, "a", "sr", "sr"), ("endhole",),
+    ("enddeep",),
+    ("substrate",), "tap", ("XVR", 10, 2, 10, "gnd", "b", "b"), "tap",
 ]
 
-# p-wells in one deep n-well, each tapped to its own body net
-POCKETS = [
-    ("g", [("XFD", 10, 1, 1, "g", "gbg", "gbg"), ("XFR", 0.42, 16, 1, "g", "gbg", "gf"),
-           ("XFS", 0.42, 0.15, 1, "g", "hold", "gf")]),
-    ("pb", [("XOD", 10, 1, 4, "pb", "gbo", "gbo"), ("XOR", 0.42, 16, 1, "pb", "gbo", "pbo"),
-            ("XOS", 0.42, 0.15, 1, "pb", "hold", "pbo")]),
-    ("a", [("XCR", 1, 0.5, 1, "a", "sr", "sr")]),
-]
-
-MIRRORS = [
+BAND_B = [
     "tap",
     ("XP1", 10, 1, 2, "vdd", "pg", "y"), ("XP2", 10, 1, 2, "vdd", "pg", "pg"),
     ("XPS", 11.8, 1, 5, "vdd", "pb", "pb"),
@@ -69,52 +75,28 @@ MIRRORS = [
     ("XPC1", 10, 2, 2, "vdd", "vbp", "col"), ("XPC2", 10, 2, 2, "vdd", "vbp", "col"),
     "tap",
     ("well", "sr"), "tap", ("XPR", 2, 0.5, 1, "sr", "g", "g"), "tap",
-]
-
-BUFFER = [
+    ("well", "vdd"), "tap",
+    ("XR1", 12, 1, 10, "vdd", "pb", "sr"),
     "tap",
-    ("XR1", 10, 1, 12, "vdd", "pb", "sr"),
+    ("XPOA", 12, 1, 12, "vdd", "pbo", "vpre"),
     "tap",
-    ("XPOA", 10, 1, 14, "vdd", "pbo", "vpre"),
-    "tap",
-    ("XPOB", 10, 1, 16, "vdd", "pbo", "vpre"),
+    ("XPOB", 12, 1, 13, "vdd", "pbo", "vpre"),
     "tap",
     ("well", "vpre"), "tap", ("XPF", 10, 0.5, 3, "vpre", "gf", "gnd"), "tap",
-]
-
-REPLICA_BIAS = [
-    "tap",
-    ("XFBA", 0.42, 16, 1, "vdd", "pb", "xfb1"), "tap", ("XFBB", 0.42, 16, 1, "xfb1", "pb", "xfb2"), "tap",
-    ("XFBC", 0.42, 16, 1, "xfb2", "pb", "xfb3"), "tap", ("XFBD", 0.42, 16, 1, "xfb3", "pb", "gbg"), "tap",
-    ("XHI", 0.42, 16, 1, "vdd", "pb", "dl"),
-    "tap",
-]
-
-BUFFER_BIAS = [
-    "tap",
-    ("XOBA", 0.42, 16, 1, "vdd", "pb", "xob1"), "tap", ("XOBB", 0.42, 16, 1, "xob1", "pb", "xob2"), "tap",
-    ("XOBC", 0.42, 16, 1, "xob2", "pb", "xob3"), "tap", ("XOBD", 0.42, 16, 1, "xob3", "pb", "gbo"), "tap",
-    ("XSP", 0.42, 8, 1, "vdd", "n1", "st"),
-    ("XGP0", 0.42, 0.15, 1, "vdd", "trim0", "gl0"), ("XGP1", 0.42, 0.15, 1, "vdd", "trim1", "gl1"),
-    ("XGP2", 0.42, 0.15, 1, "vdd", "trim2", "gl2"), ("XGP3", 0.42, 0.15, 1, "vdd", "trim3", "gl3"),
-    ("XIP", 0.42, 0.15, 1, "vdd", "bias_en", "run"), ("XHP", 0.42, 1, 1, "vdd", "dl", "hold"),
-    "tap",
 ]
 
 # Trim legs: the base leg's 18 units and bits 3 to 0 spread symmetrically about bit 0.
 HALF = ["pb", "gl3", "pb", "gl2", "pb", "gl3", "pb", "pb", "gl1", "pb", "gl3", "pb", "gl2", "pb", "gl3", "pb"]
 LEGS = HALF + ["gl0"] + HALF[::-1]
 
-# Resistors as strips in series, in two columns: (name, ends, l of each strip). Every extra
-# strip adds one head resistance (590 Ohm), so the strips are shortened by 0.53 um for each.
-# The left column lies under the met3 lines, and the right one sits half a pitch higher so
-# that its end tracks pass between the left one's.
+# Resistors as strips in series, in two banks stacked beside the trim legs: (name, ends, l of
+# each strip). Every extra strip adds one head resistance (590 Ohm), so the strips are
+# shortened by 0.53 um for each.
 RESISTORS = [
-    [("XRC", ("x", "gnd"), [58.125] * 10), ("XRP", ("vbph", "vbp"), [49.6] * 4)],
-    [("XRS", ("vbsr", "vbs"), [55.085] * 9), ("XRB", ("s", "gnd"), [47.835] * 2),
-     ("XRL", ("a", "b"), [58.645] * 3)],
+    [("XRC", ("x", "gnd"), [52.79] * 11), ("XRP", ("vbph", "vbp"), [49.6] * 4)],
+    [("XRS", ("vbsr", "vbs"), [49.525] * 10), ("XRB", ("s", "gnd"), [47.835] * 2),
+     ("XRL", ("a", "b"), [43.855] * 4)],
 ]
-RESISTOR_X = [-33.1, 30.5]
 
 # MIMs in rows from the top: (name, top plate, bottom plate, side, column offset)
 MIMS = [
@@ -137,21 +119,19 @@ PROBED = ["g", "gf", "pb", "pbo", "hold", "st", "a", "b", "sr", "vbsr", "rd", "r
 QUIET = ["gf", "pbo"]
 STATIC = ["gnd", "vdd"]
 
-# ROW TRACKS
-# Source, drain and body tracks from the devices down, gate tracks from the devices up. Nets
-# in one entry share a lane and must not meet along it.
+# LANES
+# Source, drain and body lanes from the band's top down, over its devices, and gate lanes from
+# the devices up. Nets in one entry share a lane and must not meet along it.
 TRACKS = {
-    "CORE": (["s", "m2 mc", "n1", "y", "pg", "pb", "x", "st", "dl", "hold", "run", "gnd"],
-             ["n1", "y", "st", "dl", "bias_en", "gnd"]),
-    "SOURCE": (["e1 kd rs", "e2 rd", "vbn", "vbpd", "vbph", "vbsr", "gl0", "pb", "gl1", "gl2", "gl3", "b", "gnd"],
-               ["vbn", "vcasc", "vck", "vbsr", "b", "trim0", "trim1", "trim2", "trim3", "run", "vdd"]),
-    "LONG": (["vcasc", "vck", "g", "gnd"], ["vcasc", "vck"]),
-    "POCKETS": (["vdd", "g", "gbg", "gf", "pb", "gbo", "pbo", "a", "sr"], ["gbg", "hold", "gbo", "sr"]),
-    "MIRRORS": (["y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "sr", "g", "vdd"], ["pg", "pb", "vbpd", "vbp", "g"]),
-    "BUFFER": (["sr", "vpre", "vdd", "gnd"], ["pbo", "gf", "pb"]),
-    "REPLICA_BIAS": (["xfb1 xfb2 xfb3", "gbg", "dl", "vdd"], ["pb"]),
-    "BUFFER_BIAS": (["xob1 xob2 xob3", "gbo", "st", "gl0", "gl1", "gl2", "gl3", "run", "hold", "vdd"],
-                    ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl"]),
+    "BAND_A": (["gnd", "s e1", "m2 mc", "n1", "x e2", "y kd", "pg rd", "pb", "st rs", "dl", "hold", "run", "vbn",
+                "vbpd", "vbph", "vbsr", "gl0", "gl1", "gl2", "gl3", "vcasc", "vck", "g"],
+               ["n1", "y", "st", "dl", "bias_en", "gnd", "vbn", "vcasc", "vck", "vbsr", "trim0", "trim1", "trim2",
+                "trim3", "run", "vdd"]),
+    "BAND_C": (["vdd", "xfb1 xfb3 xob1 xob3", "xfb2 xob2", "gbg", "gbo", "dl", "st", "gl0", "gl1", "gl2", "gl3",
+                "run", "hold", "gnd", "gf", "pb", "pbo", "g", "a", "sr", "b"],
+               ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl", "hold", "sr", "gbg", "b", "gbo"]),
+    "BAND_B": (["vdd", "y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "g", "sr", "vpre", "gnd"],
+               ["pg", "vbpd", "vbp", "g", "pb", "gf", "pbo"]),
 }
 
 # MIM STRAPS
@@ -161,17 +141,22 @@ TRACKS = {
 STRAPS = [["vbn"], ["vbs"], ["vpre", "vdd", "vbp"], ["gf", "vdd", "pbo", "gnd", "dl", "vbs", "shield", "run"]]
 
 # SPINE
-# x of each shared net's vertical met3 line. Nets whose spans do not meet share an x.
+# x of each shared net's vertical met3 line. Nets whose spans do not meet share an x. gnd lies
+# next to the MIMs, whose bottom plates it joins; gf and pbo lie between static lines, and run
+# between vdd and a trim line, away from vbs, vbsr, g and b.
 SPINE = {
-    "gnd": -2.5, "s": -3.4, "gf": -3.4, "x": -5.2, "pbo": -5.2, "vbph": -12.4, "vbn": -7.0, "vbp": -7.9,
-    "vbsr": -8.8, "vbs": -9.7, "a": -10.6, "gbg": -10.6, "b": -11.5, "g": -11.5, "hold": -13.3,
-    "dl": -14.2, "st": -15.1, "pb": -16.0, "pg": -16.9, "y": -17.8, "vpre": -17.8, "n1": -18.7, "bias_en": -19.6,
-    "gl3": -20.5, "gl2": -21.4, "gl1": -22.3, "gl0": -23.2, "vbpd": -24.1, "vcasc": -25.0, "vck": -25.9,
-    "trim0": -26.8, "trim1": -27.7, "trim2": -28.6, "trim3": -29.5, "vdd": -30.4, "sr": -31.3, "gbo": -32.2,
-    "col": -33.1, "run": -34.0,
+    "gnd": -0.9, "gf": -1.7, "vbn": -2.4, "pbo": -3.1, "vdd": -3.8, "run": -4.5, "vpre": -4.5, "trim0": -5.2,
+    "trim1": -5.9, "trim2": -6.6, "trim3": -7.3, "bias_en": -8.0, "hold": -8.7, "dl": -9.4,
+    "st": -10.1, "col": -10.1, "n1": -10.8, "y": -11.5, "pg": -12.2, "pb": -12.9, "s": -13.6, "x": -14.3,
+    "vbph": -15.0, "vbpd": -15.7, "vcasc": -16.4, "vck": -17.1, "gl0": -17.8, "gl1": -18.5, "gl2": -19.2,
+    "gl3": -19.9, "vbsr": -20.6, "vbs": -21.3, "vbp": -22.0, "g": -22.7, "b": -23.4, "a": -24.1, "sr": -24.8,
+    "gbg": -25.5, "gbo": -26.2,
 }
 
-TRACK = 0.6          # met2 track pitch
+TRACK = 0.6          # met2 lane pitch
+LINE = 0.34          # met3 line width, at 0.7 pitch
+BAND_X = -19.8
+TRIM_LIFT = 0.0
 GAP = 0.7            # between devices in a row
 STRAP_PITCH = 0.9
 MIM_COLUMN = 24.0
@@ -248,160 +233,169 @@ class Wiring:
             if net in SPINE:
                 low, high = spans.get(net, (y, y))
                 spans[net] = (min(low, y), max(high, y))
-        # nets that share a lane
-        lanes = {}
+        # met2 of different nets, lanes and resistor ends alike, must not meet
+        lanes = []
         for net, y, x0, x1, layer in self.tracks:
             if layer == "m2":
                 if net in SPINE:
                     x0, x1 = min(x0, SPINE[net]), max(x1, SPINE[net])
-                lanes.setdefault(round(y, 3), []).append((x0, x1, net))
-        for y, spans_here in lanes.items():
-            spans_here.sort()
-            for (_, end, net), (start, _, other) in zip(spans_here, spans_here[1:]):
-                assert net == other or start - end > 0.6, f"{net} and {other} meet at y = {y}"
+                lanes.append((x0, x1, y, net))
+        lanes.sort()
+        for index, (x0, x1, y, net) in enumerate(lanes):
+            for other_x0, other_x1, other_y, other in lanes[index + 1:]:
+                if other_x0 > x1 + 0.6:
+                    break
+                assert other == net or abs(other_y - y) > 0.55, f"{net} and {other} meet at ({other_x0}, {y})"
 
         for net, (low, high) in spans.items():
             for other, (other_low, other_high) in spans.items():
                 if other != net and SPINE[other] == SPINE[net]:
                     assert high + 1.2 < other_low or low > other_high + 1.2, f"{net} and {other} lines meet"
-            vwire(cell, "m3", SPINE[net], low, high, 0.5)
+            vwire(cell, "m3", SPINE[net], low, max(high, low + 0.6), LINE)      # a single via needs length for met3 area
 
         for net, y, x0, x1, layer in self.tracks:
             if net in SPINE:
                 x0, x1 = min(x0, SPINE[net]), max(x1, SPINE[net])
-                via(cell, SPINE[net], y, layer if layer == "m2" else "m3", "m4" if layer == "m4" else "m3")
+                line_via(cell, SPINE[net], y, layer)
             if x1 > x0:
                 hwire(cell, layer, x0, x1, y, 0.37 if layer == "m2" else 0.4)
         return spans
 
 
-def place_row(cell, wiring, kind, cursor, name):
-    """Devices left to right from x = 0 with their diffusion bottoms above cursor, source and
-    drain tracks below and gate tracks above, in the order TRACKS gives. Returns the devices by
-    name and the row's top."""
+def line_via(cell, x, y, layer):
+    """via2 (met2 lane) or via3 (met4 strap) onto a met3 line, its met3 no wider than the line."""
+    cut = "via2" if layer == "m2" else "via3"
+    rect(cell, cut, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "m3", x - LINE / 2, y - 0.25, x + LINE / 2, y + 0.25)
+    pad = 0.37 if layer == "m2" else 0.5
+    rect(cell, layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def upright(cell, kind, x, y, w, l):
+    """Long gate stood on end, bottom contact at y. The gate pad sits at the top left, and the
+    bottom contact is brought up on met1 at the right so that both ends reach lanes above."""
+    height = l + 2 * SD
+    active(cell, kind, x, y, w, height)
+    centre = x + w / 2
+    low = contact_column(cell, centre, y, SD)
+    high = contact_column(cell, centre, y + height - SD, SD)
+    rect(cell, "poly", x - 0.13, y + SD, x + w + 0.13, y + SD + l)
+    pad_y = y + SD + l - 0.165
+    rect(cell, "poly", x - 0.53, pad_y - 0.165, x - 0.13, pad_y + 0.165)
+    poly_contact(cell, x - 0.365, pad_y)
+    riser = x + w + 0.38
+    hwire(cell, "m1", centre, riser, (low[0] + low[1]) / 2, 0.29)
+    return {"s": [(riser, *low)], "d": [(centre, *high)], "g": (x - 0.365, pad_y),
+            "box": (x - 0.53, y, riser + 0.16, y + height)}
+
+
+def height(item):
+    if item[0] == "up":
+        return item[3] + 2 * SD
+    return (item[0] if len(item) == 6 else item[1])
+
+
+def band(cell, wiring, name, x, base):
+    """Devices of one band from x, top-aligned, above base. Returns the placed devices and the
+    top of the gate lanes."""
     items = globals()[name]
     below, above = TRACKS[name]
-    y = cursor + 0.9 + len(below) * TRACK
-    x, placed, taps, wells = 0.0, {}, [], []
+    depth = max(height(item) for item in items if isinstance(item, tuple) and item[0] not in
+                ("well", "substrate", "deep", "enddeep", "hole", "endhole"))
+    deep = any(item == ("deep",) for item in items)
+    floor = base + (2.1 if deep else 0.9)
+    floor = max(floor, base + 0.9 + len(below) * TRACK - depth)
+    top = floor + depth
+    lane = {net: top - TRACK - index * TRACK for index, entry in enumerate(below) for net in entry.split()}
+    gate_lane = {net: top + 1.2 + index * TRACK for index, entry in enumerate(above) for net in entry.split()}
+
+    kind = "n" if name == "BAND_A" else "p"
     body = "gnd" if kind == "n" else "vdd"
-    segment = [x, body]
-    tallest = 0.0
+    placed, taps, segments, holes = {}, [], [], []
+    segment = [x, kind]
     for item in items:
         if item == "tap":
-            centre = tap(cell, "p" if kind == "n" else "n", x, y, 0.5, 1.0)
+            centre = tap(cell, "p" if kind == "n" else "n", x, floor, 0.5, depth)
             taps.append((centre, body))
             x += 1.2
             continue
-        if item[0] == "well":
-            wells.append((segment[0], x - GAP, segment[1]))
+        key = item[0]
+        if key in ("well", "substrate", "deep"):
+            segments.append((segment[0], x - GAP, segment[1]))
+            if key == "deep":
+                # 4.5 from the last n-well, then the ring and its tap to vdd
+                deep_left = x - GAP + (0.4 if kind == "p" else 0) + 4.5
+                ring = tap(cell, "n", deep_left + 0.2, floor, 0.5, depth)
+                taps.append((ring, "vdd"))
+                x = deep_left + 1.03 + 0.6
+                continue
             x += 1.6
-            body = item[1]
-            segment = [x, body]
+            kind, body = ("p", item[1]) if key == "well" else ("n", "gnd")
+            segment = [x, kind]
             continue
-        if item[0] == "stack":
-            _, name, w, l, count, source, gate, drain = item
-            device = stack(cell, kind, x, y, w, l, count)
+        if key == "hole":
+            hole_left = x - 0.6
+            kind, body = "n", item[1]
+            taps.append((tap(cell, "p", x, floor, 0.5, depth), body))
+            x += 1.2
+            continue
+        if key == "endhole":
+            taps.append((tap(cell, "p", x, floor, 0.5, depth), body))
+            x += 1.2
+            holes.append((hole_left, x - GAP + 0.6))
+            x += 3.2
+            continue
+        if key == "enddeep":
+            deep_right = holes[-1][1] + 1.03
+            hole_box = (holes[0][0], floor - 0.6, holes[-1][1], top + 1.0)
+            deep_well(cell, deep_left, floor - 1.63, deep_right, top + 2.03, hole_box)
+            for (_, end), (start, _) in zip(holes, holes[1:]):
+                rect(cell, "nwell", end, floor - 0.6, start, top + 1.0)
+            x = deep_right + 4.5 + 0.4
+            segment = [x, "none"]
+            continue
+        if key == "up":
+            _, name_, w, l, bottom, gate, upper = item
+            device = upright(cell, kind, x + 0.53, top - l - 2 * SD, w, l)
+            device["nets"] = (bottom, gate, upper)
         else:
             if len(item) == 6:
-                name, (w, l, count, source, gate, drain) = f"dummy{len(placed)}", item
+                name_, (w, l, count, source, gate, drain) = f"dummy{len(placed)}", item
             else:
-                name, w, l, count, source, gate, drain = item
+                name_, w, l, count, source, gate, drain = item
             if count == 1:
-                device = mos(cell, kind, x, y, w, l)
+                device = mos(cell, kind, x, top - w, w, l)
                 device["s"], device["d"] = [device["s"]], [device["d"]]
             else:
-                device = fingers(cell, kind, x, y, w, l, count)
-        device["nets"] = (source, gate, drain)
-        placed[name] = device
-        tallest = max(tallest, w, 1.0)
-        x = device["box"][2] + GAP
-    wells.append((segment[0], x - GAP, segment[1]))
-    if kind == "p":
-        for left, right, _ in wells:
-            rect(cell, "nwell", left - 0.4, y - 0.4, right + 0.4, y + tallest + 0.4)
-
-    # source and drain tracks below, gate tracks above
-    low = {net: y - 0.9 - index * TRACK for index, lane in enumerate(below) for net in lane.split()}
-    top = y + tallest + 1.2
-    high = {net: top + index * TRACK for index, lane in enumerate(above) for net in lane.split()}
-
-    reach = {}
-    for device in placed.values():
-        source, gate, drain = device["nets"]
-        for net, columns in ((source, device["s"]), (drain, device["d"])):
-            for column in columns:
-                down(cell, column, low[net])
-                reach.setdefault((net, low[net]), []).append(column[0])
-        gate_x, gate_y = device["g"]
-        vwire(cell, "m1", gate_x, gate_y, high[gate])
-        via(cell, gate_x, high[gate], "m1", "m2")
-        reach.setdefault((gate, high[gate]), []).append(gate_x)
-    for (centre_x, centre_y), net in taps:
-        vwire(cell, "m1", centre_x, centre_y, low[net])
-        via(cell, centre_x, low[net], "m1", "m2")
-        reach.setdefault((net, low[net]), []).append(centre_x)
-    for (net, track_y), xs in reach.items():
-        wiring.track(net, track_y, min(xs), max(xs))
-    return placed, top + len(above) * TRACK
-
-
-def pockets(cell, wiring, y):
-    """The three p-wells of the pseudo-resistors, the bias diodes and the follower replica, in
-    one deep n-well whose ring is tied to vdd. Returns the top of the band."""
-    ring_tap = tap(cell, "n", 0.3, y + 0.25, 0.6, 0.5)
-    x = 1.03 + 0.6
-    row = y + 1.03 + 0.6
-    holes, placed = [], {}
-    for body, devices in POCKETS:
-        start = x
-        body_tap = tap(cell, "p", x, row, 0.5, 1.0)
-        x += 1.2
-        for name, w, l, count, source, gate, drain in devices:
-            device = mos(cell, "n", x, row, w, l) if count == 1 else fingers(cell, "n", x, row, w, l, count)
-            if count == 1:
-                device["s"], device["d"] = [device["s"]], [device["d"]]
+                device = fingers(cell, kind, x, top - w, w, l, count)
             device["nets"] = (source, gate, drain)
-            placed[name] = device
-            x = device["box"][2] + GAP
-        end_tap = tap(cell, "p", x, row, 0.5, 1.0)
-        x += 1.2
-        holes.append((start - 0.6, x - GAP + 0.6, body, body_tap, end_tap))
-        x += 2.0 + 1.2
-    tallest = max(device["box"][3] for device in placed.values()) - row
-    hole_top = row + tallest + 1.0
-    right = holes[-1][1] + 1.03
-    deep_well(cell, 0, y, right, hole_top + 1.03, (holes[0][0], row - 0.6, holes[-1][1], hole_top))
-    for (_, end, *_), (start, *_) in zip(holes, holes[1:]):
-        rect(cell, "nwell", end, row - 0.6, start, hole_top)
+        placed[name_] = device
+        x = device["box"][2] + GAP
+    segments.append((segment[0], x - GAP, segment[1]))
+    for left, right, segment_kind in segments:
+        if segment_kind == "p":
+            rect(cell, "nwell", left - 0.4, floor - 0.4, right + 0.4, top + 0.4)
 
-    below, above = TRACKS["POCKETS"]
-    low = {net: y - 0.9 - index * TRACK for index, net in enumerate(below)}
-    top = hole_top + 1.03 + 1.0
-    high = {net: top + index * TRACK for index, net in enumerate(above)}
     reach = {}
     for device in placed.values():
         source, gate, drain = device["nets"]
         for net, columns in ((source, device["s"]), (drain, device["d"])):
             for column in columns:
-                down(cell, column, low[net])
-                reach.setdefault((net, low[net]), []).append(column[0])
-        vwire(cell, "m1", device["g"][0], device["g"][1], high[gate])
-        via(cell, device["g"][0], high[gate], "m1", "m2")
-        reach.setdefault((gate, high[gate]), []).append(device["g"][0])
-    for _, _, body, *contacts in holes:
-        for centre_x, centre_y in contacts:
-            vwire(cell, "m1", centre_x, centre_y, low[body])
-            via(cell, centre_x, low[body], "m1", "m2")
-            reach.setdefault((body, low[body]), []).append(centre_x)
-    vwire(cell, "m1", ring_tap[0], ring_tap[1], low["vdd"])
-    via(cell, ring_tap[0], low["vdd"], "m1", "m2")
-    reach.setdefault(("vdd", low["vdd"]), []).append(ring_tap[0])
+                down(cell, column, lane[net])
+                reach.setdefault((net, lane[net]), []).append(column[0])
+        gate_x, gate_y = device["g"]
+        vwire(cell, "m1", gate_x, gate_y, gate_lane[gate])
+        via(cell, gate_x, gate_lane[gate], "m1", "m2")
+        reach.setdefault((gate, gate_lane[gate]), []).append(gate_x)
+    for (centre_x, _), net in taps:
+        via(cell, centre_x, lane[net], "m1", "m2")
+        reach.setdefault((net, lane[net]), []).append(centre_x)
     for (net, track_y), xs in reach.items():
         wiring.track(net, track_y, min(xs), max(xs))
-    return placed, top + len(above) * TRACK
+    return placed, top + 1.2 + (len(above) - 1) * TRACK
 
 
-def trim_legs(cell, wiring, y):
+def trim_legs(cell, wiring, x0, y):
     """vbn legs with their gates up and the vbs legs above them with their gates down, both
     between vdd dummies, sharing the gate tracks between them. A tap strip beside each row's
     gate pads keeps the middle units within 15 um of a well tap (LU.3)."""
@@ -416,13 +410,13 @@ def trim_legs(cell, wiring, y):
     reach = {}
     for row_y, gate, drain, tracks in ((y, "top", "vbn", tracks_below), (upper, "bottom", "vbsr", tracks_above)):
         vdd_y, drain_y = tracks
-        left = mos(cell, "p", 1.2, row_y, dummy_w, dummy_l, gate)
+        left = mos(cell, "p", x0 + 1.2, row_y, dummy_w, dummy_l, gate)
         columns, pads, box = units(cell, "p", left["box"][2] + GAP, row_y, 8, 1, len(LEGS), gate)
         right = mos(cell, "p", box[2] + GAP, row_y, dummy_w, dummy_l, gate)
-        start = tap(cell, "n", 0, row_y, 0.5, 1.0)
+        start = tap(cell, "n", x0, row_y, 0.5, 1.0)
         end = tap(cell, "n", right["box"][2] + 0.7, row_y, 0.5, 1.0)
         strip_y = row_y + 8 + 0.9 if gate == "top" else row_y - 1.4
-        strip = well_strip(cell, 0, end[0] + 0.25, strip_y)
+        strip = well_strip(cell, x0, end[0] + 0.25, strip_y)
         vwire(cell, "m1", start[0], start[1], strip[1])
         for index, column in enumerate(columns):
             net_y = vdd_y if index % 2 == 0 else drain_y
@@ -443,17 +437,19 @@ def trim_legs(cell, wiring, y):
             if gate == "top":
                 via(cell, pad_x, gate_y[net], "m1", "m2")
             reach.setdefault((net, gate_y[net]), []).append(pad_x)
-    rect(cell, "nwell", -0.4, y - 0.4, end[0] + 0.65, upper + 8.4)
+    rect(cell, "nwell", x0 - 0.4, y - 0.4, end[0] + 0.65, upper + 8.4)
     for (net, track_y), xs in reach.items():
         wiring.track(net, track_y, min(xs), max(xs))
-    return tracks_above[-1] + 0.6
+    return tracks_above[-1] + 0.6, end[0] + 0.65
 
 
-def resistors(cell, wiring, y):
-    """Every poly resistor as strips stacked at 1.2 um, joined in series at alternate ends on li."""
-    pitch, top = 1.2, y
-    for column, (x, bank) in enumerate(zip(RESISTOR_X, RESISTORS)):
-        strip_y = first = y + column * pitch / 2
+def resistors(cell, wiring, x, y):
+    """Every poly resistor as strips stacked at 1.2 um from (x, y), one bank above the other,
+    joined in series at alternate ends on li. Returns the top."""
+    pitch = 1.2
+    strip_y = y
+    for bank in RESISTORS:
+        first = strip_y
         for name, (start, end), strips in bank:
             heads = []
             for length in strips:
@@ -466,13 +462,13 @@ def resistors(cell, wiring, y):
             for net, (head_x, head_y) in ((start, heads[0][0]), (end, heads[-1][len(heads) % 2 and 1 or 0])):
                 via(cell, head_x, head_y, "m1", "m2")
                 wiring.track(net, head_y, head_x, head_x)
-        strip_y -= pitch
+        last = strip_y - pitch
         right = x + max(max(strips) for _, _, strips in bank) + 4.16
-        rect(cell, "psdm", x - 0.125, first - 0.125, right + 0.125, strip_y + 0.35 + 0.125)
-        rect(cell, "npc", x - 0.095, first - 0.095, right + 0.095, strip_y + 0.35 + 0.095)
-        rect(cell, "rpm", x - 0.2, first - 0.2, right + 0.2, strip_y + 0.35 + 0.2)
-        top = max(top, strip_y + 0.35 + 1.0)
-    return top
+        rect(cell, "psdm", x - 0.125, first - 0.125, right + 0.125, last + 0.35 + 0.125)
+        rect(cell, "npc", x - 0.095, first - 0.095, right + 0.095, last + 0.35 + 0.095)
+        rect(cell, "rpm", x - 0.2, first - 0.2, right + 0.2, last + 0.35 + 0.2)
+        strip_y += 0.6
+    return strip_y
 
 
 def capacitors(cell, wiring, top):
@@ -501,7 +497,7 @@ def capacitors(cell, wiring, top):
             if name == "XCBP2":
                 rect(cell, "m3", x - MIM_COLUMN + size, row_y - 0.14, x, row_y + size + 0.14)
         if grounded:
-            rect(cell, "m3", SPINE["gnd"] - 0.25, row_y - 0.14, max(grounded) + 0.14, row_y + side + 0.14)
+            rect(cell, "m3", SPINE["gnd"] - LINE / 2, row_y - 0.14, max(grounded) + 0.14, row_y + side + 0.14)
             wiring.reach("gnd", row_y)
             wiring.reach("gnd", row_y + side)
 
@@ -533,15 +529,13 @@ def column_bias():
     cell = gdstk.Cell("column_bias")
     wiring = Wiring(cell)
 
-    # bottom up: resistors, nfet rows, p-wells, pfet rows, trim legs
-    cursor = resistors(cell, wiring, 0.0)
-    for name in ("CORE", "SOURCE", "LONG"):
-        _, cursor = place_row(cell, wiring, "n", cursor + 0.5, name)
-    _, cursor = pockets(cell, wiring, cursor + 0.9 + 10 * TRACK)
-    cursor += 4.5
-    for name in ("MIRRORS", "BUFFER", "REPLICA_BIAS", "BUFFER_BIAS"):
-        _, cursor = place_row(cell, wiring, "p", cursor + 0.5, name)
-    top = trim_legs(cell, wiring, cursor + 0.9 + 3 * TRACK)
+    # bands bottom up, the trim legs and the resistors last
+    top = 0.0
+    for name in ("BAND_A", "BAND_C", "BAND_B"):
+        _, top = band(cell, wiring, name, BAND_X, top + 0.6)
+    trim_top, trim_right = trim_legs(cell, wiring, BAND_X, top + 0.6 + 2.1 + TRIM_LIFT)
+    resistor_top = resistors(cell, wiring, trim_right + 2.5, top + 3.6)
+    top = max(trim_top, resistor_top)
 
     capacitors(cell, wiring, top)
     spans = wiring.finish()
