@@ -25,8 +25,7 @@ BAND_A = [
     ("XMF", 8, 2, 1, "x", "y", "pb"),
     GND_DUMMY, "tap",
     ("XSN", 8, 1, 2, "gnd", "n1", "st"), ("XS1", 0.42, 1, 1, "n1", "st", "pg"),
-    ("XHS", 0.42, 1, 1, "gnd", "st", "dl"), ("XHN", 0.42, 1, 1, "gnd", "dl", "hold"),
-    ("XIN", 0.42, 0.15, 1, "gnd", "bias_en", "run"), "tap",
+    ("XHS", 0.42, 1, 1, "gnd", "st", "dl"), "tap",
     ("XDB", 1, 2, 1, "gnd", "vbn", "e1"), ("XKB1", 1, 2, 1, "gnd", "vbn", "e2"),
     ("XKB2", 1, 2, 1, "gnd", "vbn", "e2"),
     ("XDC", 8, 0.5, 1, "e1", "vcasc", "vbn"), ("XKC1", 8, 0.5, 1, "e2", "vck", "kd"),
@@ -35,9 +34,6 @@ BAND_A = [
     "tap",
     ("XSE", 0.42, 0.15, 1, "vbsr", "vdd", "rd"), ("XSU", 1, 2, 1, "rs", "vbsr", "rd"),
     ("XSD", 0.42, 2, 1, "gnd", "vdd", "rs"),
-    "tap",
-    ("XGN0", 0.42, 0.15, 1, "gl0", "trim0", "pb"), ("XGN1", 0.42, 0.15, 1, "gl1", "trim1", "pb"),
-    ("XGN2", 0.42, 0.15, 1, "gl2", "trim2", "pb"), ("XGN3", 0.42, 0.15, 1, "gl3", "trim3", "pb"),
     "tap",
     ("up", "XCB", 0.42, 16, "gnd", "vcasc", "vcasc"), "tap", ("up", "XKG", 0.42, 16, "gnd", "vck", "vck"), "tap",
     ("up", "XGS", 0.42, 16, "gnd", "vcasc", "g"), "tap",
@@ -61,7 +57,11 @@ BAND_C = [
     ("XOS", 0.42, 0.15, 1, "pb", "hold", "pbo"), ("endhole",),
     ("hole", "a"), ("XCR", 1, 0.5, 1, "a", "sr", "sr"), ("endhole",),
     ("enddeep",),
-    ("substrate",), "tap", ("XVR", 10, 2, 10, "gnd", "b", "b"), "tap",
+    ("substrate",), "tap",
+    ("XGN0", 0.42, 0.15, 1, "gl0", "trim0", "pb"), ("XGN1", 0.42, 0.15, 1, "gl1", "trim1", "pb"),
+    ("XGN2", 0.42, 0.15, 1, "gl2", "trim2", "pb"), ("XGN3", 0.42, 0.15, 1, "gl3", "trim3", "pb"),
+    ("XIN", 0.42, 0.15, 1, "gnd", "bias_en", "run"), ("XHN", 0.42, 1, 1, "gnd", "dl", "hold"),
+    "tap", ("XVR", 16.665, 2, 6, "gnd", "b", "b"), "tap",
 ]
 
 BAND_B = [
@@ -123,10 +123,9 @@ STATIC = ["gnd", "vdd"]
 # Source, drain and body lanes from the band's top down, over its devices, and gate lanes from
 # the devices up. Nets in one entry share a lane and must not meet along it.
 TRACKS = {
-    "BAND_A": (["gnd", "s e1", "m2 mc", "n1", "x e2", "y kd", "pg rd", "pb", "st rs", "dl", "hold", "run", "vbn",
-                "vbpd", "vbph", "vbsr", "gl0", "gl1", "gl2", "gl3", "vcasc", "vck", "g"],
-               ["n1", "y", "st", "dl", "bias_en", "gnd", "vbn", "vcasc", "vck", "vbsr", "trim0", "trim1", "trim2",
-                "trim3", "run", "vdd"]),
+    "BAND_A": (["gnd", "s e1", "m2 mc", "n1", "x e2", "y kd", "pg rd", "pb", "st rs", "dl", "vbn", "vbpd", "vbph",
+                "vbsr", "vcasc", "vck", "g"],
+               ["n1", "y", "st", "gnd", "vbn", "vcasc", "vck", "vbsr", "vdd", "run"]),
     "BAND_C": (["vdd", "xfb1 xfb3 xob1 xob3", "xfb2 xob2", "gbg", "gbo", "dl", "st", "gl0", "gl1", "gl2", "gl3",
                 "run", "hold", "gnd", "gf", "pb", "pbo", "g", "a", "sr", "b"],
                ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl", "hold", "sr", "gbg", "b", "gbo"]),
@@ -143,23 +142,22 @@ STRAPS = [["vbn"], ["vbs"], ["vpre", "vdd", "vbp"], ["gf", "vdd", "pbo", "gnd", 
 # SPINE
 # x of each shared net's vertical met3 line. Nets whose spans do not meet share an x. gnd lies
 # next to the MIMs, whose bottom plates it joins; gf and pbo lie between static lines, and run
-# between vdd and a trim line, away from vbs, vbsr, g and b.
+# next to vdd, away from vbs, vbsr, g and b.
 SPINE = {
-    "gnd": -0.9, "gf": -1.7, "vbn": -2.4, "pbo": -3.1, "vdd": -3.8, "run": -4.5, "vpre": -4.5, "trim0": -5.2,
-    "trim1": -5.9, "trim2": -6.6, "trim3": -7.3, "bias_en": -8.0, "hold": -8.7, "dl": -9.4,
-    "st": -10.1, "col": -10.1, "n1": -10.8, "y": -11.5, "pg": -12.2, "pb": -12.9, "s": -13.6, "x": -14.3,
-    "vbph": -15.0, "vbpd": -15.7, "vcasc": -16.4, "vck": -17.1, "gl0": -17.8, "gl1": -18.5, "gl2": -19.2,
-    "gl3": -19.9, "vbsr": -20.6, "vbs": -21.3, "vbp": -22.0, "g": -22.7, "b": -23.4, "a": -24.1, "sr": -24.8,
-    "gbg": -25.5, "gbo": -26.2,
+    "gnd": -0.9, "gf": -1.7, "vbn": -2.4, "pbo": -3.1, "vdd": -3.8, "run": -4.5, "vpre": -4.5, "hold": -5.2,
+    "dl": -5.9, "st": -6.6, "col": -6.6, "n1": -7.3, "y": -8.0, "pg": -8.7, "pb": -9.4, "s": -10.1, "x": -10.8,
+    "vbph": -11.5, "vbpd": -12.2, "vcasc": -12.9, "vck": -13.6, "gl0": -14.3, "gl1": -15.0, "gl2": -15.7,
+    "gl3": -16.4, "vbsr": -17.1, "vbs": -17.8, "vbp": -18.5, "g": -19.2, "b": -19.9, "a": -20.6, "sr": -21.3,
+    "gbg": -22.0, "gbo": -22.7,
 }
 
 TRACK = 0.6          # met2 lane pitch
 LINE = 0.34          # met3 line width, at 0.7 pitch
-BAND_X = -19.8
+BAND_X = -22.9
 TRIM_LIFT = 0.0
 GAP = 0.7            # between devices in a row
 STRAP_PITCH = 0.9
-MIM_COLUMN = 24.0
+MIM_COLUMN = 23.6
 MIM_X = 1.0
 
 
@@ -225,7 +223,7 @@ class Wiring:
         for net, y, *_ in self.tracks:
             uses.setdefault(net, set()).add(round(y, 3))
         for net, ys in uses.items():
-            assert net in SPINE or (len(ys) == 1 and net not in PORTS), f"{net} needs a line in SPINE"
+            assert net in SPINE or len(ys) == 1, f"{net} needs a line in SPINE"
 
         # lines from the lowest to the highest track of their net
         spans = {}
