@@ -50,6 +50,11 @@ BAND_C = [
     ("XGP2", 0.42, 0.15, 1, "vdd", "trim2", "gl2"), ("XGP3", 0.42, 0.15, 1, "vdd", "trim3", "gl3"),
     ("XIP", 0.42, 0.15, 1, "vdd", "bias_en", "run"), ("XHP", 0.42, 1, 1, "vdd", "dl", "hold"),
     "tap",
+    ("substrate",), "tap",
+    ("XGN0", 0.42, 0.15, 1, "gl0", "trim0", "pb"), ("XGN1", 0.42, 0.15, 1, "gl1", "trim1", "pb"),
+    ("XGN2", 0.42, 0.15, 1, "gl2", "trim2", "pb"), ("XGN3", 0.42, 0.15, 1, "gl3", "trim3", "pb"),
+    ("XIN", 0.42, 0.15, 1, "gnd", "bias_en", "run"), ("XHN", 0.42, 1, 1, "gnd", "dl", "hold"),
+    "tap",
     ("deep",),
     ("hole", "g"), ("XFD", 10, 1, 1, "g", "gbg", "gbg"), ("up", "XFR", 0.42, 16, "g", "gbg", "gf"),
     ("XFS", 0.42, 0.15, 1, "g", "hold", "gf"), ("endhole",),
@@ -57,11 +62,7 @@ BAND_C = [
     ("XOS", 0.42, 0.15, 1, "pb", "hold", "pbo"), ("endhole",),
     ("hole", "a"), ("XCR", 1, 0.5, 1, "a", "sr", "sr"), ("endhole",),
     ("enddeep",),
-    ("substrate",), "tap",
-    ("XGN0", 0.42, 0.15, 1, "gl0", "trim0", "pb"), ("XGN1", 0.42, 0.15, 1, "gl1", "trim1", "pb"),
-    ("XGN2", 0.42, 0.15, 1, "gl2", "trim2", "pb"), ("XGN3", 0.42, 0.15, 1, "gl3", "trim3", "pb"),
-    ("XIN", 0.42, 0.15, 1, "gnd", "bias_en", "run"), ("XHN", 0.42, 1, 1, "gnd", "dl", "hold"),
-    "tap", ("XVR", 16.665, 2, 6, "gnd", "b", "b"), "tap",
+    ("substrate",), "tap", ("XVR", 16.665, 2, 6, "gnd", "b", "b"), "tap",
 ]
 
 BAND_B = [
@@ -125,36 +126,39 @@ STATIC = ["gnd", "vdd"]
 TRACKS = {
     "BAND_A": (["gnd", "s e1", "m2 mc", "n1", "x e2", "y kd", "pg rd", "pb", "st rs", "dl", "vbn", "vbpd", "vbph",
                 "vbsr", "vcasc", "vck", "g"],
-               ["n1", "y", "st", "gnd", "vbn", "vcasc", "vck", "vbsr", "vdd", "run"]),
-    "BAND_C": (["vdd", "xfb1 xfb3 xob1 xob3", "xfb2 xob2", "gbg", "gbo", "dl", "st", "gl0", "gl1", "gl2", "gl3",
-                "run", "hold", "gnd", "gf", "pb", "pbo", "g", "a", "sr", "b"],
+               ["run", "n1", "y", "st", "gnd", "vbn", "vcasc", "vck", "vbsr", "vdd"]),
+    "BAND_C": (["vdd", "xfb1 xfb3 xob1 xob3", "xfb2 xob2", "gbg", "gbo", "gl0", "gl1", "gl2", "gl3", "st", "run",
+                "dl", "hold", "b", "pb", "gf", "g", "pbo", "a", "sr", "gnd"],
                ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl", "hold", "sr", "gbg", "b", "gbo"]),
     "BAND_B": (["vdd", "y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "g", "sr", "vpre", "gnd"],
                ["pg", "vbpd", "vbp", "g", "pb", "gf", "pbo"]),
 }
 
 # MIM STRAPS
-# met4 straps below each MIM row, nearest the row first. A gnd strap parts a quiet net from a
-# moving one. The shield, a gnd strap as long as the one before it, keeps run off vbs: their
-# wiring adds to XCK, which is sized to cancel the sinks' charge alone.
-STRAPS = [["vbn"], ["vbs"], ["vpre", "vdd", "vbp"], ["gf", "vdd", "pbo", "gnd", "dl", "vbs", "shield", "run"]]
+# met4 straps of each MIM row, nearest the row first, in the gap below or above it. A gnd strap
+# parts a quiet net from a moving one. A shield, a gnd strap as long as the one before it,
+# keeps run off vbs and vbp: run's wiring to vbs adds to XCK, which is sized to cancel the
+# sinks' charge alone.
+STRAPS = [("below", ["vbn"]), ("above", ["vbs", "shield"]), ("below", ["vpre", "vdd", "vbp"]),
+          ("above", ["gf", "vdd", "pbo", "gnd", "dl", "vbs", "shield", "run", "shield"])]
 
 # SPINE
 # x of each shared net's vertical met3 line. Nets whose spans do not meet share an x. gnd lies
 # next to the MIMs, whose bottom plates it joins; gf and pbo lie between static lines, and run
 # next to vdd, away from vbs, vbsr, g and b.
 SPINE = {
-    "gnd": -0.9, "gf": -1.7, "vbn": -2.4, "pbo": -3.1, "vdd": -3.8, "run": -4.5, "vpre": -4.5, "hold": -5.2,
-    "dl": -5.9, "st": -6.6, "col": -6.6, "n1": -7.3, "y": -8.0, "pg": -8.7, "pb": -9.4, "s": -10.1, "x": -10.8,
-    "vbph": -11.5, "vbpd": -12.2, "vcasc": -12.9, "vck": -13.6, "gl0": -14.3, "gl1": -15.0, "gl2": -15.7,
-    "gl3": -16.4, "vbsr": -17.1, "vbs": -17.8, "vbp": -18.5, "g": -19.2, "b": -19.9, "a": -20.6, "sr": -21.3,
-    "gbg": -22.0, "gbo": -22.7,
+    "gnd": -0.9, "gf": -1.7, "vbn": -2.4, "pbo": -3.1, "vdd": -3.8, "run": -4.5, "gbg": -4.5,
+    "vpre": -5.2, "col": -5.2, "hold": -5.9, "dl": -6.6, "st": -7.3, "n1": -8.0, "y": -8.7, "pg": -9.4,
+    "pb": -10.1, "s": -10.8, "x": -11.5, "vbph": -12.2, "vbpd": -12.9, "vcasc": -13.6, "vck": -14.3, "gl0": -15.0,
+    "gl1": -15.7, "gl2": -16.4, "gl3": -17.1, "vbsr": -17.8, "vbs": -18.5, "vbp": -19.2, "g": -19.9, "b": -20.6,
+    "a": -21.3, "sr": -22.0, "gbo": -22.7,
 }
 
 TRACK = 0.6          # met2 lane pitch
 LINE = 0.34          # met3 line width, at 0.7 pitch
-BAND_X = -22.9
+BAND_X = -22.2
 TRIM_LIFT = 0.0
+RESISTOR_LIFT = 5.5
 GAP = 0.7            # between devices in a row
 STRAP_PITCH = 0.9
 MIM_COLUMN = 23.6
@@ -442,9 +446,9 @@ def trim_legs(cell, wiring, x0, y):
 
 
 def resistors(cell, wiring, x, y):
-    """Every poly resistor as strips stacked at 1.2 um from (x, y), one bank above the other,
+    """Every poly resistor as strips stacked at 1.0 um from (x, y), one bank above the other,
     joined in series at alternate ends on li. Returns the top."""
-    pitch = 1.2
+    pitch = 1.0
     strip_y = y
     for bank in RESISTORS:
         first = strip_y
@@ -470,30 +474,36 @@ def resistors(cell, wiring, x, y):
 
 
 def capacitors(cell, wiring, top):
-    """MIM rows from top down, each with its met4 straps in the gap below it. Returns the
-    bottom of the lowest row."""
-    row_top = top
-    for row, strap_order in zip(MIMS, STRAPS):
+    """MIM rows from the top down, each with its met4 straps in a gap below or above it, so
+    that two rows whose straps face each other share one gap. Returns the bottom of the
+    lowest row."""
+    cursor, after_strap = top, False
+    for row, (facing, strap_order) in zip(MIMS, STRAPS):
         side = max(size for _, _, _, size, _ in row)
+        count = len(strap_order)
+        if facing == "below":
+            row_top = cursor - (1.4 if after_strap else 0)
+        else:
+            row_top = cursor - STRAP_PITCH - 1.6 - STRAP_PITCH * (count - 1)
         row_y = row_top - side
+        sign = -1 if facing == "below" else 1
         contacts, grounded, sheet = [], [], True
         for name, top_net, bottom_net, size, column in row:
             x = MIM_X + column * MIM_COLUMN
-            plate, _ = mim(cell, x, row_y, size, size, None, "bottom")
+            y = row_y if facing == "below" else row_top - size
+            edge = y if facing == "below" else y + size
+            plate, _ = mim(cell, x, y, size, size, None, "bottom" if facing == "below" else "top")
             contacts.append((plate[0], top_net, plate[1]))
             sheet = sheet and bottom_net == "gnd"
             if sheet:
                 grounded.append(x + size)          # on the sheet that reaches the gnd line
-            elif name == "XCK":
-                rect(cell, "m3", x + size - 1.0, row_y - 1.3, x + size + 0.14, row_y)
-                via(cell, x + size - 0.43, row_y - 0.8, "m3", "m4")
-                contacts.append((x + size - 0.43, bottom_net, row_y - 0.8))
             elif name != "XCBP2":
-                rect(cell, "m3", x - 0.14, row_y - 1.3, x + 1.0, row_y)
-                via(cell, x + 0.43, row_y - 0.8, "m3", "m4")
-                contacts.append((x + 0.43, bottom_net, row_y - 0.8))
+                tab = x + size - 0.43 if name == "XCK" else x + 0.43
+                rect(cell, "m3", tab - 0.57, edge, tab + 0.57, edge + sign * 1.3)
+                via(cell, tab, edge + sign * 0.8, "m3", "m4")
+                contacts.append((tab, bottom_net, edge + sign * 0.8))
             if name == "XCBP2":
-                rect(cell, "m3", x - MIM_COLUMN + size, row_y - 0.14, x, row_y + size + 0.14)
+                rect(cell, "m3", x - MIM_COLUMN + size, y - 0.14, x, y + size + 0.14)
         if grounded:
             rect(cell, "m3", SPINE["gnd"] - LINE / 2, row_y - 0.14, max(grounded) + 0.14, row_y + side + 0.14)
             wiring.reach("gnd", row_y)
@@ -511,16 +521,21 @@ def capacitors(cell, wiring, top):
             else:
                 straps.append((net, reach[net]))
                 starts.append(MIM_X)
-        strap_y = [row_y - 1.6 - index * STRAP_PITCH for index in range(len(straps))]
+        near = row_y if facing == "below" else row_top
+        strap_y = [near + sign * (1.6 + index * STRAP_PITCH) for index in range(count)]
         for contact_x, net, contact_y in contacts:
-            own = strap_y[[name for name, _ in straps].index(net)]
-            crossed = [name for (name, end), y in zip(straps, strap_y) if y > own and end > contact_x - 0.8]
+            index = [name for name, _ in straps].index(net)
+            crossed = [name for name, end in straps[:index] if end > contact_x - 0.8]
             assert not crossed, f"{net} strap stub crosses {crossed}"
-            rect(cell, "m4", contact_x - 0.2, own - 0.2, contact_x + 0.2, contact_y)
+            rect(cell, "m4", contact_x - 0.2, min(contact_y, strap_y[index]) - 0.2 * (facing == "below"),
+                 contact_x + 0.2, max(contact_y, strap_y[index]) + 0.2 * (facing == "above"))
         for (net, end), start, y in zip(straps, starts, strap_y):
             wiring.track(net, y, start, end, "m4")
-        row_top = strap_y[-1] - 1.4
-    return row_top
+        if facing == "below":
+            cursor, after_strap = strap_y[-1], True
+        else:
+            cursor, after_strap = row_y - 1.5, False
+    return row_y - 0.14
 
 
 def column_bias():
@@ -532,7 +547,7 @@ def column_bias():
     for name in ("BAND_A", "BAND_C", "BAND_B"):
         _, top = band(cell, wiring, name, BAND_X, top + 0.6)
     trim_top, trim_right = trim_legs(cell, wiring, BAND_X, top + 0.6 + 2.1 + TRIM_LIFT)
-    resistor_top = resistors(cell, wiring, trim_right + 2.5, top + 3.6)
+    resistor_top = resistors(cell, wiring, trim_right + 2.5, top + RESISTOR_LIFT)
     top = max(trim_top, resistor_top)
 
     capacitors(cell, wiring, top)
