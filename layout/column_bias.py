@@ -72,18 +72,17 @@ BAND_B = [
     "tap",
     ("XCF", 10, 1, 2, "vdd", "pb", "vcasc"), ("XKF", 10, 1, 2, "vdd", "pb", "vck"),
     ("XPD", 10, 2, 2, "vdd", "vbpd", "vbpd"),
-    "tap",
     ("XPC1", 10, 2, 2, "vdd", "vbp", "col"), ("XPC2", 10, 2, 2, "vdd", "vbp", "col"),
     "tap",
-    ("well", "sr"), "tap", ("XPR", 2, 0.5, 1, "sr", "g", "g"), "tap",
+    ("well", "sr"), "tap", ("XPR", 2, 0.5, 1, "sr", "g", "g"),
     ("well", "vdd"), "tap",
-    ("XR1", 12, 1, 10, "vdd", "pb", "sr"),
+    ("XR1", 10, 1, 12, "vdd", "pb", "sr"),          # 12 um fingers moved sr, and vpre 9 mV at tt
     "tap",
     ("XPOA", 12, 1, 12, "vdd", "pbo", "vpre"),
     "tap",
     ("XPOB", 12, 1, 13, "vdd", "pbo", "vpre"),
     "tap",
-    ("well", "vpre"), "tap", ("XPF", 10, 0.5, 3, "vpre", "gf", "gnd"), "tap",
+    ("well", "vpre"), "tap", ("XPF", 10, 0.5, 3, "vpre", "gf", "gnd"),
 ]
 
 # Trim legs: the base leg's 18 units and bits 3 to 0 spread symmetrically about bit 0.
