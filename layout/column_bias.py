@@ -1,6 +1,6 @@
 import gdstk
 
-from devices import (SD, active, contact_column, deep_well, down, fingers, hwire, label, mim, mos, poly_contact,
+from devices import (LAYERS, SD, active, contact_column, deep_well, down, fingers, hwire, label, mim, mos, poly_contact,
                      poly_resistor, rect, tap, via, vwire)
 
 # DEVICE SIZES (um), as in spice/column_bias.spice
@@ -37,15 +37,16 @@ BAND_A = [
     "tap",
     ("up", "XCB", 0.42, 16, "gnd", "vcasc", "vcasc"), "tap", ("up", "XKG", 0.42, 16, "gnd", "vck", "vck"), "tap",
     ("up", "XGS", 0.42, 16, "gnd", "vcasc", "g"), "tap",
+    ("well", "vpre"), "tap", ("XPF", 10, 0.5, 3, "vpre", "gf", "gnd"),
 ]
 
 BAND_C = [
     "tap",
-    ("up", "XFBA", 0.42, 16, "vdd", "pb", "xfb1"), ("up", "XFBB", 0.42, 16, "xfb2", "pb", "xfb1"), "tap",
+    ("up", "XFBA", 0.42, 16, "vdd", "pb", "xfb1"), ("up", "XFBB", 0.42, 16, "xfb2", "pb", "xfb1"),
     ("up", "XFBC", 0.42, 16, "xfb2", "pb", "xfb3"), ("up", "XFBD", 0.42, 16, "gbg", "pb", "xfb3"), "tap",
-    ("up", "XOBA", 0.42, 16, "vdd", "pb", "xob1"), ("up", "XOBB", 0.42, 16, "xob2", "pb", "xob1"), "tap",
+    ("up", "XOBA", 0.42, 16, "vdd", "pb", "xob1"), ("up", "XOBB", 0.42, 16, "xob2", "pb", "xob1"),
     ("up", "XOBC", 0.42, 16, "xob2", "pb", "xob3"), ("up", "XOBD", 0.42, 16, "gbo", "pb", "xob3"), "tap",
-    ("up", "XHI", 0.42, 16, "vdd", "pb", "dl"), ("up", "XSP", 0.42, 8, "vdd", "n1", "st"), "tap",
+    ("up", "XHI", 0.42, 16, "vdd", "pb", "dl"), ("up", "XSP", 0.42, 8, "vdd", "n1", "st"),
     ("XGP0", 0.42, 0.15, 1, "vdd", "trim0", "gl0"), ("XGP1", 0.42, 0.15, 1, "vdd", "trim1", "gl1"),
     ("XGP2", 0.42, 0.15, 1, "vdd", "trim2", "gl2"), ("XGP3", 0.42, 0.15, 1, "vdd", "trim3", "gl3"),
     ("XIP", 0.42, 0.15, 1, "vdd", "bias_en", "run"), ("XHP", 0.42, 1, 1, "vdd", "dl", "hold"),
@@ -62,7 +63,7 @@ BAND_C = [
     ("XOS", 0.42, 0.15, 1, "pb", "hold", "pbo"), ("endhole",),
     ("hole", "a"), ("XCR", 1, 0.5, 1, "a", "sr", "sr"), ("endhole",),
     ("enddeep",),
-    ("substrate",), "tap", ("XVR", 16.665, 2, 6, "gnd", "b", "b"), "tap",
+    ("substrate",), "tap", ("XVR", 16.67, 2, 6, "gnd", "b", "b"), "tap",
 ]
 
 BAND_B = [
@@ -82,7 +83,7 @@ BAND_B = [
     "tap",
     ("XPOB", 12, 1, 13, "vdd", "pbo", "vpre"),
     "tap",
-    ("well", "vpre"), "tap", ("XPF", 10, 0.5, 3, "vpre", "gf", "gnd"),
+    "tap",
 ]
 
 # Trim legs: the base leg's 18 units and bits 3 to 0 spread symmetrically about bit 0.
@@ -124,22 +125,22 @@ STATIC = ["gnd", "vdd"]
 # the devices up. Nets in one entry share a lane and must not meet along it.
 TRACKS = {
     "BAND_A": (["gnd", "s e1", "m2 mc", "n1", "x e2", "y kd", "pg rd", "pb", "st rs", "dl", "vbn", "vbpd", "vbph",
-                "vbsr", "vcasc", "vck", "g"],
-               ["run", "n1", "y", "st", "gnd", "vbn", "vcasc", "vck", "vbsr", "vdd"]),
+                "vbsr", "vcasc", "vck", "g", "vpre"],
+               ["run", "n1", "y", "st", "gnd", "vbn", "vcasc", "vck", "vbsr", "vdd", "gf"]),
     "BAND_C": (["vdd", "xfb1 xfb3 xob1 xob3", "xfb2 xob2", "gbg", "gbo", "gl0", "gl1", "gl2", "gl3", "st", "run",
                 "dl", "hold", "b", "pb", "gf", "g", "pbo", "a", "sr", "gnd"],
                ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl", "hold", "sr", "gbg", "b", "gbo"]),
-    "BAND_B": (["vdd", "y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "g", "sr", "vpre", "gnd"],
-               ["pg", "vbpd", "vbp", "g", "pb", "gf", "pbo"]),
+    "BAND_B": (["vdd", "y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "g", "sr", "vpre"],
+               ["pg", "vbpd", "vbp", "g", "pb", "pbo"]),
 }
 
 # MIM STRAPS
 # met4 straps of each MIM row, nearest the row first, in the gap below or above it. A gnd strap
-# parts a quiet net from a moving one. A shield, a gnd strap as long as the one before it,
-# keeps run off vbs and vbp: run's wiring to vbs adds to XCK, which is sized to cancel the
-# sinks' charge alone.
-STRAPS = [("below", ["vbn"]), ("above", ["vbs", "shield"]), ("below", ["vpre", "vdd", "vbp"]),
-          ("above", ["gf", "vdd", "pbo", "gnd", "dl", "vbs", "shield", "run", "shield"])]
+# parts a quiet net from a moving one. The shield, a gnd strap as long as the one before it,
+# keeps run off vbs: run's wiring to vbs adds to XCK, which is sized to cancel the sinks'
+# charge alone. On the other side run faces the vdd strap of the row above.
+STRAPS = [("below", ["vbn"]), ("above", ["vbs"]), ("below", ["vpre", "vbp", "vdd"]),
+          ("above", ["gf", "vdd", "pbo", "gnd", "dl", "vbs", "shield", "run"])]
 
 # SPINE
 # x of each shared net's vertical met3 line. Nets whose spans do not meet share an x. gnd lies
@@ -155,7 +156,7 @@ SPINE = {
 
 TRACK = 0.6          # met2 lane pitch
 LINE = 0.34          # met3 line width, at 0.7 pitch
-BAND_X = -22.2
+BAND_X = -20.7
 TRIM_LIFT = 0.0
 RESISTOR_LIFT = 5.5
 GAP = 0.7            # between devices in a row
@@ -310,19 +311,32 @@ def band(cell, wiring, name, x, base):
     lane = {net: top - TRACK - index * TRACK for index, entry in enumerate(below) for net in entry.split()}
     gate_lane = {net: top + 1.2 + index * TRACK for index, entry in enumerate(above) for net in entry.split()}
 
+    # each stretch's taps and well only as deep as its own devices
+    stretches, tallest = [], 0.0
+    for item in items:
+        if isinstance(item, tuple) and item[0] in ("well", "substrate", "deep", "enddeep"):
+            stretches.append(tallest)
+            tallest = 0.0
+        elif isinstance(item, tuple) and item[0] not in ("hole", "endhole"):
+            tallest = max(tallest, height(item))
+    stretches.append(tallest)
+
     kind = "n" if name == "BAND_A" else "p"
     body = "gnd" if kind == "n" else "vdd"
     placed, taps, segments, holes = {}, [], [], []
-    segment = [x, kind]
+    stretch = stretches.pop(0)
+    segment = [x, kind, stretch]
     for item in items:
         if item == "tap":
-            centre = tap(cell, "p" if kind == "n" else "n", x, floor, 0.5, depth)
+            centre = tap(cell, "p" if kind == "n" else "n", x, top - stretch, 0.5, stretch)
             taps.append((centre, body))
             x += 1.2
             continue
         key = item[0]
+        if key in ("well", "substrate", "deep", "enddeep"):
+            stretch = stretches.pop(0)
         if key in ("well", "substrate", "deep"):
-            segments.append((segment[0], x - GAP, segment[1]))
+            segments.append((segment[0], x - GAP, segment[1], segment[2]))
             if key == "deep":
                 # 4.5 from the last n-well, then the ring and its tap to vdd
                 deep_left = x - GAP + (0.4 if kind == "p" else 0) + 4.5
@@ -332,7 +346,7 @@ def band(cell, wiring, name, x, base):
                 continue
             x += 1.6
             kind, body = ("p", item[1]) if key == "well" else ("n", "gnd")
-            segment = [x, kind]
+            segment = [x, kind, stretch]
             continue
         if key == "hole":
             hole_left = x - 0.6
@@ -353,7 +367,7 @@ def band(cell, wiring, name, x, base):
             for (_, end), (start, _) in zip(holes, holes[1:]):
                 rect(cell, "nwell", end, floor - 0.6, start, top + 1.0)
             x = deep_right + 4.5 + 0.4
-            segment = [x, "none"]
+            segment = [x, "none", stretch]
             continue
         if key == "up":
             _, name_, w, l, bottom, gate, upper = item
@@ -372,10 +386,10 @@ def band(cell, wiring, name, x, base):
             device["nets"] = (source, gate, drain)
         placed[name_] = device
         x = device["box"][2] + GAP
-    segments.append((segment[0], x - GAP, segment[1]))
-    for left, right, segment_kind in segments:
+    segments.append((segment[0], x - GAP, segment[1], segment[2]))
+    for left, right, segment_kind, segment_depth in segments:
         if segment_kind == "p":
-            rect(cell, "nwell", left - 0.4, floor - 0.4, right + 0.4, top + 0.4)
+            rect(cell, "nwell", left - 0.4, top - segment_depth - 0.4, right + 0.4, top + 0.4)
 
     reach = {}
     for device in placed.values():
@@ -388,7 +402,8 @@ def band(cell, wiring, name, x, base):
         vwire(cell, "m1", gate_x, gate_y, gate_lane[gate])
         via(cell, gate_x, gate_lane[gate], "m1", "m2")
         reach.setdefault((gate, gate_lane[gate]), []).append(gate_x)
-    for (centre_x, _), net in taps:
+    for (centre_x, centre_y), net in taps:
+        vwire(cell, "m1", centre_x, centre_y, lane[net])
         via(cell, centre_x, lane[net], "m1", "m2")
         reach.setdefault((net, lane[net]), []).append(centre_x)
     for (net, track_y), xs in reach.items():
@@ -496,13 +511,13 @@ def capacitors(cell, wiring, top):
             sheet = sheet and bottom_net == "gnd"
             if sheet:
                 grounded.append(x + size)          # on the sheet that reaches the gnd line
-            elif name != "XCBP2":
-                tab = x + size - 0.43 if name == "XCK" else x + 0.43
+            elif name != "XCBP1":
+                tab = x + size - 0.43 if name in ("XCK", "XCBP2") else x + 0.43
                 rect(cell, "m3", tab - 0.57, edge, tab + 0.57, edge + sign * 1.3)
                 via(cell, tab, edge + sign * 0.8, "m3", "m4")
                 contacts.append((tab, bottom_net, edge + sign * 0.8))
             if name == "XCBP2":
-                rect(cell, "m3", x - MIM_COLUMN + size, y - 0.14, x, y + size + 0.14)
+                rect(cell, "m3", x - MIM_COLUMN + size, y - 0.14, x, y + size + 0.14)      # joins XCBP1's plate
         if grounded:
             rect(cell, "m3", SPINE["gnd"] - LINE / 2, row_y - 0.14, max(grounded) + 0.14, row_y + side + 0.14)
             wiring.reach("gnd", row_y)
@@ -561,7 +576,13 @@ def column_bias():
             x0 = next(x for name, y, x, *_ in wiring.tracks if name == net)
             label(cell, "m2", net, x0, net_y)
 
-    # boundary, with every deep n-well 3.15 and every n-well 2.25 inside it
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    rect(cell, "boundary", x0 - 3.15, y0 - 3.15, x1 + 3.15, y1 + 3.15)
+    # boundary, with every deep n-well 3.15, every n-well 2.25 and all else 0.5 inside it
+    margins = {LAYERS["dnwell"]: 3.15, LAYERS["nwell"]: 2.25}
+    edges = []
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        margin = margins.get((polygon.layer, polygon.datatype), 0.5)
+        edges.append((x0 - margin, y0 - margin, x1 + margin, y1 + margin))
+    rect(cell, "boundary", min(e[0] for e in edges), min(e[1] for e in edges), max(e[2] for e in edges),
+         max(e[3] for e in edges))
     return cell
