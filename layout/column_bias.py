@@ -114,11 +114,10 @@ MIMS = [
 PORTS = ["vdd", "gnd", "trim0", "trim1", "trim2", "trim3", "bias_en", "vbn", "vbs", "vpre", "col"]
 PROBED = ["g", "gf", "pb", "pbo", "hold", "st", "a", "b", "sr", "vbsr", "rd", "rs", "n1", "y", "pg", "dl", "run", "vbp"]
 
-# The filter nodes float on GOhm once the hold releases, so a moving net beside them leaves
-# its step on vpre for milliseconds. dl rising 1.1 V after the release moved vpre 3.3 mV
-# through 6.5 fF of wiring. Their met3 lines and met4 straps have quiet neighbours.
-QUIET = ["gf", "pbo"]
-STATIC = ["gnd", "vdd"]
+# gf and pbo float on GOhm once the hold releases, so a moving net beside them leaves its step
+# on vpre for milliseconds. dl rising 1.1 V after the release moved vpre 3.3 mV through 6.5 fF
+# of wiring. Their lanes, lines and straps have static neighbours, and no met4 strap of dl, hold
+# or run lies over their lanes.
 
 # LANES
 # Source, drain and body lanes from the band's top down, over its devices, and gate lanes from
@@ -156,9 +155,8 @@ SPINE = {
 
 TRACK = 0.6          # met2 lane pitch
 LINE = 0.34          # met3 line width, at 0.7 pitch
-BAND_X = -20.7
-TRIM_LIFT = 0.0
-RESISTOR_LIFT = 5.5
+BAND_X = -20.7       # left end of every band, under the met3 lines
+RESISTOR_LIFT = 5.5  # puts every resistor end lane clear of the trim legs' lanes
 GAP = 0.7            # between devices in a row
 STRAP_PITCH = 0.9
 MIM_COLUMN = 23.6
@@ -207,8 +205,8 @@ def well_strip(cell, x0, x1, y):
 
 
 class Wiring:
-    """met2 tracks of every row and met4 straps of the MIM rows. A net with a line in SPINE is
-    joined to it at the end of each of its tracks."""
+    """met2 lanes of every band and met4 straps of the MIM rows. A net with a line in SPINE is
+    joined to it at the end of each of its lanes."""
 
     def __init__(self, cell):
         self.cell = cell
@@ -560,14 +558,14 @@ def column_bias():
     top = 0.0
     for name in ("BAND_A", "BAND_C", "BAND_B"):
         _, top = band(cell, wiring, name, BAND_X, top + 0.6)
-    trim_top, trim_right = trim_legs(cell, wiring, BAND_X, top + 0.6 + 2.1 + TRIM_LIFT)
+    trim_top, trim_right = trim_legs(cell, wiring, BAND_X, top + 2.7)
     resistor_top = resistors(cell, wiring, trim_right + 2.5, top + RESISTOR_LIFT)
     top = max(trim_top, resistor_top)
 
     capacitors(cell, wiring, top)
     spans = wiring.finish()
 
-    # ports and probed nets on their met3 lines
+    # ports and probed nets on their met3 lines, or on their one lane
     for net in PORTS + PROBED:
         if net in spans:
             label(cell, "m3", net, SPINE[net], spans[net][0])
