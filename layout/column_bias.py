@@ -63,7 +63,9 @@ BAND_C = [
     ("XOS", 0.42, 0.15, 1, "pb", "hold", "pbo"), ("endhole",),
     ("hole", "a"), ("XCR", 1, 0.5, 1, "a", "sr", "sr"), ("endhole",),
     ("enddeep",),
-    ("substrate",), "tap", ("XVR", 16.67, 2, 6, "gnd", "b", "b"), "tap",
+    # XVR in two groups whose fingers add up to exactly W=100, since the sink bench finds a
+    # device by its summed width, with contacts on the 5 nm grid
+    ("substrate",), "tap", ("XVRA", 16.67, 2, 4, "gnd", "b", "b"), ("XVRB", 16.66, 2, 2, "gnd", "b", "b"), "tap",
 ]
 
 BAND_B = [
