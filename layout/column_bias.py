@@ -37,6 +37,7 @@ BAND_A = [
     "tap",
     ("up", "XCB", 0.42, 16, "gnd", "vcasc", "vcasc"), "tap", ("up", "XKG", 0.42, 16, "gnd", "vck", "vck"), "tap",
     ("up", "XGS", 0.42, 16, "gnd", "vcasc", "g"), "tap",
+    ("well", "sr"), "tap", ("XPR", 2, 0.5, 1, "sr", "g", "g"),
     ("well", "vpre"), "tap", ("XPF", 10, 0.5, 3, "vpre", "gf", "gnd"),
 ]
 
@@ -77,7 +78,6 @@ BAND_B = [
     ("XPD", 10, 2, 2, "vdd", "vbpd", "vbpd"),
     ("XPC1", 10, 2, 2, "vdd", "vbp", "col"), ("XPC2", 10, 2, 2, "vdd", "vbp", "col"),
     "tap",
-    ("well", "sr"), "tap", ("XPR", 2, 0.5, 1, "sr", "g", "g"),
     ("well", "vdd"), "tap",
     ("XR1", 10, 1, 12, "vdd", "pb", "sr"),          # 12 um fingers moved sr, and vpre 9 mV at tt
     "tap",
@@ -110,7 +110,7 @@ MIMS = [
     [("XCP", "vpre", "gnd", 22, 0), ("XCP2", "vpre", "gnd", 22, 1), ("XCBP1", "vbp", "vdd", 22, 2),
      ("XCBP2", "vbp", "vdd", 22, 3)],
     [("XCG", "gf", "gnd", 22, 0), ("XCG2", "gf", "gnd", 22, 1), ("XCO", "pbo", "vdd", 16, 2),
-     ("XHC", "dl", "gnd", 11, 3), ("XCK", "vbs", "run", 2.75, 3.55)],
+     ("XHC", "dl", "gnd", 11, 3), ("XCK", "vbs", "run", 2.75, 3.729)],
 ]
 
 PORTS = ["vdd", "gnd", "trim0", "trim1", "trim2", "trim3", "bias_en", "vbn", "vbs", "vpre", "col"]
@@ -126,13 +126,13 @@ PROBED = ["g", "gf", "pb", "pbo", "hold", "st", "a", "b", "sr", "vbsr", "rd", "r
 # the devices up. Nets in one entry share a lane and must not meet along it.
 TRACKS = {
     "BAND_A": (["gnd", "s e1", "m2 mc", "n1", "x e2", "y kd", "pg rd", "pb", "st rs", "dl", "vbn", "vbpd", "vbph",
-                "vbsr", "vcasc", "vck", "g", "vpre"],
+                "vbsr", "vcasc", "vck", "g", "sr", "vpre"],
                ["run", "n1", "y", "st", "gnd", "vbn", "vcasc", "vck", "vbsr", "vdd", "gf"]),
     "BAND_C": (["vdd", "xfb1 xfb3 xob1 xob3", "xfb2 xob2", "gbg", "gbo", "gl0", "gl1", "gl2", "gl3", "st", "run",
                 "dl", "hold", "b", "pb", "gf", "g", "pbo", "a", "sr", "gnd"],
                ["pb", "n1", "trim0", "trim1", "trim2", "trim3", "bias_en", "dl", "hold", "sr", "gbg", "b", "gbo"]),
-    "BAND_B": (["vdd", "y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "g", "sr", "vpre"],
-               ["pg", "vbpd", "vbp", "g", "pb", "pbo"]),
+    "BAND_B": (["vdd", "y", "pg", "pb", "vcasc", "vck", "vbpd", "col", "sr", "vpre"],
+               ["pg", "vbpd", "vbp", "pb", "pbo"]),
 }
 
 # MIM STRAPS
@@ -149,7 +149,7 @@ STRAPS = [("below", ["vbn"]), ("above", ["vbs"]), ("below", ["vpre", "vbp", "vdd
 # next to vdd, away from vbs, vbsr, g and b.
 SPINE = {
     "gnd": -0.9, "gf": -1.7, "vbn": -2.4, "pbo": -3.1, "vdd": -3.8, "run": -4.5, "gbg": -4.5,
-    "vpre": -5.2, "col": -5.2, "hold": -5.9, "dl": -6.6, "st": -7.3, "n1": -8.0, "y": -8.7, "pg": -9.4,
+    "col": -4.5, "vpre": -5.2, "hold": -5.9, "dl": -6.6, "st": -7.3, "n1": -8.0, "y": -8.7, "pg": -9.4,
     "pb": -10.1, "s": -10.8, "x": -11.5, "vbph": -12.2, "vbpd": -12.9, "vcasc": -13.6, "vck": -14.3, "gl0": -15.0,
     "gl1": -15.7, "gl2": -16.4, "gl3": -17.1, "vbsr": -17.8, "vbs": -18.5, "vbp": -19.2, "g": -19.9, "b": -20.6,
     "a": -21.3, "sr": -22.0, "gbo": -22.7,
@@ -157,7 +157,8 @@ SPINE = {
 
 TRACK = 0.6          # met2 lane pitch
 LINE = 0.34          # met3 line width, at 0.7 pitch
-BAND_X = -20.7       # left end of every band, under the met3 lines
+BAND_X = {"BAND_A": -22.7, "BAND_C": -20.7, "BAND_B": -20.7}      # left ends, under the met3 lines
+DIODES = ["XPR"]     # gate joined to drain in place
 RESISTOR_LIFT = 5.5  # puts every resistor end lane clear of the trim legs' lanes
 GAP = 0.7            # between devices in a row
 STRAP_PITCH = 0.9
@@ -384,6 +385,7 @@ def band(cell, wiring, name, x, base):
             else:
                 device = fingers(cell, kind, x, top - w, w, l, count)
             device["nets"] = (source, gate, drain)
+            device["diode"] = name_ in DIODES
         placed[name_] = device
         x = device["box"][2] + GAP
     segments.append((segment[0], x - GAP, segment[1], segment[2]))
@@ -399,6 +401,12 @@ def band(cell, wiring, name, x, base):
                 down(cell, column, lane[net])
                 reach.setdefault((net, lane[net]), []).append(column[0])
         gate_x, gate_y = device["g"]
+        if device.get("diode"):
+            # gate to drain on met1 above the diffusion, with no gate lane
+            drain_x, _, drain_top = device["d"][0]
+            hwire(cell, "m1", gate_x, drain_x, gate_y, 0.29)
+            vwire(cell, "m1", drain_x, drain_top, gate_y, 0.23)
+            continue
         vwire(cell, "m1", gate_x, gate_y, gate_lane[gate])
         via(cell, gate_x, gate_lane[gate], "m1", "m2")
         reach.setdefault((gate, gate_lane[gate]), []).append(gate_x)
@@ -511,8 +519,13 @@ def capacitors(cell, wiring, top):
             sheet = sheet and bottom_net == "gnd"
             if sheet:
                 grounded.append(x + size)          # on the sheet that reaches the gnd line
+            elif name == "XCK":
+                # run's tab beside the plate and level with it, off the gf lane of the band below
+                rect(cell, "m3", x + size, edge - sign * 1.0, x + size + 1.3, edge + sign * 0.14)
+                via(cell, x + size + 0.8, edge - sign * 0.43, "m3", "m4")
+                contacts.append((x + size + 0.8, bottom_net, edge - sign * 0.43))
             elif name != "XCBP1":
-                tab = x + size - 0.43 if name in ("XCK", "XCBP2") else x + 0.43
+                tab = x + size - 0.43 if name == "XCBP2" else x + 0.43
                 rect(cell, "m3", tab - 0.57, edge, tab + 0.57, edge + sign * 1.3)
                 via(cell, tab, edge + sign * 0.8, "m3", "m4")
                 contacts.append((tab, bottom_net, edge + sign * 0.8))
@@ -559,8 +572,8 @@ def column_bias():
     # bands bottom up, the trim legs and the resistors last
     top = 0.0
     for name in ("BAND_A", "BAND_C", "BAND_B"):
-        _, top = band(cell, wiring, name, BAND_X, top + 0.6)
-    trim_top, trim_right = trim_legs(cell, wiring, BAND_X, top + 2.7)
+        _, top = band(cell, wiring, name, BAND_X[name], top + 0.6)
+    trim_top, trim_right = trim_legs(cell, wiring, BAND_X["BAND_C"], top + 2.7)
     resistor_top = resistors(cell, wiring, trim_right + 2.5, top + RESISTOR_LIFT)
     top = max(trim_top, resistor_top)
 
