@@ -295,7 +295,7 @@ def upright(cell, kind, x, y, w, l):
 def height(item):
     if item[0] == "up":
         return item[3] + 2 * SD
-    return (item[0] if len(item) == 6 else item[1])
+    return item[0] if len(item) == 6 else item[1]
 
 
 def band(cell, wiring, name, x, base):
@@ -371,22 +371,22 @@ def band(cell, wiring, name, x, base):
             segment = [x, "none", stretch]
             continue
         if key == "up":
-            _, name_, w, l, bottom, gate, upper = item
+            _, device_name, w, l, bottom, gate, upper = item
             device = upright(cell, kind, x + 0.53, top - l - 2 * SD, w, l)
             device["nets"] = (bottom, gate, upper)
         else:
             if len(item) == 6:
-                name_, (w, l, count, source, gate, drain) = f"dummy{len(placed)}", item
+                device_name, (w, l, count, source, gate, drain) = f"dummy{len(placed)}", item
             else:
-                name_, w, l, count, source, gate, drain = item
+                device_name, w, l, count, source, gate, drain = item
             if count == 1:
                 device = mos(cell, kind, x, top - w, w, l)
                 device["s"], device["d"] = [device["s"]], [device["d"]]
             else:
                 device = fingers(cell, kind, x, top - w, w, l, count)
             device["nets"] = (source, gate, drain)
-            device["diode"] = name_ in DIODES
-        placed[name_] = device
+            device["diode"] = device_name in DIODES
+        placed[device_name] = device
         x = device["box"][2] + GAP
     segments.append((segment[0], x - GAP, segment[1], segment[2]))
     for left, right, segment_kind, segment_depth in segments:
