@@ -221,8 +221,8 @@ XCP2 vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF
 * START-UP HOLD
 * hold keeps XFS and XOS on until the reference has run for a delay longer than the 10 us
 * start-up limit. The start-up sense st holds dl at gnd while n1 sits at gnd; once the
-* reference runs, XHI (about 5 nA) charges XHC and the inverter drops hold 37 to 81 us after
-* st falls (ss to ff, extracted, where dl's wiring adds about 0.1 pF), after the end of a
+* reference runs, XHI (about 5 nA) charges XHC and the inverter drops hold 28 to 57 us after
+* st falls (ss to ff, extracted, where dl's wiring adds about 0.05 pF), after the end of a
 * 100 us supply ramp. Nothing in the block's inputs (bias_en, the sequencer's reset)
 * releases it. Once dl reaches vdd no current flows.
 XHI dl pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small copy of XPS, off while the reference is
