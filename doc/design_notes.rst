@@ -292,6 +292,49 @@ Dummy junction counted twice
    conversion gain is 39.8 uV/e- against 37.4. The error lowers the figure, so the row is
    judged on the worse side and the extraction is used as it is.
 
+column_bias floorplan
+   The first drawn column_bias was 135.9 x 212.4 um (28,864 um2). Its area was set by its
+   wiring: every row gave each of its nets a full-width met2 track, a band of 33 met3 lines
+   ran up the left side, and only the upper rows had MIMs over them. Its met3 lines were also
+   packed into slots by the script, where the house rule is hand-placed wires. The block is
+   now drawn in three bands with each net's lanes over the devices it joins, the long-channel
+   devices stood on end, the p-well pockets inside a band and the gate switches beside their
+   pfets, all from explicit tables (SPINE, TRACKS, STRAPS). It is 117.8 x 107.8 um (12,706
+   um2), set by the four MIM rows and the met3 lines. vbn's MIMs lie over the vbs legs and
+   resistors, vbs's over the vbn legs, the column source and the vpre buffer, vpre's and vbp's
+   over the gate switches, the pockets and XVR, and gf's over the beta multiplier and the
+   column source's nfets. Swapping the lower two rows would put gf's over its filter, but XCK
+   then lands over XVR and run's wiring to b rises to 1.07 fF.
+
+Bias lines drifting over the burst
+   With column_bias first extracted, the stored dark level rose 1.28 mV over frames 1 to 14
+   at tt against 0.25 mV with every block from its schematic. In the dark burst vbs climbed
+   3 mV, vbsr jumped 10 mV at the burst's start and pb moved 2 mV, where the schematic held
+   them within 0.3 mV. The run strap lay beside the vbs strap (9.4 fF, on top of XCK's 16 fF),
+   and bias_en and run also coupled 10 to 12 fF into gl3, n1 and trim3. Adding 9.4 fF from run
+   to vbs to the schematic alone moved the rise only from 0.20 to 0.33 mV, and shielding the
+   strap alone left 1.91 mV, so the other couplings carried most of it. In the present
+   floorplan run's wiring to vbs is 0.52 fF and the rise is 0.59 mV at tt. The own row
+   dark_rise (at most 1 mV) now guards it at every corner.
+
+column_bias layout rules met
+   - Contact rows off the 5 nm grid: XPS as 8 fingers of 7.375 um and XVR at 16.665 um put
+     licons off grid. XPS is drawn as 5 fingers of 11.8 um, and XVR as four fingers of
+     16.67 and two of 16.66, which add up to exactly W=100 so that the device matching of the
+     benches still finds it.
+   - The n-well of a row of W=0.42 pfets was lower than its 1 um taps (diff/tap.10, nwell.1).
+   - XPO, the L=16 stacks and the trim rows had diffusion more than 15 um from a tap (LU.2,
+     LU.3), fixed with taps between finger groups and an n-tap strip on li beside the trim
+     rows' gate pads.
+   - A gnd met3 sheet covering XCO's vdd plate shorted vdd to gnd in LVS.
+   - dl rising 1.1 V after the start-up hold releases coupled 6.5 fF into gf and moved vpre
+     3.3 mV, so vpre_settle first read 1000 us at every corner. gf and pbo now have lines and
+     straps with static neighbours (0.08 fF from dl).
+   - XR1 at 12 um fingers moved sr and vpre by 9 mV at tt, since its fingers leave the model
+     bin of the 10 um ones. It is back at 10 um fingers.
+   - The base legs XLB and XSLB (W=155, past the pfet's widest bin) are 18 units of 8 um
+     each in the schematic and the drawing. The trim code at tt moved from 8 to 9.
+
 g and sf lines across the pixel cell
    In the first floorplan of the pixel cell passive_amp sat right of cds_stage and g ran
    57 um on met4 across cds_stage. g carried 16.4 fF of wiring (2.1 fF to dep_n and 1.7 fF

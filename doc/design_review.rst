@@ -410,3 +410,50 @@ column of pixels, which is not built yet.
      - ``make crossings`` with fd_gain and fd_gain_margin (at most 1.9) at both crossings;
        own row fd_gain_mismatch (mean plus three sigma at most 1.9) in ``store`` at tt
 
+
+Matching in the drawn blocks
+----------------------------
+
+The plan's section on drawing every block names the matching that the bias accuracy and the
+conversion gain rest on. Each item is held by a test of the drawing or by a run on the
+extracted layout, as listed. A table test checks the drawn order that the layout script
+follows, and the runs check what the extraction then does to the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item of the plan
+     - Covered by
+   * - Beta multiplier's one and four units interdigitated, dummies at both ends
+     - ``tests/test_column_bias_layout.py`` (units interdigitated between dummies); LVS of
+       ``signoff/column_bias.toml`` drops the shorted dummies and matches the rest
+   * - Trim legs' 8 um units and the base leg in one array, each bit spread across it, with
+       dummies; the vbs legs likewise beside the vbn legs
+     - ``tests/test_column_bias_layout.py`` (trim bits share one centre); rows trim_error,
+       trim_error_mismatch (10 samples) and the stated spreads in ``signoff/ascura.toml``,
+       simulated on the extracted legs
+   * - Every replica beside the device it copies, in the same orientation (vpre's follower
+       and varactor replicas, vbs's sink unit, the column source's diode and its copies)
+     - ``tests/test_column_bias_layout.py`` (replicas beside what they copy); rows
+       sink_match and vpre_settle, and the store bench's dark level, on the extracted block
+   * - Start-up devices and the start-up hold
+     - row bias_startup and the planted fault no_startup, which removes XS1 from the layout
+       and the schematic alike; rows vpre_settle and vpre_leak in ``signoff/ascura.toml`` and
+       ``signoff/column_bias.toml``
+   * - Pseudo-resistors and their diodes in their own p-wells in deep n-well, so no junction
+       on gf or pbo leaks to a supply
+     - ``tests/test_column_bias_layout.py`` (pseudo-resistors in their own p-wells); LVS with
+       the bodies g, pb and a; row vpre_leak (settled vpre against the filters shorted)
+   * - MIM filters and decoupling over the devices they serve
+     - ``tests/test_column_bias_layout.py`` (large MIMs sit over devices); the MIM rows sit
+       over the bands listed in ``doc/design_notes.rst`` (column_bias floorplan), of which
+       gf's and vpre's are not over their own filter and buffer
+   * - FD as short as it can be, SF1 in its own p-well and deep n-well beside its sinks, the
+       reset dummy beside the reset pfet in the same orientation
+     - rows conversion_gain on ``signoff/pixel_core.toml`` and in ``store``, fd_reset_level
+       in ``store``
+   * - The pixel's shared lines on fixed tracks from edge to edge, the readout controls its
+       own, the wells half the kit's spacings from its edges (W1, W4)
+     - ``tests/test_pixel_layout.py``; DRC and LVS of pixel and pixel_column3 and the LEF
+       check in ``signoff/pixel.toml``; row fd_gain on the extracted pixel cell
