@@ -130,7 +130,8 @@ def _subcircuit(text, block):
 
 
 def _devices(lines):
-    """Transistors as {instance: (model, nets, w, l)}, lower case."""
+    """Transistors as {instance: (model, nets, w, l)}, lower case, w the width of all m
+    fingers together."""
     devices = {}
     for line in lines:
         words = line.lower().split()
@@ -142,7 +143,8 @@ def _devices(lines):
         drain, gate, source, bulk = words[1:5]
         nets = (tuple(sorted((drain, source))), gate, bulk)   # extraction may swap drain and source
         size = dict(word.split("=", 1) for word in words if "=" in word)
-        devices[words[0]] = (model, nets, round(float(size["w"]), 3), round(float(size["l"]), 3))
+        width = float(size["w"]) * float(size.get("m", 1))
+        devices[words[0]] = (model, nets, round(width, 3), round(float(size["l"]), 3))
     return devices
 
 

@@ -243,11 +243,55 @@ switches that a dark frame takes out.
 Pitch and power
 ---------------
 
-The four in-pixel blocks are drawn with areas of 630 um2 (pixel_core), 995 um2 (cds_stage),
-123 um2 (passive_amp) and 1751 um2 (memory_bank), 3500 um2 together. Assembled into one cell,
-which is later work, that is a pitch of about 59 um for a square pixel, against 30 um for the
-reference's pixel with 108 cells. A pixel takes 175 uW during a burst at tt with its own
-column_bias (row power).
+The four in-pixel blocks are placed into one drawn cell, pixel, which tiles in a column. The
+lines that a column shares cross it from its bottom edge to its top edge on fixed met3 tracks
+(col, gnd, vbn, vbs, vpre, vdd and the burst controls), and its readout controls (sel0 to
+sel15, bus_rst, col_en) are its own pins on its right edge. Areas are signoff's area figures
+(``.ci/run`` on CI_COMMIT):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width x height (um)
+     - Area (um2)
+   * - pixel_core
+     - 49.9 x 12.6
+     - 630
+   * - cds_stage
+     - 48.9 x 20.4
+     - 995
+   * - passive_amp
+     - 15.3 x 8.1
+     - 123
+   * - memory_bank
+     - 84.0 x 20.8
+     - 1751
+   * - pixel (the four blocks with their wiring)
+     - 106.1 x 52.345
+     - 5554
+   * - pixel_column3 (three pixels abutted)
+     - 106.1 x 157.035
+     - 16661
+   * - column_bias (one per column)
+     - 117.8 x 107.8
+     - 12706
+
+The pixel's pitch is 106.1 um across the column and 52.345 um along it, 74.5 um as a square of
+the same area. The memory takes 109 um2 a frame (1751 um2 for 16 cells of 20 fF), and the
+whole pixel 347 um2 a frame, against 8.3 um2 a frame for the reference's 30 um pixel with 108
+cells. The pixel's width is set by the memory bank's single row of 18 cells and the 13.4 um
+channel of shared tracks, and about 45 x 24 um above the bank is left empty. A pixel takes
+176 uW during a burst at tt with its own column_bias (row power); column_bias is later shared
+by a column of pixels.
+
+Each block's MIM plates sit over devices where that helps: the memory cells' MIMs over their
+switches, pixel_core's SF1 filter over its bias_en switch, and column_bias's 16 large MIMs over
+its bands. cds_stage's XCc and XCx are not over devices, because cds_stage's outline is set by
+its 10 um follower and five-unit sink, both capacitors already lie inside it, and over the sink
+XCc's bottom plate (sf) would face the switched sink nodes and the bias lines. passive_amp's
+XCp is not over its varactor, because it would have to clear the via stack of the varactor's
+gate and its gnd bottom plate would add capacitance to g and lower the boost.
 
 Bias spread
 -----------
@@ -273,6 +317,13 @@ FD-to-memory transfer at each corner, from the ``model`` bench's graded burst:
 Layouts
 -------
 
+The pixel cell, with the shared tracks at its left edge and the readout pins at its right
+(``make plots``, from the GDS that ``make gds`` builds):
+
+.. image:: layout_pixel.png
+
+Its blocks and column_bias:
+
 .. image:: layout_pixel_core.png
 
 .. image:: layout_cds_stage.png
@@ -280,6 +331,8 @@ Layouts
 .. image:: layout_passive_amp.png
 
 .. image:: layout_memory_bank.png
+
+.. image:: layout_column_bias.png
 
 The sequencer, routed on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``):
 

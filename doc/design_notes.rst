@@ -306,6 +306,19 @@ column_bias floorplan
    column source's nfets. Swapping the lower two rows would put gf's over its filter, but XCK
    then lands over XVR and run's wiring to b rises to 1.07 fF.
 
+Wide devices against their fingers
+   The crossings on the first compact column_bias (``make crossings`` on commit b3859aa)
+   missed sample_overdrive at fs, 1.71 V, 0 C by 1.7 mV (148.3 against 150 mV). vpre settled
+   at 1.6057 V on the extracted block and 1.5933 V on its schematic at tt. The schematic
+   named XR1, XPO, XPF, XVR, XPS and the other wide devices as one device each, where the
+   drawing has fingers of 8 to 12 um that fall in another model bin. With only XR1, XPO, XPF
+   and XVR written as fingers the schematic put vpre at 1.6432 V, so every wide device counts.
+   With each wide device written as its drawn fingers (W of one finger, m of them) the
+   schematic gives 1.606 V, as the extraction does.
+   The level shift XRL is then shortened from 177 to 171 um, which brings vpre back to
+   1.5939 V and the varactor's dark overdrive back to 0.40 V. device_names counts m in a
+   device's width, so the benches still find the fingers.
+
 Bias lines drifting over the burst
    With column_bias first extracted, the stored dark level rose 1.28 mV over frames 1 to 14
    at tt against 0.25 mV with every block from its schematic. In the dark burst vbs climbed

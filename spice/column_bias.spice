@@ -1,9 +1,12 @@
 .subckt column_bias vdd gnd trim0 trim1 trim2 trim3 bias_en vbn vbs vpre col
 
 * BETA MULTIPLIER
+* Wide devices are written as the fingers they are drawn with (W of one finger, m of them).
+* Fingers fall in another model bin than one wide device, and written whole the block put
+* vpre 13 mV under its drawn level.
 * XMT and XMX carry the same current, so XM1 and XM2 both see n1 on their drains.
-XP1 y pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; gm/ID 17.5 at 0.48 uA (tt op), pg stays 0.17 V over n1 at ss 0 C 1.71 V
-XP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same as XP1
+XP1 y pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; gm/ID 17.5 at 0.48 uA (tt op), pg stays 0.17 V over n1 at ss 0 C 1.71 V
+XP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; same as XP1
 XMT y y n1 gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lifts y one Vgs over n1 to bias the cascodes and the CTAT follower
 XM1 n1 n1 gnd gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 23 at 0.48 uA (tt op), weak inversion for a CTAT n1
 XM2A m2 n1 s gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; K = 4 units against XM1
@@ -16,7 +19,7 @@ XRB s gnd gnd sky130_fd_pr__res_high_po_0p35 l=96.2  ; 47 mV over about 97 kOhm 
 * START-UP
 * st is high only while n1 is near gnd. XS1 then pulls current out of pg into n1.
 XSP st n1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, 0.25 uA when running (tt op)
-XSN st n1 gnd gnd sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; W/L four times XM1, so st stays under 20 mV at ff 70 C 1.89 V
+XSN st n1 gnd gnd sky130_fd_pr__nfet_01v8 W=8 L=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; W/L four times XM1, so st stays under 20 mV at ff 70 C 1.89 V
 XS1 pg st n1 gnd sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off by -0.5 V Vgs once running
 
 * PTAT PLUS CTAT SUM
@@ -26,7 +29,7 @@ XMF pb y x gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRC x gnd gnd sky130_fd_pr__res_high_po_0p35 l=586  ; about 0.57 MOhm, 0.86 uA CTAT part
 XMC mc n1 gnd gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; PTAT copy of XM1
 XMCC pb y mc gnd sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; cascode holds XMC drain at n1, as XMX does for XM2
-XPS pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=59 L=1 ad=17.11 as=17.11 pd=118.58 ps=118.58  ; 1.34 uA at 0.023 uA/um, pb stays 0.19 V over x at ss 0 C 1.71 V
+XPS pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=11.8 L=1 m=5 ad=3.422 as=3.422 pd=24.18 ps=24.18  ; 1.34 uA at 0.023 uA/um, pb stays 0.19 V over x at ss 0 C 1.71 V
 
 * TRIM
 * Legs are gate switched, so no switch sits in the current path. Each bit is built from
@@ -78,14 +81,14 @@ XGP3 gl3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 * that gives 5 uA per unit. Two cascoded units feed the pfet diode that the column source copies.
 XDB e1 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the write sink's unit, 5.1 uA at code 8 (tt op)
 XDC vbn vcasc e1 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 21 at 5 uA (tt op), vdsat 65 mV
-XCF vcasc pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.47 uA untrimmed
+XCF vcasc pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 0.47 uA untrimmed
 XCB vcasc vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; gm/ID 4.4, vcasc 0.96 V puts e1 and e2 at 0.26 to 0.33 V over corners
 XKB1 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
 XKB2 e2 vbn gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; unit, same as XDB
 XKC1 kd vck e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
 XKC2 kd vck e2 gnd sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same as XDC
 XKE vbpd run kd gnd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; branch switch, under the cascodes so its drop does not reach the current
-XPD vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.5 uA/um, Vsd sat about 0.15 V
+XPD vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 0.5 uA/um, Vsd sat about 0.15 V
 
 * BRANCH IDLE IN THE BURST
 * The column is not read while bias_en is high, so the diode branch is switched off then and
@@ -93,7 +96,7 @@ XPD vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps
 * first burst and vbp would then start its first readout from vdd. The branch's cascodes have
 * their own gate line: on vcasc their channel charge kicked it 120 mV as the branch stopped,
 * and vbn moved 5 mV through XDC for 200 ns after the burst began.
-XKF vck pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XCF
+XKF vck pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as XCF
 XKG vck vck gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XCB
 XIP run bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; inverter, run = not bias_en
 XIN run bias_en gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,8 +110,8 @@ XCBP2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * The column source is never switched. The read follower's drain switch col_en stops its
 * current, and the source then rests in triode with the column at vdd.
-XPC1 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copy of XPD, 10 uA, keeps 0.2 V below vdd
-XPC2 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; second copy: 20 uA slews the 1 pF column at 20 mV/ns
+XPC1 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; copy of XPD, 10 uA, keeps 0.2 V below vdd
+XPC2 col vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second copy: 20 uA slews the 1 pF column at 20 mV/ns
 
 * VBN
 * vbn is never switched. Each write sink has its own bias_en switch in its drain, and
@@ -177,10 +180,10 @@ XCK vbs run sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1  ; 16 fF, 29 fC for 1.
 * VPRE REPLICA
 * sr = Vgs of the CDS follower + 0.40 V + varactor threshold, from the untrimmed current,
 * so the level shift is a resistor ratio and does not follow the trim code.
-XR1 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 2.6 uA in weak inversion, keeps its current with 0.09 V across it at ss 0 C 1.71 V
+XR1 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 2.6 uA in weak inversion, keeps its current with 0.09 V across it at ss 0 C 1.71 V
 XCR sr sr a a sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; CDS follower replica, own p-well, 2.1 uA against 15 uA in W=6; W=1 reads 19 mV high, taken out of XRL
-XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=177  ; 0.40 V dark overdrive at tt 27 C (about 0.17 MOhm)
-XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58  ; varactor replica at its 0.1 uA per W=4 density
+XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=171  ; 0.40 V dark overdrive at tt 27 C (about 0.16 MOhm)
+XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=16.6667 L=2 m=6 ad=4.833 as=4.833 pd=33.91 ps=33.91  ; varactor replica at its 0.1 uA per W=4 density
 XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; XPF's current density, about 0.2 uA/um
 XGS g vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of XCB, 0.47 uA
 * The replica's noise is filtered by a MOS pseudo-resistor on 2 pF, at 60 Hz (tt): the 4 MOhm
@@ -209,12 +212,12 @@ XOBA xob1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=
 XOBB xob2 pb xob1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOBC xob3 pb xob2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOBD gbo pb xob3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOD gbo gbo pb pb sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; bias diode, own p-well at pb; four times XFD for 4.8 GOhm (tt) on the smaller capacitor
+XOD gbo gbo pb pb sky130_fd_pr__nfet_01v8 W=10 L=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; bias diode, own p-well at pb; four times XFD for 4.8 GOhm (tt) on the smaller capacitor
 XOR pbo gbo pb pb sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, own p-well at pb
 XOS pbo hold pb pb sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; start-up short, own p-well at pb
 XCO pbo vdd sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1  ; 0.5 pF: pb charges it through XOS at start-up, and 2 pF took start-up from 6.0 to 7.9 us at ss
-XPO vpre pbo vdd vdd sky130_fd_pr__pfet_01v8 W=300 L=1 ad=87 as=87 pd=600.58 ps=600.58  ; 6.4 uA, weak inversion so it still sources near vdd at ss
-XPF gnd gf vpre vpre sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; own n-well, at XPR's current density so that Vsg is the replica's; at W=20 and 4.3 uA vpre recovered from the warm-up's clamp kick so slowly that the dark level moved 0.6 mV over the burst
+XPO vpre pbo vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 m=25 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 6.4 uA, weak inversion so it still sources near vdd at ss
+XPF gnd gf vpre vpre sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; own n-well, at XPR's current density so that Vsg is the replica's; at W=20 and 4.3 uA vpre recovered from the warm-up's clamp kick so slowly that the dark level moved 0.6 mV over the burst
 XCP vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; 2 pF in all: XPF's and XPO's own noise is about kT/C here, 65 uV at vpre with 1 pF
 XCP2 vpre gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1  ; second 1 pF
 

@@ -281,6 +281,7 @@ def test_device_names_share_fingers_between_parallel_copies():
     names = device_names(CASES / "parallel_schematic.spice", CASES / "parallel_extracted.spice", "block")
     assert names["xps"] == ["x3"]
     assert names["xpc1"] == ["x7", "x9"] and names["xpc2"] == ["x10", "x12"]
+    assert names["xpd"] == ["x20", "x21"]
     with pytest.raises(ValueError):
         device_names(CASES / "parallel_schematic.spice", CASES / "parallel_extracted_short.spice", "block")
 
