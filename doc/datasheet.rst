@@ -11,9 +11,9 @@ the bias once per die.
 
 These notes give what a user of the macro needs: the pins, the timing, the operating
 conditions, and every row of the specification with its figure at each corner and its
-source. Only a run that ends ``SIGNOFF PASS`` is signed off. The pixel's own configuration and
-the four drawn blocks' configurations end ``SIGNOFF PASS`` (``.ci/run`` on a clean clone of
-commit d928b84).
+source. Only a run that ends ``SIGNOFF PASS`` is signed off. The pixel's own configuration,
+the five drawn blocks' configurations and the pixel cell's end ``SIGNOFF PASS`` (``.ci/run`` on
+a clean clone of commit 15d28e9).
 
 Block diagram
 -------------
@@ -36,8 +36,9 @@ Block diagram
   +-----------------------------------------------------------------------------------------------+
   burst_sequencer (SystemVerilog, 200 MHz, both edges) drives every control line through kit buffers
 
-pixel_core, cds_stage, passive_amp and memory_bank are drawn, and their extracted netlists are
-simulated in every pixel bench. column_bias is simulated from its schematic.
+Every block is drawn, and their extracted netlists are simulated in every pixel bench. The four
+in-pixel blocks form the drawn cell pixel (see Pitch and power), and column_bias sits once at
+the foot of a column.
 
 Pins
 ----
@@ -75,6 +76,26 @@ Pins
 The pixel's internal controls (fd_rst_n, tx, clamp_n, sample, inv, dep_n, sel0 to sel15,
 wr_en, bus_rst, bias_en, col_en) come from the sequencer through kit buffers
 (sky130_fd_sc_hd__buf_2).
+
+The drawn cell pixel has these pins (``build/lef/pixel.lef``, written by ``make gds``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pins
+     - Layer
+     - Place
+   * - col, gnd, vbn, vbs, vpre, vdd, bias_en, wr_en, tx, fd_rst_n, clamp_n, sample, inv, dep_n
+     - met3
+     - tracks from the bottom edge to the top edge at x = 0.85 to 13.15 um, which abutted
+       pixels join
+   * - col_en, bus_rst, sel0 to sel15
+     - met2
+     - the pixel's own, at its right edge (y = 21.7 to 30.2 um)
+   * - pd, fd
+     - met2, met1
+     - inside the cell, for the photodiode and the benches' charge source
 
 Timing
 ------
@@ -144,20 +165,21 @@ Operating conditions
 
 - Supply 1.71 to 1.89 V, temperature 0 to 70 C. The corners are tt (1.8 V, 27 C), ss
   (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C, both low).
-- Column load 1 pF. Burst power is 175 uW per pixel at tt, column_bias included.
+- Column load 1 pF. Burst power is 173 uW per pixel at tt, column_bias included.
 - The trim code is found at 27 C and 1.8 V and held at every other temperature and supply.
 - Between bursts FD is held in reset and X clamped, so both nodes sit at known levels.
-- After power-up, vpre is within 1 mV of its settled level 7.3 to 8.8 us after the supply
+- After power-up, vpre is within 1 mV of its settled level 7.4 to 9.8 us after the supply
   ramp ends (row vpre_settle, at most 100 us, at tt, ss and ff). Its noise filters are
-  shorted until 23 to 45 us after the reference has started, and opening them moves vpre by
-  under 0.2 mV, so the noise figure holds from about 50 us after power-up.
+  shorted until 28 to 57 us after the reference has started, and opening them moves vpre by
+  under 0.2 mV, so the noise figure holds from about 60 us after power-up.
 
 Results
 -------
 
-The table below is generated from the run folders of ``.ci/run`` on a clean clone of d928b84
+The table below is generated from the run folders of ``.ci/run`` on a clean clone of 15d28e9
 by ``doc/datasheet_figures.py`` (``make datasheet`` does the same after ``make signoff``). The source of each figure is taken from
-the bench, because signoff's own table labels every pixel row "schematic".
+the bench, because signoff's own table labels the rows of every bench that holds a kit buffer
+"schematic".
 
 .. include:: datasheet_rows.rst
 
@@ -166,7 +188,7 @@ Conversion gain, noise and full well
 
 FD carries no capacitor. A minimum pfet dummy on FD, turned on by the inverse of fd_rst_n just
 after the reset opens, takes back the reset's channel charge, and FD's dark level sits 31 mV
-under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV over vdd).
+under vdd at tt, 23 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV over vdd).
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +201,7 @@ under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV 
      - Source
    * - Conversion gain at FD, in the pixel (row conversion_gain)
      - 39.1 uV/e-
-     - 38.9 uV/e-
+     - 38.8 uV/e-
      - 39.5 uV/e-
      - ``.ci/run``, store
    * - Conversion gain at FD, pixel_core alone (its configuration's row)
@@ -188,17 +210,17 @@ under vdd at tt, 22 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV 
      - 38.1 uV/e-
      - ``.ci/run``, conversion_gain
    * - Charge of the 0.4 V memory step
-     - 5800 e-
-     - 6158 e-
-     - 5514 e-
+     - 5794 e-
+     - 6159 e-
+     - 5510 e-
      - ``.ci/run``, store
    * - Full well
-     - 7096 e-
-     - 6783 e-
-     - 7203 e-
+     - 7158 e-
+     - 6622 e-
+     - 7233 e-
      - ``make full-well``
    * - Noise at FD, 27 C
-     - 572.7 uV, 14.6 e-
+     - 573.5 uV, 14.7 e-
      -
      -
      - ``.ci/run``, model
@@ -212,14 +234,14 @@ conversion_gain row at tt.
 The full well is the largest charge whose stored step stays within 4 mV (the store row's
 accuracy) of the line through the steps up to the 0.4 V step, from a burst whose charge rises
 from dark to 2.5 times full scale (``make full-well``, ``sweeps/full_well.toml``, on commit
-b545bbb, with the circuits of this release). It is 1.11 to 1.31 times the charge of the 0.4 V step (row
+bc9b8ad, with the circuits of this release). It is 1.08 to 1.31 times the charge of the 0.4 V step (row
 full_well_over_step of that configuration, at least 1). Past it the stored step compresses. The photodiode is a bench model
 that gives up all its charge, so the transfer's own limit, where FD nears the pinning level,
 is not in this figure.
 
-The noise referred to FD is 572.7 uV rms at 27 C. It is an estimate from .noise plus kT/C
+The noise referred to FD is 573.5 uV rms at 27 C. It is an estimate from .noise plus kT/C
 terms, integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz. The three kT/C
-terms that the specification's 100 fF, 75 fF and 20 fF capacitors set come to 402 uV of it. The
+terms that the specification's 100 fF, 75 fF and 20 fF capacitors set come to 404 uV of it. The
 plot draws each term of this run beside the design before the noise closure (grey, 644 uV),
 whose term table is the ``model`` bench's terms.csv from ``signoff sim signoff/ascura.toml model
 --corner tt`` on commit 50faaa4, kept as ``doc/noise_terms_before.csv``. The closure and the
@@ -230,12 +252,13 @@ changes since are described in ``doc/design_notes.rst``.
 Dark level over the burst
 -------------------------
 
-The stored dark level rises by 0.23 mV over frames 1 to 14 at tt, 0.17 mV at ss and 0.37 mV at
-ff (``.ci/run`` on d928b84, store), and by 0.49 mV at ff with 1.71 V (``make signoff`` on
-68c22dc, the same circuits, when store still ran there). Over the crossings the largest
-rise is 0.67 mV, at ss, 1.71 V, 70 C with the passives high (``make crossings`` on commit
-b545bbb, ``doc/crossings.rst``). Frame 0 sits 0.19 to
-0.94 mV above frames 1 to 14 and frame 15 up to 0.16 mV below them. The step of each frame is
+The stored dark level rises by 0.59 mV over frames 1 to 14 at tt, 0.60 mV at ss and 0.78 mV at
+ff (row dark_rise, at most 1 mV, ``.ci/run`` on 15d28e9, store). With every block from its
+schematic it rose 0.25 mV at tt. The rest comes from column_bias's drawn wiring, which moves
+pb, vbsr and vbn a few mV at the burst's start (``doc/design_notes.rst``). Over the crossings
+the largest rise is 1.26 mV, at ss, 1.71 V, 70 C with the passives high, where it is stated
+and has no limit (``make crossings`` on commit bc9b8ad, ``doc/crossings.rst``). Frame 0 sits
+0.36 mV below to 0.88 mV above frames 1 to 14, and frame 15 0.46 to 0.74 mV below them. The step of each frame is
 taken against the same cell's dark level, so none of this enters the step. Over mismatch the
 cells spread by about 1 mV around the dark level in no order, a fixed pattern of the cell
 switches that a dark frame takes out.
@@ -247,7 +270,7 @@ The four in-pixel blocks are placed into one drawn cell, pixel, which tiles in a
 lines that a column shares cross it from its bottom edge to its top edge on fixed met3 tracks
 (col, gnd, vbn, vbs, vpre, vdd and the burst controls), and its readout controls (sel0 to
 sel15, bus_rst, col_en) are its own pins on its right edge. Areas are signoff's area figures
-(``.ci/run`` on CI_COMMIT):
+(``.ci/run`` on 15d28e9):
 
 .. list-table::
    :header-rows: 1
@@ -296,10 +319,13 @@ gate and its gnd bottom plate would add capacitance to g and lower the boost.
 Bias spread
 -----------
 
-The column current is 20 uA at the target. Untrimmed, its error from target is 1.7 % at tt,
-9.1 % at ss and 14.5 % at ff, and its spread over 10 mismatch samples is 1.9 % (sigma/mean).
+The column current is 20 uA at the target. Untrimmed, its error from target is 4.9 % at tt,
+13.1 % at ss and 9.9 % at ff, and its spread over 10 mismatch samples is 4.0 % (sigma/mean).
 Trimmed, the worst error over each corner's own conditions and 0 to 70 C at 1.71 and 1.89 V
-is 2.1 % (ss), 3.2 % over 10 mismatch samples at tt, and the spread is 1.3 %.
+is 2.7 % (ss), 3.1 % over 10 mismatch samples at tt, and the spread is 1.2 %. The untrimmed
+spread was 1.9 % with column_bias from its schematic (``.ci/run`` on d928b84). On the drawn
+block (``.ci/run`` on 15d28e9) the mismatch draws fall on each finger and on the base leg's 18
+units, and why the spread doubled has not been traced.
 
 .. image:: datasheet_trim.png
 

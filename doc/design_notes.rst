@@ -276,6 +276,14 @@ Planted cell fault that LVS stopped
    (LVS mismatch), so model_gain could not run under the fault. The planted slip now sizes
    the cell in the schematic and the layout alike, as a designer's wrong value would.
 
+Planted start-up fault that the drawing hid
+   no_startup removes XS1 from column_bias's schematic and, once the block was drawn, from its
+   layout script too. The first ``.ci/run`` with column_bias drawn (clean clone of bdd307b)
+   ended SIGNOFF FAIL on ascura's faults check: in the fault's copy the GDS was not rebuilt,
+   so the startup bench simulated the old drawing with XS1 and bias_startup passed. The fault
+   now rebuilds the GDS (``build = "make gds"``), as cell_size does, and bias_startup reads
+   30 us at every corner under it.
+
 FD's capacitance on the drawn core
    The drawn pixel_core adds 1.26 fF of wiring to FD (``signoff extract``): 0.56 fF to out,
    which SF1 bootstraps, 0.29 fF to vdd, 0.19 fF to gnd, 0.11 fF to fd_rst and the rest to
@@ -318,6 +326,14 @@ Wide devices against their fingers
    The level shift XRL is then shortened from 177 to 171 um, which brings vpre back to
    1.5939 V and the varactor's dark overdrive back to 0.40 V. device_names counts m in a
    device's width, so the benches still find the fingers.
+
+Untrimmed bias on the drawn block
+   With column_bias drawn and extracted, the untrimmed error from target went from 1.7, 9.1
+   and 14.5 % (tt, ss, ff, schematic, ``.ci/run`` on d928b84) to 4.9, 13.1 and 9.9 %, and the
+   untrimmed spread over 10 samples from 1.9 to 4.0 % (``.ci/run`` on 15d28e9). The base legs
+   became 18 units of 8 um, every wide device's fingers take their own mismatch draw, and the
+   trim code at tt moved from 8 to 9. Trimmed, the worst error is 2.7 % at the corners and
+   3.1 % over mismatch, against 10 %. The cause of the doubled spread has not been traced.
 
 Bias lines drifting over the burst
    With column_bias first extracted, the stored dark level rose 1.28 mV over frames 1 to 14
@@ -1038,3 +1054,12 @@ Measured
    taken 68.2 CPU-minutes and 924 s, so the CPU time of a run depends on the machine's load
    by 20 % or more, and the two figures above were taken alike. ``make signoff`` alone on
    a6acfdc, with other jobs started beside it for part of its run, took 50.5 CPU-minutes.
+
+Five blocks extracted and two more configurations
+   ``.ci/run`` on a clean clone of 15d28e9 with nothing beside it took 77.0 CPU-minutes and
+   940 s on the idle machine, against 40.5 on d928b84. Every pixel bench now carries
+   column_bias's extraction (about 250 devices with their fingers and several hundred wiring
+   capacitors), the faults check rebuilds the GDS for no_startup, and the configurations of
+   column_bias and the pixel cell run their DRC, LVS and rows. The budget is 110
+   CPU-minutes and 30 minutes of wall time. How the 36.5 CPU-minutes divide between these was
+   not measured.

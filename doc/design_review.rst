@@ -400,7 +400,8 @@ column of pixels, which is not built yet.
      - Budget of 110 CPU-minutes with every block extracted, found in the benches' own shape;
        the lag burst stays in every store run, since the lag row now also runs over
        mismatch.
-     - ``.ci/run`` prints its CPU and wall time
+     - ``.ci/run`` prints its CPU and wall time: 77.0 CPU-minutes and 940 s with every block
+       extracted (clean clone of 15d28e9)
    * - W6
      - FD-to-memory gain reaches 1.948 at sf, 1.89 V, 0 C and 1.922 at ff, 1.89 V, 0 C with
        the passives low, and 1.98 at three sigma of mismatch, against the 2.0 limit.
