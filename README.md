@@ -10,7 +10,7 @@ Burst Mode Imager with In-Situ Storage Topology Featuring In-Pixel CDS Amplifica
 (sections 3.2 to 3.4), moved to 1.8 V devices.
 
 For a camera: the conversion gain at FD is 39.1 uV/e- and the read noise 14.7 e- rms at tt, the
-full well is 6783 to 7203 e- over the corners, and one pixel takes 173 uW during a burst. The
+full well is 6622 to 7233 e- over the corners, and one pixel takes 173 uW during a burst. The
 pixel is one drawn cell of 106.1 x 52.345 um (5554 um2, a 74.5 um pitch as a square of the
 same area) that tiles in a column, and column_bias (12,706 um2) sits once at the column's foot.
 
@@ -133,9 +133,10 @@ switched sink nodes and the bias lines. passive_amp's MIM is not over the varact
 would have to clear the via stack on the varactor's gate, and its gnd plate there would add
 capacitance to g and lower the boost.
 
-The same transfer deck gives an FD-to-memory gain of 1.695 on the extracted pixel cell and
-1.784 on the four leaf extractions at tt, because the cell adds 4.5 fF of wiring to g and 11 fF
-to sf. The pixel benches of `signoff/ascura.toml` simulate the five leaf extractions and do not
+The same transfer deck gives an FD-to-memory gain of 1.695 on the extracted pixel cell
+(`.ci/run` above) and 1.784 on the four leaf extractions at tt (run by hand with ngspice on the
+leaf extractions of 7db2ac0, outside signoff), because the cell adds 4.5 fF of wiring to g and
+11 fF to sf. The pixel benches of `signoff/ascura.toml` simulate the five leaf extractions and do not
 see that wiring. Scaling the noise terms that the model refers from the memory cell by that
 5 % gives about 583 uV at FD instead of 573.5 uV, an estimate by arithmetic that no run has
 made.
