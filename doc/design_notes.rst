@@ -1062,4 +1062,6 @@ Five blocks extracted and two more configurations
    capacitors), the faults check rebuilds the GDS for no_startup, and the configurations of
    column_bias and the pixel cell run their DRC, LVS and rows. The budget is 110
    CPU-minutes and 30 minutes of wall time. How the 36.5 CPU-minutes divide between these was
-   not measured.
+   not measured. The same run on 2b6b251, whose changes after 15d28e9 are documents and the
+   datasheet generator's wording, took 88.7 CPU-minutes and 1070 s with the same figures,
+   also with nothing else running. Why it took 15 % more was not found.

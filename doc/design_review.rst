@@ -401,7 +401,7 @@ column of pixels, which is not built yet.
        the lag burst stays in every store run, since the lag row now also runs over
        mismatch.
      - ``.ci/run`` prints its CPU and wall time: 77.0 CPU-minutes and 940 s with every block
-       extracted (clean clone of 15d28e9)
+       extracted (clean clone of 15d28e9), 88.7 and 1070 s on 2b6b251
    * - W6
      - FD-to-memory gain reaches 1.948 at sf, 1.89 V, 0 C and 1.922 at ff, 1.89 V, 0 C with
        the passives low, and 1.98 at three sigma of mismatch, against the 2.0 limit.

@@ -172,7 +172,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 Both commands build what they need (the Icarus image of the sequencer, the GDS of the drawn
 blocks and the pixel's LEF, the Python packages). `.ci/run` calls `make test` and prints CI's CPU time (user plus
 system of every child) and wall time at its end: 77.0 CPU-minutes and 940 s on an idle 8-core
-machine for this release, inside the budget of 110 CPU-minutes. Outside CI, `make crossings` runs the
+machine for 15d28e9, and 88.7 CPU-minutes and 1070 s for 2b6b251 (documents only after it,
+with the same figures), inside the budget of 110 CPU-minutes and 30 minutes. Outside CI, `make crossings` runs the
 crossings, `make full-well` the full-well sweep at tt, ss and ff, `make plots`
 redraws the layout pictures in `doc/`, `make flow` routes the sequencer into `build/flow` and
 draws it, and `make datasheet`, run after `make test`, writes the datasheet's tables and plots
