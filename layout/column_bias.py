@@ -1,7 +1,7 @@
 import gdstk
 
-from devices import (LAYERS, SD, active, contact_column, deep_well, down, fingers, hwire, label, mim, mos, poly_contact,
-                     poly_resistor, rect, tap, via, vwire)
+from devices import (LAYERS, SD, active, contact_column, deep_well, diffusion_columns, down, fingers, hwire, label, mim,
+                     mos, poly_contact, poly_resistor, rect, tap, via, vwire)
 
 # DEVICE SIZES (um), as in spice/column_bias.spice
 # Each entry is (finger width, L, fingers, source, gate, drain). Wide devices are fingers of
@@ -170,13 +170,7 @@ MIM_X = 1.0
 def units(cell, kind, x, y, w, l, count, gate="top"):
     """count gates on one diffusion with a contact column between each two, each gate with
     its own pad above (or below) the diffusion. Returns the columns and the gate pads."""
-    pitch = l + 0.39
-    length = 0.33 + count * pitch
-    active(cell, kind, x, y, length, w)
-    columns = []
-    for index in range(count + 1):
-        centre = x + 0.165 + index * pitch
-        columns.append((centre, *contact_column(cell, centre, y, w)))
+    columns, length = diffusion_columns(cell, kind, x, y, w, l, count)
     pad = max(l, 0.33)
     edge, sign = (y + w, 1) if gate == "top" else (y, -1)
     near, far = edge + sign * 0.2, edge + sign * 0.53

@@ -117,6 +117,20 @@ def mos(cell, kind, x, y, w, l, gate="top"):
             "box": (x, y, x + length, y + w)}
 
 
+def diffusion_columns(cell, kind, x, y, w, l, count, drain_contacts=None):
+    """Diffusion of count gates of length l side by side, with a contact column at each end and
+    between each two. Returns the columns (x, bottom, top) and the diffusion's length."""
+    pitch = l + 0.39
+    length = 0.33 + count * pitch
+    active(cell, kind, x, y, length, w)
+    columns = []
+    for index in range(count + 1):
+        centre = x + 0.165 + index * pitch
+        span = drain_contacts if index % 2 and drain_contacts else w
+        columns.append((centre, *contact_column(cell, centre, y, span)))
+    return columns, length
+
+
 def fingers(cell, kind, x, y, w, l, count, drain_contacts=None):
     """count gates of width w side by side with their lower left diffusion corner at (x, y),
     sharing source and drain columns, source at the left end. Returns the source and drain
@@ -125,15 +139,7 @@ def fingers(cell, kind, x, y, w, l, count, drain_contacts=None):
     drain_contacts, a length from the bottom, keeps the drain contacts off the rest of the
     column, where their li and met1 would couple to the gates beside them.
     """
-    pitch = l + 0.39
-    length = 0.33 + count * pitch
-    active(cell, kind, x, y, length, w)
-
-    columns = []
-    for index in range(count + 1):
-        centre = x + 0.165 + index * pitch
-        span = drain_contacts if index % 2 and drain_contacts else w
-        columns.append((centre, *contact_column(cell, centre, y, span)))
+    columns, length = diffusion_columns(cell, kind, x, y, w, l, count, drain_contacts)
 
     # gates joined by a poly bar above the diffusion, one contact in its middle
     bar_low, bar_high = y + w + 0.3, y + w + 0.63
