@@ -3,8 +3,9 @@ FD-to-memory gain of the extracted pixel, from a dark and a light frame written 
 .param vdd=1.8 q=0.6f
 
 * SUPPLY AND BIAS
-* vbn, vbs and vpre are sources at the levels column_bias gave at tt (trim code 8), behind
-* about its output resistances, so that only the pixel's layout is judged. The column rests at
+* vbn, vbs and vpre are sources at the levels that column_bias's schematic gave at tt (trim
+* code 8), behind about its output resistances, so that only the pixel's layout is judged. The
+* drawn column_bias trims to code 9 there and puts vpre at 1.594 V. The column rests at
 * vdd in the burst, where col_en is low.
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
