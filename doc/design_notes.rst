@@ -363,6 +363,15 @@ column_bias layout rules met
      bin of the 10 um ones. It is back at 10 um fingers.
    - The base legs XLB and XSLB (W=155, past the pfet's widest bin) are 18 units of 8 um
      each in the schematic and the drawing. The trim code at tt moved from 8 to 9.
+   - In the banded floorplan, taps cut to their stretch's height no longer reached their
+     lanes, so LVS found XPR's and XPF's wells floating. The taps are joined to their lanes on
+     met1.
+   - The gnd met3 sheet of the MIMs sat 0.36 um from gf's line (m3.3cd), and a net with a
+     single via got a zero-length met3 line under the minimum area. The gnd line moved, and
+     every line is at least 0.6 um long.
+   - Lanes of different nets met where the lane order changed, and resistor end lanes crossed
+     the trim legs' lanes. The layout script now asserts that no two met2 lanes of different
+     nets meet, and the resistor bank is lifted by a fixed 5.5 um.
 
 g and sf lines across the pixel cell
    In the first floorplan of the pixel cell passive_amp sat right of cds_stage and g ran
