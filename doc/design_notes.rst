@@ -284,6 +284,13 @@ Planted start-up fault that the drawing hid
    now rebuilds the GDS (``build = "make gds"``), as cell_size does, and bias_startup reads
    30 us at every corner under it.
 
+Stretch row in the pending list
+   noise_stretch (573.5 uV against 450 uV, a stretch row that gates nothing) was put in
+   ``signoff/pending`` as unmet. ``.ci/run`` on a clean clone of 5d1caa7 with shared/ beside
+   it then ended SIGNOFF FAIL on ascura: signoff refuses a pending row under which nothing
+   fails, and a stretch row never fails. The row is back out of the list; signoff prints it
+   as missed in every run, and the README's table states it as a stretch not met.
+
 FD's capacitance on the drawn core
    The drawn pixel_core adds 1.26 fF of wiring to FD (``signoff extract``): 0.56 fF to out,
    which SF1 bootstraps, 0.29 fF to vdd, 0.19 fF to gnd, 0.11 fF to fd_rst and the rest to
