@@ -7,7 +7,11 @@ CDS follower noise on g, sampled through the sample switch
 * SUPPLY, TRIM CODE 8, BURST BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Vfd fd 0 {vdd} ac 1
+* FD floats in the burst from the reset's opening to the sample's release, so SF1's gate
+* follows its source through Cgs. A noiseless 1 GOhm holds FD at its DC level alone, with its
+* pole near 40 kHz, far under the band that the samples keep.
+Vfd fd_dc 0 {vdd} ac 1
+Rfd fd_dc fd 1e9 noisy=0
 Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
@@ -49,7 +53,8 @@ let cds_band_low_hz = frequency[0]
 let cds_band_high_hz = frequency[length(frequency) - 1]
 print cds_noise_uv cds_band_low_hz cds_band_high_hz cds_f99_hz sample_switch_uv
 
-* FRONT GAINS AT 1 MHZ
+* FRONT GAINS AT 1 MHZ, FD DRIVEN
+alter rfd = 1
 ac lin 1 1meg 1meg
 let front_gain = mag(v(g))
 let x_gain = mag(v(xcds.x))
@@ -57,6 +62,7 @@ let x_to_g_gain = front_gain / x_gain
 print front_gain x_gain x_to_g_gain
 
 * CAPACITANCE OF X AT CLAMP RELEASE AND OF G AT SAMPLE RELEASE, AT 10 MHZ
+alter rfd = 1e9
 alter @vfd[acmag] = 0
 alter vsample dc = 0
 alter @iprobe_x[acmag] = 1

@@ -7,7 +7,11 @@ SF1 noise through the coupling capacitor, sampled at clamp release and at sample
 * SUPPLY, TRIM CODE 8, BURST BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Vfd fd 0 {vdd} ac 1
+* FD floats in the burst from the reset's opening to the sample's release, so SF1's gate
+* follows its source through Cgs. A noiseless 1 GOhm holds FD at its DC level alone, with its
+* pole near 40 kHz, far under the band that the samples keep.
+Vfd fd_dc 0 {vdd} ac 1
+Rfd fd_dc fd 1e9 noisy=0
 Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 

@@ -14,7 +14,7 @@ bias line noise from column_bias (vpre, vbn and vbs) into a memory cell
 * SUPPLY, TRIM CODE 8, BURST BIAS
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
-Vfd fd 0 {vdd} ac 1
+Vfd fd_dc 0 {vdd} ac 1
 Xbias vdd 0 lo lo lo vdd vdd vbn vbs vpre col column_bias
 Ccol col 0 1p
 
@@ -28,10 +28,13 @@ Cquiet3 vbs_quiet 0 1
 
 * SAMPLE AND WRITE CHAIN
 * Sampling and writing are 20 ns apart, close enough that the bias noise is the same in both.
-* SF1's sink stays on the quiet copy of vbs, because the clamp takes its vbs noise out of the
-* sample. X floats, and the vpre it took at clamp release is put on it as a noiseless charge,
-* x_cap times vpre_x, so that X still answers the follower's own changes through its Cgs.
-.subckt chain vdd fd vbn vbs vbs_quiet vpre_x vpre cell
+* SF1's sink stays on the quiet copy of vbs, because vbs is filtered at 80 kHz and the clamp
+* takes its noise out of the sample. X floats, and the vpre it took at clamp release is put on
+* it as a noiseless charge, x_cap times vpre_x, so that X still answers the follower's own
+* changes through its Cgs. FD floats as in the burst, each chain's own behind a noiseless
+* 1 GOhm to its DC level.
+.subckt chain vdd fd_dc vbn vbs vbs_quiet vpre_x vpre cell
+Rfd fd_dc fd 1e9 noisy=0
 Xcore vdd 0 0 fd 0 vdd vdd vbs_quiet sf pixel_core
 Xcds vdd 0 sf vdd vpre vdd vdd vbs g cds_stage
 Rhold xcds.x vpre 1e10 noisy=0
@@ -49,11 +52,11 @@ Rcell xmem.m0 cell 1 noisy=0
 .ends chain
 
 * One line noisy at a time, then all three, which is the counted term.
-Xvpre vdd fd vbn_quiet vbs_quiet vbs_quiet vpre vpre cell_vpre chain
-Xvbn vdd fd vbn vbs_quiet vbs_quiet vpre_quiet vpre cell_vbn chain
-Xvbs vdd fd vbn_quiet vbs vbs_quiet vpre_quiet vpre cell_vbs chain
-Xall vdd fd vbn vbs vbs_quiet vpre vpre cell_all chain
-Xquiet vdd fd vbn_quiet vbs_quiet vbs_quiet vpre_quiet vpre cell_quiet chain
+Xvpre vdd fd_dc vbn_quiet vbs_quiet vbs_quiet vpre vpre cell_vpre chain
+Xvbn vdd fd_dc vbn vbs_quiet vbs_quiet vpre_quiet vpre cell_vbn chain
+Xvbs vdd fd_dc vbn_quiet vbs vbs_quiet vpre_quiet vpre cell_vbs chain
+Xall vdd fd_dc vbn vbs vbs_quiet vpre vpre cell_all chain
+Xquiet vdd fd_dc vbn_quiet vbs_quiet vbs_quiet vpre_quiet vpre cell_quiet chain
 Iprobe_x 0 xquiet.xcds.x dc 0 ac 0
 
 .control
