@@ -644,6 +644,74 @@ Noise closure
    - Averaging A, R and S over the settled tail of their windows was estimated from the read
      deck's spectra and not built: about 13 uV off the total.
 
+SF1's noise with FD floating (three attempts)
+   The SF1 deck drove FD from an ideal source, so SF1's gate sat at AC ground at both samples.
+   In the burst FD floats from the reset's opening to the sample's release, and SF1's gate
+   follows out through Cgs, which multiplies SF1's and its sink's noise by (Cgs + CFD) / CFD.
+   At W=5, L=0.5 SF1 had 11.9 fF of Cgs (op point) and FD moved 0.78 of out at 10 MHz, a
+   factor of 4.6. With FD held through a noiseless 1 GOhm in every deck that holds pixel_core,
+   the model bench at tt gave pix_sf 699 against 210 uV at g and a total of 1024 uV (26.3 e-)
+   on the landed design. In a copy of the SF1 deck with the kit's flicker coefficients set to
+   zero, SF1 and its sink gave 590 uV at g against 682 uV with them, so both the thermal and
+   the 1/f noise count.
+
+   The attempts below ran ``benches/model.py`` at tt and ``benches/store.py`` at ss and ff on
+   the extracted netlists of the landed design with the changed devices edited into copies,
+   and schematics to match in a copy of the project. The last line is the drawn design, from
+   ``signoff sim signoff/ascura.toml model --corner tt`` and ``store`` at tt, ss and ff.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 12 12 12
+
+      * - Design
+        - pix_sf at g (uV)
+        - Noise at FD (uV)
+        - Lag at ss (mV)
+        - Step error at ss (mV)
+      * - landed (SF1 L=0.5, 12 fF filter)
+        - 699
+        - 1024
+        - 0.58
+        - 2.34
+      * - 1: SF1 at L=0.15 (Cgs 2.4 fF, factor 2.3)
+        - 356
+        - 710
+        - 0.28
+        - 2.05
+      * - 2: and its filter at 100 fF, 184 fF
+        - 316, 294
+        - 675, 658
+        - 0.20, 0.12
+        - 2.54, 3.16
+      * - 3: and the varactor at W=6 with a 36 fF MIM, g from 99 to 145 fF at the same gain,
+          sample switch W=3 (100 fF, 184 fF filter)
+        - 314, 293
+        - 649, 631
+        - 0.30, 0.19
+        - 2.53, 2.66
+      * - 3 with the sample switch at W=2 and W=2.5 (184 fF filter)
+        - 285, 289
+        - 625, 629
+        - 1.94, 0.67
+        - 6.12, 4.08
+      * - drawn: attempt 3 with 184 fF, varactor as two fingers of 3
+        - 289
+        - 630
+        - 0.21
+        - 2.76
+
+   The drawn design keeps every other row at tt, ss and ff. The noise row stays unmet at
+   630 uV (16.4 e- at 38.5 uV/e-) and is listed in ``signoff/pending``. Of it the kT/C terms
+   (cds_rst 238, cds_samp 192 and mem 243 uV) make 388 uV, which leaves 458 uV for the rest,
+   and pix_sf alone is 382 uV at FD. SF1 wider or longer adds FD capacitance faster than it
+   cuts 1/f noise: in the SF1 deck W=8 gave 2 % less noise on g than W=5 but 5.2 against
+   4.3 fF on FD, which would put the conversion gain near 31 uV/e-. Seven sink units (35 uA)
+   moved SF1's noise on g by 2 %, and a larger filter takes the step error at ss towards its
+   4 mV. The
+   larger g capacitance leaves cds_sf near where it was, because the W=3 switch that its
+   settling needs lets more of the follower's band through.
+
 FD-to-memory gain at ff and 0 C
    A check outside this project, of the design before the closure, put FD-to-memory gain at 1.92 at ff,
    1.89 V and 0 C, which no bench ran. The crossing ff_cold_high_supply now runs store there.

@@ -6,8 +6,9 @@ concrete cases through the plan by reading and arithmetic, and the plan was fixe
 finding. A second reading of the plan raised five more cases (S1 to S5), which were checked
 here by the shortest simulation that shows each. The table keeps each finding, the fix, and
 the bench, test or run of this project that covers it. A third table keeps the review of the first cut
-(Q1 to Q15), a fourth the review of the noise closure (V1 to V5), and a fifth the review of
-the plan beyond the specification (W1 to W6).
+(Q1 to Q15), a fourth the review of the noise closure (V1 to V5), a fifth the review of
+the plan beyond the specification (W1 to W6), and the last the faults found in the landed
+design later (X1 on).
 
 First review
 ------------
@@ -410,6 +411,26 @@ column of pixels, which is not built yet.
        mismatch.
      - ``make crossings`` with fd_gain and fd_gain_margin (at most 1.9) at both crossings;
        own row fd_gain_mismatch (mean plus three sigma at most 1.9) in ``store`` at tt
+
+
+Found in the landed design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The SF1 deck drove FD, hiding SF1's gate following out through Cgs while FD floats:
+       1024 uV.
+     - serious
+     - SF1 at L=0.15, 184 fF filter, 145 fF on g; 630 uV, unmet
+     - ``model``, FD floating in its decks
 
 
 Matching in the drawn blocks

@@ -11,7 +11,7 @@ SIZE = {
     "XMen": (2, 0.15),
     "XMs": (1, 2),          # XMs1 to XMs5
     "XMd": (0.42, 2),       # XMd1 to XMd5
-    "XMsa": (2, 1.5),
+    "XMsa": (3, 1.5),
 }
 
 

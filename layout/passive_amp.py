@@ -1,11 +1,11 @@
 import gdstk
 
-from devices import down, hwire, label, mim, mos, rect, tap, up, via, vwire
+from devices import down, fingers, hwire, label, mim, mos, rect, tap, up, via, vwire
 
 # DEVICE SIZES (um), as in spice/passive_amp.spice
 SIZE = {
-    "XMvar": (4, 2),
-    "XCp": (3.25, 3.25),
+    "XMvar": (6, 2),        # two fingers of 3
+    "XCp": (4.1, 4.1),
     "XMinv": (1, 0.15),
     "XMdep": (1, 0.15),
 }
@@ -15,19 +15,21 @@ def passive_amp():
     size = SIZE
     cell = gdstk.Cell("passive_amp")
     gnd_y, sd_y, vdd_y = -0.9, -1.5, -2.1
-    inv_y = max(size[name][0] for name in ("XMinv", "XMvar", "XMdep")) + 1.0
+    inv_y = max(size["XMinv"][0], size["XMvar"][0] / 2, size["XMdep"][0]) + 1.0
     dep_y = inv_y + 0.6
 
-    # devices, the MIM clear of the via stack on the varactor gate
+    # devices, the MIM right of the pfet's n-well, clear of the varactor's via stack and of the
+    # pixel's sf column, which passes over the pfet
     ground = tap(cell, "p", 0, 0, 0.5, 1.0)
     inv = mos(cell, "n", 1.5, 0, *size["XMinv"])
-    var = mos(cell, "n", inv["box"][2] + 1.0, 0, *size["XMvar"])
-    cap_w, cap_l = size["XCp"]
-    cap_x = max(var["box"][2] + 1.3, var["g"][0] + 1.75)
-    plate, landing = mim(cell, cap_x, 0, cap_w, cap_l, "bottom", "left")
-    dep = mos(cell, "p", cap_x + cap_w + 1.55, 0, *size["XMdep"])
+    var_w, var_l = size["XMvar"]
+    var = fingers(cell, "n", inv["box"][2] + 1.0, 0, var_w / 2, var_l, 2)
+    dep = mos(cell, "p", var["box"][2] + 1.3, 0, *size["XMdep"])
     well = tap(cell, "n", dep["box"][2] + 0.63, 0, 0.5, 1.0)
     rect(cell, "nwell", dep["box"][0] - 0.2, -0.2, well[0] + 0.45, max(dep["box"][3], 1.0) + 0.2)
+    cap_w, cap_l = size["XCp"]
+    cap_x = well[0] + 3.7
+    plate, landing = mim(cell, cap_x, 0, cap_w, cap_l, "bottom", "left")
 
     # gnd
     vwire(cell, "m1", ground[0], ground[1], gnd_y)
@@ -37,7 +39,7 @@ def passive_amp():
     hwire(cell, "m2", ground[0], landing[0], gnd_y)
 
     # sd
-    for terminal in (inv["d"], var["s"], var["d"], dep["s"]):
+    for terminal in (inv["d"], *var["s"], *var["d"], dep["s"]):
         down(cell, terminal, sd_y)
     hwire(cell, "m2", inv["d"][0], dep["s"][0], sd_y)
 

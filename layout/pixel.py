@@ -147,10 +147,9 @@ def pixel(pins=None):
     vwire(cell, "m3", g_x, g_bottom, py)
     label(cell, "m3", "g", g_x, (g_y + py) / 2)
 
-    # sf on metal 3, from pixel_core's filter via down below the memory bank's lines, left and up
-    # its own column into the coupling capacitor's bottom plate
-    _, (ox, oy), _ = core("out")
-    filter_x = ox + 9.24 - 1.78
+    # sf on metal 3, from pixel_core's filter via (its out label) down below the memory bank's
+    # lines, left and up its own column into the coupling capacitor's bottom plate
+    _, (filter_x, oy), _ = core("out")
     sf_y = MEMORY_Y - 3.8
     vwire(cell, "m3", filter_x, sf_y, oy)
     hwire(cell, "m3", SF_X, filter_x, sf_y)

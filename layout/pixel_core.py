@@ -9,8 +9,8 @@ SIZE = {
     "XMdum": (0.42, 0.15),
     "XMip": (0.42, 0.15),
     "XMin": (0.42, 0.15),
-    "XMsf": (5, 0.5),       # two fingers of 2.5
-    "XCsf": (2.3, 2.3),
+    "XMsf": (5, 0.15),      # two fingers of 2.5
+    "XCsf": (19.4, 4.6),
     "XMen": (2, 0.15),
     "XMs": (1, 2),          # XMs1 to XMs5
     "XMd": (0.42, 2),       # XMd1 to XMd5
@@ -60,7 +60,7 @@ def pixel_core():
     # sink and the output filter over its switch
     latchup, enable, units, degenerations, middle, ground = degenerated_sink(cell, hole[2] + 2.03, row, size, 5)
     cap_w, cap_l = size["XCsf"]
-    plate, landing = mim(cell, latchup[0] + 0.5, 1.5, cap_w, cap_l, "left", "bottom")
+    plate, landing = mim(cell, latchup[0] + 0.5, 1.5, cap_w, cap_l, "left", "left")
     via(cell, *landing, "m1", "m2")
     vwire(cell, "m1", latchup[0], latchup[1], landing[1])
 
@@ -141,7 +141,7 @@ def pixel_core():
                               ("fd", "m1", riser_x, (pfet_y + transfer["s"][1]) / 2),
                               ("tx", "m1", *transfer["g"]), ("fd_rst_n", "m2", corner[0], fd_rst_n_y),
                               ("bias_en", "m2", enable["g"][0] + 1, enable_y),
-                              ("vbs", "m2", units[-1]["g"][0], vbs_y), ("out", "m2", body[0], out_y)):
+                              ("vbs", "m2", units[-1]["g"][0], vbs_y), ("out", "m2", plate[0], out_y)):
         label(cell, layer, name, x, y)
 
     # boundary for tiling in a column

@@ -23,6 +23,6 @@ XMd4 s4 vdd gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.
 XMd5 s5 vdd gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XMd1
 
 * SAMPLE SWITCH
-XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; own p-well on fo, L=1.5 for a 0.63 V threshold at ss, W=2 so g settles from a full-scale frame (W=1.5 left 1.08 mV of lag at ss)
+XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; own p-well on fo, L=1.5 for a 0.63 V threshold at ss, W=3 so g's 140 fF settles from a full-scale frame (W=2.5 left a 4.1 mV step error at ss)
 
 .ends cds_stage

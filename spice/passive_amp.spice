@@ -1,8 +1,8 @@
 .subckt passive_amp vdd gnd g inv dep_n
 
 * VARACTOR
-XMvar sd g sd gnd sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 67 fF of oxide, 55 fF inverted with its overlaps
-XCp g gnd sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25 MF=1  ; 23 fF, sets G near 2.2 against the depleted varactor
+XMvar sd g sd gnd sky130_fd_pr__nfet_01v8 W=3 L=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; two fingers, 100 fF of oxide; the sampled kT/C and the followers' noise on g fall with g's capacitance
+XCp g gnd sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1  ; 36 fF, sets G against the depleted varactor with g at about 140 fF inverted
 
 * SOURCE-DRAIN SWITCHES
 XMinv sd inv gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch nfet tt 0.2 V: 960 Ohm
