@@ -35,14 +35,21 @@ Xmem vdd 0 g lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd lo bias_en lo v
 .control
 tran 0.05n 112n
 meas tran g1_dark find v(g) at=89.9n
+meas tran held_dark find v(g) at=94.5n
 meas tran g2_dark find v(g) at=110n
 alterparam dstep=0.155
 reset
 tran 0.05n 112n
 meas tran g1_light find v(g) at=89.9n
+meas tran held_light find v(g) at=94.5n
 meas tran g2_light find v(g) at=110n
-let gain = (tran1.g2_dark - g2_light) / (tran1.g1_dark - g1_light)
+
+* The boost's gain is taken from g held, once sample and inv have opened (90 and 92.5 ns),
+* to g depleted. The sample switch's signal-dependent injection as it opens is a gain of the
+* CDS stage, the held step over the step that the switch drives at 89.9 ns.
+let gain = (tran1.g2_dark - g2_light) / (tran1.held_dark - held_light)
+let sample_gain = (tran1.held_dark - held_light) / (tran1.g1_dark - g1_light)
 let g1_step_mv = (tran1.g1_dark - g1_light) * 1000
-print gain g1_step_mv
+print gain sample_gain g1_step_mv
 .endc
 .end

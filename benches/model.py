@@ -138,17 +138,18 @@ def stage_deck(header, netlist, code):
                         "meas tran g2_dark find v(g) at=110n\nmeas tran cell_dark find v(xmem.m0) at=122n")
     text = replace_once(text, "meas tran g2_light find v(g) at=110n",
                         "meas tran g2_light find v(g) at=110n\nmeas tran cell_light find v(xmem.m0) at=122n")
-    text = replace_once(text, "print gain g1_step_mv",
+    text = replace_once(text, "print gain sample_gain g1_step_mv",
                         "let write_gain = (tran1.cell_dark - cell_light) / (tran1.g2_dark - g2_light)\n"
-                        "print gain g1_step_mv write_gain")
+                        "print gain sample_gain g1_step_mv write_gain")
     return text
 
 
 # TERMS
 def stored_gain(figures):
-    """The model's stored-frame gain: FD to g, the amplifier with the sample switch opened, and
-    the write with the cell switch opened."""
-    return model.stored_gain(figures["front_gain"], figures["gain"], figures["write_gain"])
+    """The model's stored-frame gain: FD to g while g samples, the sample switch's release, the
+    boost, and the write with the cell switch opened."""
+    return model.stored_gain(figures["front_gain"], figures["sample_gain"], figures["gain"],
+                             figures["write_gain"])
 
 
 def terms(figures, temp_c):
@@ -242,7 +243,7 @@ def main():
                 + operating_point("write_switch_gds", names, "xmem", ["xmwr"], "gds")
                 + operating_point("cell_switch_gds", names, "xmem", ["xmc0"], "gds"))
     figures = {}
-    stages = run_deck(stage_deck(header, netlist, code), folder, "stages", expect=["gain", "write_gain"])
+    stages = run_deck(stage_deck(header, netlist, code), folder, "stages", expect=["gain", "sample_gain", "write_gain"])
     figures.update(stages)
     # vpre at its own node is printed for the notes; every bias line counts in the total through vbn's deck
     runs = {"sf1": (), "cds": ["op"] + cds_op, "write": ["op"] + write_op, "read": (), "vbn": (), "vpre": ()}
@@ -259,7 +260,8 @@ def main():
             if share is None or float(share.group(1)) != frames.SHARE:
                 raise ValueError(f"the read deck's decode weight is not frames.SHARE ({frames.SHARE})")
         if deck == "vbn":
-            text = replace_once(text, ".param boost=2.2 ", f".param boost={stages['gain']:.4g} ")
+            boost = stages["sample_gain"] * stages["gain"]  # g as the switch drives it, to the boosted level
+            text = replace_once(text, ".param boost=2.2 ", f".param boost={boost:.4g} ")
         printed = run_deck(text, folder, f"noise_{deck}")
         if deck == "write":
             # the write deck's gain is small-signal with the switch closed, and the stored gain
@@ -288,6 +290,7 @@ def main():
     transistors = measure.fd_gain(memory_steps[GAIN_FRAME], fd_steps[GAIN_FRAME])
     stored = stored_gain(figures)
     print(f"front_gain = {figures['front_gain']:.4g}")
+    print(f"sample_gain = {figures['sample_gain']:.4g}")
     print(f"amp_gain = {figures['gain']:.4g}")
     print(f"write_gain = {figures['write_gain']:.4g}")
     print(f"model_stored_gain = {stored:.4g}")

@@ -1,4 +1,4 @@
-FD-to-memory gain of the extracted pixel, from a dark and a light frame written into two cells
+FD-to-memory and passive amplifier gains of the extracted pixel, from a dark and a light frame written into two cells
 
 .param vdd=1.8 q=0.6f
 
@@ -62,12 +62,16 @@ Xp vdd 0 pd fd tx fd_rst_n clamp_n sample inv dep_n sel0 sel1 lo lo lo lo lo lo 
 
 .control
 set num_threads=1
-save v(fd) v(xp.xmem_m0) v(xp.xmem_m1) v(xp.xmem_bus)
+save v(fd) v(xp.g) v(xp.xmem_m0) v(xp.xmem_m1) v(xp.xmem_bus)
 tran 0.05n 240n
 meas tran dark_before find v(fd) at=109.5n
 meas tran dark_after find v(fd) at=125n
 meas tran light_before find v(fd) at=159.5n
 meas tran light_after find v(fd) at=175n
+meas tran held_dark find v(xp.g) at=134.5n
+meas tran boosted_dark find v(xp.g) at=139.5n
+meas tran held_light find v(xp.g) at=184.5n
+meas tran boosted_light find v(xp.g) at=189.5n
 meas tran stored_dark find v(xp.xmem_m0) at=232n
 meas tran stored_light find v(xp.xmem_m1) at=232n
 meas tran bus_reset find v(xp.xmem_bus) at=232n
@@ -77,6 +81,10 @@ let fd_step_mv = 1000 * ((light_before - light_after) - (dark_before - dark_afte
 let memory_step_mv = 1000 * (stored_dark - stored_light)
 let fd_gain = memory_step_mv / fd_step_mv
 let bus_reset_mv = 1000 * bus_reset
-print fd_gain fd_step_mv memory_step_mv bus_reset_mv
+
+* the boost, on g with the cell's wiring, held 44.5 ns into the frame (sample and inv open)
+* against 49.5 ns (depleted)
+let amp_gain = (boosted_dark - boosted_light) / (held_dark - held_light)
+print fd_gain amp_gain fd_step_mv memory_step_mv bus_reset_mv
 .endc
 .end

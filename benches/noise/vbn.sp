@@ -5,7 +5,8 @@ bias line noise from column_bias (vpre, vbn and vbs) into a memory cell
 .options sparse
 
 * BOOST
-* The varactor boost is a noiseless source of gain G around the boosted dark level.
+* The sample switch's release and the varactor boost are a noiseless source of their gain
+* around the boosted dark level.
 .param boost=2.2 boosted=1.5
 
 * X CAPACITANCE, SET BY THE FIRST RUN BELOW
