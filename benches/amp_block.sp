@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 * spice/cds_stage.spice and the write follower in spice/memory_bank.spice and must follow them.
 Vfo fod 0 pwl(0 0.89 70n 0.89 80n {0.89-dstep})
 Rfo fod fo 2.4k
-XMsa g sample fo fo sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMsa g sample fo fo sky130_fd_pr__nfet_01v8 W=3.5 L=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * WRITE FOLLOWER LOAD
 * The write follower of memory_bank with its 20 uA sink. Cbus stands for the bus and its

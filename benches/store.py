@@ -64,7 +64,7 @@ def circuit(header, netlist, code, start, slow, levels):
         "Bsample_gate sample_gate 0 v=v(sample)",
         "Bsample_drain sample_drain 0 v=v(xp.g)",
         "Bsample_source sample_source 0 v=v(xp.xcds.fo)",
-        "Xsample_replica sample_drain sample_gate sample_source sample_source sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "Xsample_replica sample_drain sample_gate sample_source sample_source sky130_fd_pr__nfet_01v8 W=3.5 L=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58",
         "",
     ]
 

@@ -24,6 +24,57 @@ Amplifier gain of 4.5
    keeps only its overlap and depletion capacitance (about 12 fF), so G is set by adding a
    24 fF MIM capacitor on g. G is 2.10 at tt, 2.00 at ss and 2.20 at ff (``amp``).
 
+Boost read while the sample switch conducted
+   ``benches/amp.sp`` and ``benches/amp_block.sp`` took their input step from g at 89.9 ns,
+   while the sample switch still conducts, so the amp rows counted the switch's
+   signal-dependent injection as it opens (a gain of 1.12 to 1.15) as boost. Both now take the
+   gain from g held at 94.5 ns, after sample and inv have opened, to g depleted, and the
+   pixel cell's transfer deck reads the same at 44.5 and 49.5 ns of its frames, with the
+   cell's 4.5 fF of wiring on g, as row amp_gain of ``signoff/pixel.toml``. The model takes
+   the injection as a stage of its own (sample_gain). On the design of 47124b4 the rows read
+   2.050, 1.977 and 2.109 (``amp``, tt, ss, ff), 1.990, 1.901 and 2.089 on the pixel cell,
+   and 1.961 at ss on passive_amp's block.
+
+   The capacitance on g that depletion leaves (the 36 fF MIM, the write follower's gate, the
+   sample switch's junction and the wiring) was too large against the varactor's swing. The
+   varactor is now W=7.4 as two fingers of 3.7, which puts about 170 fF on g at ss while it
+   samples, so the sample switch is W=3.5. The larger boost would take FD-to-memory gain at
+   sf, 1.89 V, 0 C with the passives low past its 1.9 margin, so the X divider grows from 21
+   to 29 fF and the front gain falls from 0.756 to 0.707 (tt). Each figure below is from
+   ``signoff sim`` or ``signoff run`` of one bench or configuration on the drawn blocks.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Row
+        - 47124b4
+        - varactor W=7.4
+      * - amp_gain on the pixel cell, tt, ss, ff
+        - 1.990, 1.901, 2.089
+        - 2.148, 2.046, 2.259
+      * - amp_gain (``amp``), tt, ss, ff
+        - 2.050, 1.977, 2.109
+        - 2.218, 2.134, 2.276
+      * - fd_gain on the pixel cell, tt, ss, ff
+        - 1.667, 1.592, 1.743
+        - 1.691, 1.612, 1.763
+      * - fd_gain at sf, 1.89 V, 0 C, passives low
+        - 1.849
+        - 1.879
+      * - cell_overdrive_low_supply (ff, 1.71 V)
+        - 193.1 mV
+        - 103.3 mV
+      * - noise at FD, tt
+        - 630.2 uV
+        - 632.2 uV
+
+   The boost lifts the boosted dark level with it, so the cell switch's overdrive at ff and
+   1.71 V fell to 103.3 mV against its 100 mV row, and that row now sets how far G can go.
+   A write follower of W=12 in place of 16, to lower the cell levels again, took FD-to-memory
+   gain at sf, 1.89 V, 0 C to 1.91 and the overdrive at ff and 1.71 V to 102.9 mV (variant
+   run on a copy of the extracted netlists), so it was not kept.
+
 Memory node near gnd
    The first write follower (W=4, L=0.3, body at gnd) dropped 0.85 V at 20 uA and left the
    dark level at 0.55 V and the light level under 0.15 V. At W=8, L=0.15 it sits near weak

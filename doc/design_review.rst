@@ -431,6 +431,12 @@ Found in the landed design
      - serious
      - SF1 at L=0.15, 184 fF filter, 145 fF on g; 630 uV, unmet
      - ``model``, FD floating in its decks
+   * - X2
+     - The amp benches read g while the sample switch conducts, counting its injection as
+       boost; held, G is 1.90 at ss on the pixel.
+     - minor
+     - varactor W=7.4, X divider 29 fF
+     - amp_gain in ``signoff/pixel.toml``, held reading in ``amp``
 
 
 Matching in the drawn blocks

@@ -5,13 +5,13 @@ from devices import deep_well, degenerated_sink, down, hwire, label, length, mim
 # DEVICE SIZES (um), as in spice/cds_stage.spice
 SIZE = {
     "XCc": (6.92, 6.92),
-    "XCx": (3.04, 3.04),
+    "XCx": (3.66, 3.66),
     "XMcl": (0.42, 0.15),
     "XMf": (10, 0.5),
     "XMen": (2, 0.15),
     "XMs": (1, 2),          # XMs1 to XMs5
     "XMd": (0.42, 2),       # XMd1 to XMd5
-    "XMsa": (3, 1.5),
+    "XMsa": (3.5, 1.5),
 }
 
 

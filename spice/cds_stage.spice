@@ -2,7 +2,7 @@
 
 * COUPLING AND CLAMP
 XCc x in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1  ; 100 fF, bottom plate on SF1's output so its parasitic stays off X
-XCx x gnd sky130_fd_pr__cap_mim_m3_1 W=3.04 L=3.04 MF=1  ; 21 fF divider, FD to memory 1.895 at sf, 1.89 V, 0 C with the passives low (1.949 at 2.75), limit 1.9
+XCx x gnd sky130_fd_pr__cap_mim_m3_1 W=3.66 L=3.66 MF=1  ; 29 fF divider, FD to memory 1.885 at sf, 1.89 V, 0 C with the passives low, limit 1.9
 XMcl x clamp_n vpre vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; switch pfet tt 1.6 V: 11 kOhm, keeps X under 5 fF
 
 * CDS FOLLOWER (own p-well in deep n-well)
@@ -23,6 +23,6 @@ XMd4 s4 vdd gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.
 XMd5 s5 vdd gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XMd1
 
 * SAMPLE SWITCH
-XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; own p-well on fo, L=1.5 for a 0.63 V threshold at ss, W=3 so g's 140 fF settles from a full-scale frame (W=2.5 left a 4.1 mV step error at ss)
+XMsa out sample fo fo sky130_fd_pr__nfet_01v8 W=3.5 L=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; own p-well on fo, L=1.5 for a 0.63 V threshold at ss, W=3.5 so g's 170 fF settles from a full-scale frame
 
 .ends cds_stage

@@ -1,8 +1,8 @@
 .subckt passive_amp vdd gnd g inv dep_n
 
 * VARACTOR
-XMvar sd g sd gnd sky130_fd_pr__nfet_01v8 W=3 L=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; two fingers, 100 fF of oxide; the sampled kT/C and the followers' noise on g fall with g's capacitance
-XCp g gnd sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1  ; 36 fF, sets G against the depleted varactor with g at about 140 fF inverted
+XMvar sd g sd gnd sky130_fd_pr__nfet_01v8 W=3.7 L=2 m=2 ad=1.073 as=1.073 pd=7.98 ps=7.98  ; two fingers, 123 fF of oxide, so that its swing outweighs the capacitance on g that depletion leaves
+XCp g gnd sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1  ; 36 fF, sets G near 2.15 (tt) with the cell's wiring, and with the varactor the sampling capacitance on g
 
 * SOURCE-DRAIN SWITCHES
 XMinv sd inv gnd gnd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch nfet tt 0.2 V: 960 Ohm

@@ -94,7 +94,7 @@ def test_stored_gain_and_error():
 
 # BENCH
 FIGURES = {
-    "x_gain": 0.8, "front_gain": 0.8, "gain": 2.0, "write_gain": 1.0, "read_gain": 0.5, "share_k": 0.5,
+    "x_gain": 0.8, "front_gain": 0.8, "sample_gain": 1.25, "gain": 1.6, "write_gain": 1.0, "read_gain": 0.5, "share_k": 0.5,
     "x_cap_ff": 20.0, "g_cap_ff": 20.0, "cell_cap_ff": 20.0, "bus_cap_ff": 20.0,
     "cds_gm": 1e-4, "cds_gds": 0.0, "cds_sink_gm": 2e-5, "cds_sink_gmb": 0.0, "cds_sink_gds": 0.0,
     "cds_degeneration_gds": 1e-4, "sample_switch_gds": 1e-4,
@@ -120,7 +120,7 @@ def test_term_table_by_hand():
     assert at_fd["mem_rst"] == pytest.approx(KTC_20FF_UV * residue / 1.6, rel=0.002)
 
 
-@pytest.mark.parametrize("broken", [{"x_gain": None}, {"sf1_noise_uv": "abc"}, {"gain": 0.0}])
+@pytest.mark.parametrize("broken", [{"x_gain": None}, {"sf1_noise_uv": "abc"}, {"gain": 0.0}, {"sample_gain": -1.0}])
 def test_term_table_with_garbled_entry_fails(broken):
     with pytest.raises((ValueError, TypeError)):
         load_bench().terms({**FIGURES, **broken}, KELVIN_300)
@@ -144,7 +144,7 @@ def test_degenerated_unit_with_bad_entry_fails(arguments):
 
 
 def test_bias_parts_by_line():
-    # stored gain 0.8 x 2.0 x 1.0 = 1.6 from the cell to FD
+    # stored gain 0.8 x 1.25 x 1.6 x 1.0 = 1.6 from the cell to FD
     figures = {**FIGURES, "vpre_cell_uv": 160.0, "vbn_cell_uv": 80.0, "vbs_cell_uv": 48.0, "bias_cell_uv": 240.0}
     parts = load_bench().bias_parts(figures)
     assert parts == pytest.approx({"vpre": 100.0, "vbn": 50.0, "vbs": 30.0, "together": 150.0}, rel=1e-9)
@@ -157,6 +157,15 @@ def test_bias_parts_with_missing_line_fails():
     del figures["vbs_cell_uv"]
     with pytest.raises(KeyError):
         load_bench().bias_parts(figures)
+
+
+def test_stored_gain_takes_the_sample_switch_release():
+    bench = load_bench()
+    assert bench.stored_gain(FIGURES) == pytest.approx(1.6, rel=1e-9)
+    figures = dict(FIGURES)
+    del figures["sample_gain"]
+    with pytest.raises(KeyError):
+        bench.stored_gain(figures)
 
 
 def test_term_table_with_missing_entry_fails():
