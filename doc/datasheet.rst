@@ -157,8 +157,10 @@ read 2.0 us after it was written.
      - 117 ns
      - column after sharing
 
-The column circuit forms S - A - (1 - k)(R - A) with k = 0.43, which is k times the cell
-level with the bus reset charge and the read follower's Vsg taken out.
+The column circuit forms S - A - (1 - k)(R - A) with k = 0.43, which is the cell level times
+the read-back slope (read_slope of the model bench, 0.381 at tt), with the bus reset charge
+and the read follower's Vsg taken out. The slope is k times the read follower's gain and moves
+with the corner, so the column calibrates it.
 
 Operating conditions
 --------------------
@@ -171,7 +173,12 @@ Operating conditions
 - After power-up, vpre is within 1 mV of its settled level 7.4 to 9.8 us after the supply
   ramp ends (row vpre_settle, at most 100 us, at tt, ss and ff). Its noise filters are
   shorted until 28 to 57 us after the reference has started, and opening them moves vpre by
-  under 0.2 mV, so the noise figure holds from about 60 us after power-up.
+  under 0.2 mV, so the noise figure holds from about 60 us after power-up. This holds for a
+  power-up from a discharged supply. After a supply dropout of a few microseconds at ss the
+  start-up hold is not re-armed, and vpre stays far from its level for milliseconds (failing).
+  Start bursts, and the dark bursts that they are compared with, no sooner than about 60 us
+  after power-up, when the bias lines have settled. An earlier burst stores levels that drift
+  against those of a later one.
 
 Results
 -------

@@ -208,8 +208,10 @@ selected cell. Readout starts 820 ns after frame 0 and gives each cell 125 ns. T
 to gnd (bus_rst high 0 to 25 ns) and the column is sampled near the end of the reset (A) and
 again after it opens (R). The cell is then connected (sel 45 to 120 ns), its charge is shared
 with the bus, and the column is sampled a third time (S). S - A - (1 - k)(R - A), with k the
-share ratio C_cell / (C_cell + C_bus), is k times the cell level, with the bus reset charge and
-the read follower's Vsg taken out. Cell 15 is read 2.0 us after it was written.
+share ratio C_cell / (C_cell + C_bus), is the cell level times the read-back slope (read_slope
+of the model bench, 0.381 at tt), with the bus reset charge and the read follower's Vsg taken
+out. The slope is k times the read follower's gain and moves with the corner, so the column
+calibrates it. Cell 15 is read 2.0 us after it was written.
 
 | Signal (active) | Time in frame k |
 |---|---|
