@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vvbs vbs_s 0 1.0
 Rvbs vbs_s vbs 10k
 Cvbs vbs 0 100f
-Vvpre vpre_s 0 1.59
+Vvpre vpre_s 0 1.547
 Rvpre vpre_s vpre 15k
 Cvpre vpre 0 100f
 
@@ -29,7 +29,7 @@ Xb2 vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 * passive_amp with its varactor inverted (inv on, sd at gnd through XMinv), and the write
 * follower of memory_bank with its 20 uA sink and the bus through the write switch. The
 * sizes are copies of spice/passive_amp.spice and spice/memory_bank.spice and must follow them.
-XMvar sd g sd 0 sky130_fd_pr__nfet_01v8 W=3.7 L=2 m=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+XMvar sd g sd 0 sky130_fd_pr__nfet_01v8 W=3.85 L=2 m=2 ad=1.117 as=1.117 pd=8.28 ps=8.28
 XCp g 0 sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1
 XMinv sd on 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMwf vdd g wf wf sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58

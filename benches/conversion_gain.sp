@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vvbs vbs_s 0 1.0
 Rvbs vbs_s vbs 10k
 Cvbs vbs 0 100f
-Vvpre vpre_s 0 1.59
+Vvpre vpre_s 0 1.547
 Rvpre vpre_s vpre 15k
 Cvpre vpre 0 100f
 

@@ -5,7 +5,7 @@ FD-to-memory and passive amplifier gains of the extracted pixel, from a dark and
 * SUPPLY AND BIAS
 * vbn, vbs and vpre are sources at the levels that column_bias's schematic gave at tt (trim
 * code 8), behind about its output resistances, so that only the pixel's layout is judged. The
-* drawn column_bias trims to code 9 there and puts vpre at 1.594 V. The column rests at
+* drawn column_bias trims to code 9 there and puts vpre at 1.548 V. The column rests at
 * vdd in the burst, where col_en is low.
 Vdd vdd 0 {vdd}
 Vlow lo 0 0
@@ -15,7 +15,7 @@ Cvbn vbn 0 100f
 Vvbs vbs_s 0 1.0
 Rvbs vbs_s vbs 10k
 Cvbs vbs 0 100f
-Vvpre vpre_s 0 1.59
+Vvpre vpre_s 0 1.547
 Rvpre vpre_s vpre 15k
 Cvpre vpre 0 100f
 Vcol col 0 {vdd}

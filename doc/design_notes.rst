@@ -37,11 +37,25 @@ Boost read while the sample switch conducted
 
    The capacitance on g that depletion leaves (the 36 fF MIM, the write follower's gate, the
    sample switch's junction and the wiring) was too large against the varactor's swing. The
-   varactor is now W=7.4 as two fingers of 3.7, which puts about 170 fF on g at ss while it
+   varactor is now W=7.7 as two fingers of 3.85, which puts about 170 fF on g at ss while it
    samples, so the sample switch is W=3.5. The larger boost would take FD-to-memory gain at
    sf, 1.89 V, 0 C with the passives low past its 1.9 margin, so the X divider grows from 21
-   to 29 fF and the front gain falls from 0.756 to 0.707 (tt). Each figure below is from
-   ``signoff sim`` or ``signoff run`` of one bench or configuration on the drawn blocks.
+   to 29 fF and the front gain falls from 0.756 to 0.707 (tt).
+
+   The larger boost also lifts the boosted dark level. With the varactor at W=7.4 and vpre
+   unchanged, ``make crossings`` on 4b3f2e0 found the cell switch's overdrive at fs, 1.71 V,
+   0 C at 68.8 mV against its 100 mV (159.5 mV on bc9b8ad). A stored step is always 0.4 V,
+   so the stored dark level alone sets both that overdrive and the lowest light level
+   (memory_headroom at ss). XRL, vpre's level shift in column_bias, now gives the varactor a
+   dark overdrive of 0.345 V in place of 0.40 V (171 to 148 um, vpre 1.548 V at tt on the
+   extracted block), which brings the stored levels back down. At 0.37 V (159 um) the
+   overdrive at fs, 1.71 V, 0 C was 93.5 mV, at 0.35 V with the varactor at W=7.4 it was
+   120.5 mV but the boost on the pixel cell was 2.012 at ss, and the design below keeps both
+   inside their rows. The benches that hold vpre as a source (the pixel cell's transfer
+   deck, pixel_core's and cds_stage's) now hold 1.547 V.
+
+   Each figure below is from ``signoff sim`` or ``signoff run`` of one bench or configuration
+   on the drawn blocks, the crossings from ``signoff sim crossings/crossings.toml store``.
 
    .. list-table::
       :header-rows: 1
@@ -49,31 +63,38 @@ Boost read while the sample switch conducted
 
       * - Row
         - 47124b4
-        - varactor W=7.4
+        - varactor W=7.7, dark overdrive 0.345 V
       * - amp_gain on the pixel cell, tt, ss, ff
         - 1.990, 1.901, 2.089
-        - 2.148, 2.046, 2.259
+        - 2.146, 2.041, 2.264
       * - amp_gain (``amp``), tt, ss, ff
         - 2.050, 1.977, 2.109
-        - 2.218, 2.134, 2.276
+        - 2.208, 2.143, 2.257
       * - fd_gain on the pixel cell, tt, ss, ff
         - 1.667, 1.592, 1.743
-        - 1.691, 1.612, 1.763
+        - 1.698, 1.612, 1.778
       * - fd_gain at sf, 1.89 V, 0 C, passives low
         - 1.849
-        - 1.879
+        - 1.873
+      * - cell_overdrive at fs, 1.71 V, 0 C
+        - not run
+        - 105.8 mV
       * - cell_overdrive_low_supply (ff, 1.71 V)
         - 193.1 mV
-        - 103.3 mV
+        - 214.1 mV
+      * - memory_headroom at ss
+        - 236.1 mV
+        - 240.4 mV
       * - noise at FD, tt
         - 630.2 uV
-        - 632.2 uV
+        - 632.1 uV
 
-   The boost lifts the boosted dark level with it, so the cell switch's overdrive at ff and
-   1.71 V fell to 103.3 mV against its 100 mV row, and that row now sets how far G can go.
-   A write follower of W=12 in place of 16, to lower the cell levels again, took FD-to-memory
-   gain at sf, 1.89 V, 0 C to 1.91 and the overdrive at ff and 1.71 V to 102.9 mV (variant
-   run on a copy of the extracted netlists), so it was not kept.
+   The boost on the pixel cell at ss and the cell switch's overdrive at fs, 1.71 V, 0 C are
+   the two figures that bound G and the dark overdrive together, with 2 % and 6 % of margin.
+   A write follower of W=12 in place of 16, to lower the cell levels instead, took
+   FD-to-memory gain at sf, 1.89 V, 0 C to 1.91 and the overdrive at ff and 1.71 V to
+   102.9 mV with the varactor at W=7.4 and vpre unchanged (variant run on a copy of the
+   extracted netlists), so it was not kept.
 
 Memory node near gnd
    The first write follower (W=4, L=0.3, body at gnd) dropped 0.85 V at 20 uA and left the

@@ -34,7 +34,7 @@ First review
      - The boost pivots on the varactor threshold, so a high sampled level drives g above
        vdd and the write switch loses its overdrive.
      - serious
-     - dark overdrive 0.4 V from the vpre replica, boosted dark level under 1.68 V
+     - dark overdrive 0.345 V from the vpre replica, boosted dark level under 1.68 V
      - ``store`` prints ``boost_dark_v`` and ``cell_overdrive_mv`` at every corner (own rows
        cell_overdrive and cell_overdrive_low_supply)
    * - R3
@@ -435,7 +435,7 @@ Found in the landed design
      - The amp benches read g while the sample switch conducts, counting its injection as
        boost; held, G is 1.90 at ss on the pixel.
      - minor
-     - varactor W=7.4, X divider 29 fF
+     - varactor W=7.7, X divider 29 fF, dark overdrive 0.345 V
      - amp_gain in ``signoff/pixel.toml``, held reading in ``amp``
 
 

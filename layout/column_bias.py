@@ -98,7 +98,7 @@ LEGS = HALF + ["gl0"] + HALF[::-1]
 RESISTORS = [
     [("XRC", ("x", "gnd"), [52.79] * 11), ("XRP", ("vbph", "vbp"), [49.6] * 4)],
     [("XRS", ("vbsr", "vbs"), [49.525] * 10), ("XRB", ("s", "gnd"), [47.835] * 2),
-     ("XRL", ("a", "b"), [42.35] * 4)],
+     ("XRL", ("a", "b"), [36.7] * 4)],
 ]
 
 # MIMs in rows from the top: (name, top plate, bottom plate, side, column offset)

@@ -4,7 +4,7 @@ from devices import down, fingers, hwire, label, mim, mos, rect, tap, up, via, v
 
 # DEVICE SIZES (um), as in spice/passive_amp.spice
 SIZE = {
-    "XMvar": (7.4, 2),      # two fingers of 3.7
+    "XMvar": (7.7, 2),      # two fingers of 3.85
     "XCp": (4.1, 4.1),
     "XMinv": (1, 0.15),
     "XMdep": (1, 0.15),

@@ -178,11 +178,11 @@ XCS4 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCK vbs run sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1  ; 16 fF, 29 fC for 1.8 V on run
 
 * VPRE REPLICA
-* sr = Vgs of the CDS follower + 0.40 V + varactor threshold, from the untrimmed current,
+* sr = Vgs of the CDS follower + 0.37 V + varactor threshold, from the untrimmed current,
 * so the level shift is a resistor ratio and does not follow the trim code.
 XR1 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 2.6 uA in weak inversion, keeps its current with 0.09 V across it at ss 0 C 1.71 V
 XCR sr sr a a sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; CDS follower replica, own p-well, 2.1 uA against 15 uA in W=6; W=1 reads 19 mV high, taken out of XRL
-XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=171  ; 0.40 V dark overdrive at tt 27 C (about 0.16 MOhm)
+XRL a b gnd sky130_fd_pr__res_high_po_0p35 l=148  ; 0.345 V dark overdrive at tt 27 C (about 0.14 MOhm), so that the boosted dark level leaves the cell switch 100 mV at fs, 1.71 V, 0 C
 XVR b b gnd gnd sky130_fd_pr__nfet_01v8 W=16.6667 L=2 m=6 ad=4.833 as=4.833 pd=33.91 ps=33.91  ; varactor replica at its 0.1 uA per W=4 density
 XPR g g sr sr sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; XPF's current density, about 0.2 uA/um
 XGS g vcasc gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; copy of XCB, 0.47 uA

@@ -1,7 +1,7 @@
 .subckt passive_amp vdd gnd g inv dep_n
 
 * VARACTOR
-XMvar sd g sd gnd sky130_fd_pr__nfet_01v8 W=3.7 L=2 m=2 ad=1.073 as=1.073 pd=7.98 ps=7.98  ; two fingers, 123 fF of oxide, so that its swing outweighs the capacitance on g that depletion leaves
+XMvar sd g sd gnd sky130_fd_pr__nfet_01v8 W=3.85 L=2 m=2 ad=1.117 as=1.117 pd=8.28 ps=8.28  ; two fingers, 128 fF of oxide, so that its swing outweighs the capacitance on g that depletion leaves
 XCp g gnd sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1 MF=1  ; 36 fF, sets G near 2.15 (tt) with the cell's wiring, and with the varactor the sampling capacitance on g
 
 * SOURCE-DRAIN SWITCHES
