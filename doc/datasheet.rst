@@ -23,10 +23,10 @@ Block diagram
       pd   tx  fd_rst_n       clamp_n  sample       inv dep_n        sel[15:0] wr_en bus_rst col_en
       |    |    |               |        |            |   |              |
   +---v----v----v---+   +-------v--------v-------+   +v---v---------+   +v-------------------------+
-  | pixel_core      |sf | 100 fF MIM, 21 fF on X,| g | nfet varactor| g | write follower (own      |  col
-  | TX, pfet reset  |-->| pfet clamp to vpre,    |-->| 23 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
+  | pixel_core      |sf | 100 fF MIM, 29 fF on X,| g | nfet varactor| g | write follower (own      |  col
+  | TX, pfet reset  |-->| pfet clamp to vpre,    |-->| 36 fF MIM,   |-->| p-well), 16 cells        |--> 1 pF
   | and its dummy,  |   | CDS follower, nfet     |   | sd switches  |   | (20 fF MIM + nfet), bus  |  column
-  | SF1, 12 fF on sf|   | sample switch          |   |              |   | reset to gnd, pfet read  |
+  | SF1, 186 fF MIM |   | sample switch          |   |              |   | reset to gnd, pfet read  |
   +--------^--------+   +----^------------^------+   +--------------+   | follower (own n-well)    |
            | vbs             | vpre       | vbs                         +----^----------------^----+
            |                 |            |                                  | vbn            | column source
