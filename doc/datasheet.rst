@@ -4,16 +4,18 @@ ascura datasheet
 ascura is a burst-mode pixel hard macro on SKY130 (sky130A, 1.8 V devices). It captures 16
 frames at 20 Mfps into in-pixel analog memory and reads them out afterwards at 125 ns a cell.
 Correlated double sampling is done in the pixel by an AC-coupled clamp and sample stage, and
-a single nfet used as a voltage-dependent capacitor lifts the sampled signal by about 2.3
+a single nfet used as a voltage-dependent capacitor lifts the sampled signal by about 2.2
 before the 20 fF memory cells, so their kT/C noise is divided by the square of the gain in
 front of them. A SystemVerilog sequencer drives every control line, and a tester script trims
 the bias once per die.
 
 These notes give what a user of the macro needs: the pins, the timing, the operating
 conditions, and every row of the specification with its figure at each corner and its
-source. Only a run that ends ``SIGNOFF PASS`` is signed off. The pixel's own configuration,
-the five drawn blocks' configurations and the pixel cell's end ``SIGNOFF PASS`` (``.ci/run`` on
-a clean clone of commit 15d28e9).
+source. Only a run that ends ``SIGNOFF PASS`` is signed off. The five drawn blocks'
+configurations and the pixel cell's end ``SIGNOFF PASS``, and the pixel's own configuration
+ends ``SIGNOFF OPEN`` on its noise row, which is not met and is listed in
+``signoff/pending`` (``.ci/run`` on a clean clone of commit 6226cbe). This release is
+therefore not signed off.
 
 Block diagram
 -------------
@@ -158,7 +160,7 @@ read 2.0 us after it was written.
      - column after sharing
 
 The column circuit forms S - A - (1 - k)(R - A) with k = 0.43, which is the cell level times
-the read-back slope (read_slope of the model bench, 0.381 at tt), with the bus reset charge
+the read-back slope (read_slope of the model bench, 0.380 at tt), with the bus reset charge
 and the read follower's Vsg taken out. The slope is k times the read follower's gain and moves
 with the corner, so the column calibrates it.
 
@@ -183,7 +185,7 @@ Operating conditions
 Results
 -------
 
-The table below is generated from the run folders of ``.ci/run`` on a clean clone of 15d28e9
+The table below is generated from the run folders of ``.ci/run`` on a clean clone of 6226cbe
 by ``doc/datasheet_figures.py`` (``make datasheet`` does the same after ``make signoff``). The source of each figure is taken from
 the bench, because signoff's own table labels the rows of every bench that holds a kit buffer
 "schematic".
@@ -194,8 +196,8 @@ Conversion gain, noise and full well
 ------------------------------------
 
 FD carries no capacitor. A minimum pfet dummy on FD, turned on by the inverse of fd_rst_n just
-after the reset opens, takes back the reset's channel charge, and FD's dark level sits 31 mV
-under vdd at tt, 23 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV over vdd).
+after the reset opens, takes back the reset's channel charge, and FD's dark level sits 41 mV
+under vdd at tt, 28 mV at ss and 50 mV at ff (row fd_reset_level, at most 20 mV over vdd).
 
 .. list-table::
    :header-rows: 1
@@ -207,65 +209,69 @@ under vdd at tt, 23 mV at ss and 39 mV at ff (row fd_reset_level, at most 20 mV 
      - ff
      - Source
    * - Conversion gain at FD, in the pixel (row conversion_gain)
-     - 39.1 uV/e-
      - 38.8 uV/e-
-     - 39.5 uV/e-
+     - 38.7 uV/e-
+     - 38.9 uV/e-
      - ``.ci/run``, store
    * - Conversion gain at FD, pixel_core alone (its configuration's row)
-     - 37.4 uV/e-
-     - 36.5 uV/e-
-     - 38.1 uV/e-
+     - 38.2 uV/e-
+     - 37.7 uV/e-
+     - 38.5 uV/e-
      - ``.ci/run``, conversion_gain
    * - Charge of the 0.4 V memory step
-     - 5794 e-
-     - 6159 e-
-     - 5510 e-
+     - 5909 e-
+     - 6240 e-
+     - 5709 e-
      - ``.ci/run``, store
    * - Full well
-     - 7158 e-
-     - 6622 e-
-     - 7233 e-
+     - 7122 e-
+     - 6698 e-
+     - 7257 e-
      - ``make full-well``
-   * - Noise at FD, 27 C
-     - 573.5 uV, 14.7 e-
+   * - Noise at FD, 27 C (not met, limit 600 uV)
+     - 632.1 uV, 16.4 e-
      -
      -
      - ``.ci/run``, model
 
 The conversion gain is FD's step over the charge that the bench draws from FD in the same
 frame, so it holds every device's capacitance on FD as well as the extracted wiring. The block
-alone reads about 4 % lower than the pixel, because Magic counts the dummy's shared FD junction
+alone reads about 2 % lower than the pixel, because Magic counts the dummy's shared FD junction
 twice (see ``doc/design_notes.rst``). The noise in electrons is the model's noise over the
 conversion_gain row at tt.
 
 The full well is the largest charge whose stored step stays within 4 mV (the store row's
 accuracy) of the line through the steps up to the 0.4 V step, from a burst whose charge rises
 from dark to 2.5 times full scale (``make full-well``, ``sweeps/full_well.toml``, on commit
-bc9b8ad, with the circuits of this release). It is 1.08 to 1.31 times the charge of the 0.4 V step (row
+b89f2be, with the circuits of this release). It is 1.08 to 1.27 times the charge of the 0.4 V step (row
 full_well_over_step of that configuration, at least 1). Past it the stored step compresses. The photodiode is a bench model
 that gives up all its charge, so the transfer's own limit, where FD nears the pinning level,
 is not in this figure.
 
-The noise referred to FD is 573.5 uV rms at 27 C. It is an estimate from .noise plus kT/C
-terms, integrated from 1 kHz (the burst repetition rate we assume) to 10 GHz. The three kT/C
-terms that the specification's 100 fF, 75 fF and 20 fF capacitors set come to 404 uV of it. The
-plot draws each term of this run beside the design before the noise closure (grey, 644 uV),
-whose term table is the ``model`` bench's terms.csv from ``signoff sim signoff/ascura.toml model
---corner tt`` on commit 50faaa4, kept as ``doc/noise_terms_before.csv``. The closure and the
-changes since are described in ``doc/design_notes.rst``.
+The noise referred to FD is 632.1 uV rms at 27 C, over the specification's 600 uV, and the
+row stands in ``signoff/pending``. It is an estimate from .noise plus kT/C terms, integrated
+from 1 kHz (the burst repetition rate we assume) to 10 GHz, with FD held in every .noise deck
+only at its DC level, so that it floats as in the burst and SF1's gate follows its source
+through Cgs. SF1's term is then the largest. The three kT/C terms that the specification's
+100 fF, 75 fF and 20 fF capacitors set come to 388 uV of it. The plot draws each term of this
+run beside the design before the noise closure (grey, 644 uV), whose term table is the
+``model`` bench's terms.csv from ``signoff sim signoff/ascura.toml model --corner tt`` on
+commit 50faaa4, kept as ``doc/noise_terms_before.csv``. That run held FD from an ideal source
+in the SF1 deck, so its SF1 term is low by the factor that the floating gate adds. The
+closure, the three attempts since, and the changes are described in ``doc/design_notes.rst``.
 
 .. image:: datasheet_noise.png
 
 Dark level over the burst
 -------------------------
 
-The stored dark level rises by 0.59 mV over frames 1 to 14 at tt, 0.60 mV at ss and 0.78 mV at
-ff (row dark_rise, at most 1 mV, ``.ci/run`` on 15d28e9, store). With every block from its
+The stored dark level rises by 0.60 mV over frames 1 to 14 at tt, 0.70 mV at ss and 0.63 mV at
+ff (row dark_rise, at most 1 mV, ``.ci/run`` on 6226cbe, store). With every block from its
 schematic it rose 0.25 mV at tt. The rest comes from column_bias's drawn wiring, which moves
 pb, vbsr and vbn a few mV at the burst's start (``doc/design_notes.rst``). Over the crossings
-the largest rise is 1.26 mV, at ss, 1.71 V, 70 C with the passives high, where it is stated
-and has no limit (``make crossings`` on commit bc9b8ad, ``doc/crossings.rst``). Frame 0 sits
-0.36 mV below to 0.88 mV above frames 1 to 14, and frame 15 0.46 to 0.74 mV below them. The step of each frame is
+the largest rise is 1.33 mV, at ss, 1.71 V, 70 C with the passives high, where it is stated
+and has no limit (``make crossings`` on commit b89f2be, ``doc/crossings.rst``). Frame 0 sits
+1.16 mV below to 0.16 mV above frames 1 to 14, and frame 15 0.39 to 0.64 mV below them. The step of each frame is
 taken against the same cell's dark level, so none of this enters the step. Over mismatch the
 cells spread by about 1 mV around the dark level in no order, a fixed pattern of the cell
 switches that a dark frame takes out.
@@ -277,7 +283,7 @@ The four in-pixel blocks are placed into one drawn cell, pixel, which tiles in a
 lines that a column shares cross it from its bottom edge to its top edge on fixed met3 tracks
 (col, gnd, vbn, vbs, vpre, vdd and the burst controls), and its readout controls (sel0 to
 sel15, bus_rst, col_en) are its own pins on its right edge. Areas are signoff's area figures
-(``.ci/run`` on 15d28e9):
+(``.ci/run`` on 6226cbe):
 
 .. list-table::
    :header-rows: 1
@@ -286,14 +292,14 @@ sel15, bus_rst, col_en) are its own pins on its right edge. Areas are signoff's 
      - Width x height (um)
      - Area (um2)
    * - pixel_core
-     - 49.9 x 12.6
-     - 630
+     - 49.2 x 12.6
+     - 622
    * - cds_stage
      - 48.9 x 20.4
      - 995
    * - passive_amp
-     - 15.3 x 8.1
-     - 123
+     - 19.6 x 7.9
+     - 155
    * - memory_bank
      - 84.0 x 20.8
      - 1751
@@ -312,16 +318,17 @@ the same area. The memory takes 109 um2 a frame (1751 um2 for 16 cells of 20 fF)
 whole pixel 347 um2 a frame, against 8.3 um2 a frame for the reference's 30 um pixel with 108
 cells. The pixel's width is set by the memory bank's single row of 18 cells and the 13.4 um
 channel of shared tracks, and about 45 x 24 um above the bank is left empty. A pixel takes
-176 uW during a burst at tt with its own column_bias (row power); column_bias is later shared
+174 uW during a burst at tt with its own column_bias (row power); column_bias is later shared
 by a column of pixels.
 
 Each block's MIM plates sit over devices where that helps: the memory cells' MIMs over their
-switches, pixel_core's SF1 filter over its bias_en switch, and column_bias's 16 large MIMs over
-its bands. cds_stage's XCc and XCx are not over devices, because cds_stage's outline is set by
+switches, pixel_core's SF1 filter over its sink, and column_bias's 16 large MIMs over its
+bands. cds_stage's XCc and XCx are not over devices, because cds_stage's outline is set by
 its 10 um follower and five-unit sink, both capacitors already lie inside it, and over the sink
 XCc's bottom plate (sf) would face the switched sink nodes and the bias lines. passive_amp's
-XCp is not over its varactor, because it would have to clear the via stack of the varactor's
-gate and its gnd bottom plate would add capacitance to g and lower the boost.
+XCp sits right of its pfet's n-well, clear of the via stack of the varactor's gate and of the
+pixel's sf column, because over the varactor its gnd bottom plate would add capacitance to g
+and lower the boost.
 
 Bias spread
 -----------

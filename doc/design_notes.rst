@@ -214,7 +214,7 @@ Lag from SF1's late rise
         - 0.62 mV
         - 2.11 mV
         - 566.7 uV
-      * - 12 fF (kept)
+      * - 12 fF (kept until SF1 went to L=0.15)
         - 0.24 mV (0.30 mV at sf, 1.71 V, 0 C)
         - 2.65 mV
         - 573.6 uV
@@ -276,7 +276,7 @@ Sample on g short after a full-scale frame
    A dark frame after a full-scale frame was stored 1.4 mV lower than after a dark frame
    (tt). g rose to its new level through the W=1, L=1.5 sample switch with a 3 ns time
    constant and came up 0.55 mV short at the end of the window, which the boost doubled. The
-   switch is now W=2.
+   switch went to W=2 (it is W=3.5 since g carries about 170 fF).
 
 vbn kicked by the follower swings
    After that fix 1 mV was left. The large swings of a full-scale frame couple into vbn
@@ -709,7 +709,7 @@ Noise closure
      593 uV, lag 3.1 mV at ss and 1.5 mV at ff, because SF1 still rises after the 2.5 ns FD
      reset and lifts the floating FD by an amount that depends on the previous frame. At
      50 fF the lag was 0.20 mV at ss and 0.17 mV at ff with step errors of 1.2 and 0.9 mV,
-     and 50 fF is kept.
+     and 50 fF was kept then.
    - The clamp wider (W=1 and W=2): 642 and 656 uV. The clamp low-passes SF1's noise onto X
      until it opens, so a wider clamp lets more of it through. At L=0.2: 586 against
      587 uV with the SF1 filter in, too little to pay for its slower settling.
@@ -807,7 +807,7 @@ FD-to-memory gain at the cold, high-supply crossings
    divider XCx went from 2.75 to 3.04 um square (17.2 to 20.8 fF with the kit's typical MIM
    terms), which takes FD-to-memory gain down by about 2.8 % at every corner. By the
    measured slope 3.02 um would give about 1.899 at sf, which leaves nothing for the smaller
-   SF1 output capacitor that pixel_core is taking, so 3.04 um is kept. The larger plate fits
+   SF1 output capacitor that pixel_core is taking, so 3.04 um was kept (3.66 um since the larger boost). The larger plate fits
    in the old outline of cds_stage (995 um2), and its configuration still ends
    ``SIGNOFF PASS``. The table gives store's figures on 8e8054f and on this change, each
    from ``signoff sim`` of one corner (``signoff/ascura.toml`` for tt, ss and ff, ``--samples
@@ -1221,3 +1221,12 @@ Five blocks extracted and two more configurations
    not measured. The same run on 2b6b251, whose changes after 15d28e9 are documents and the
    datasheet generator's wording, took 88.7 CPU-minutes and 1070 s with the same figures,
    also with nothing else running. Why it took 15 % more was not found.
+
+CI time on another machine
+   ``.ci/run`` on a clean clone of 6226cbe took 141.9 CPU-minutes and 1535 s, over the budget
+   of 110 CPU-minutes. The same run of b8813fb, before SF1, the boost and vpre changed, took
+   145.4 CPU-minutes and 1594 s on the same machine, against 88.7 and 1070 s where it was first
+   measured, and the store bench at tt took 220 s of CPU on both commits (``signoff sim
+   signoff/ascura.toml store --corner tt --samples 0``, timed by ``/usr/bin/time``). The design
+   changes therefore cost no CPU time, and the machine accounts for the excess. Nothing was
+   cut to bring it back under the budget.
