@@ -80,7 +80,7 @@ Boost read while the sample switch conducted
         - not run
         - 105.8 mV
       * - cell_overdrive_low_supply (ff, 1.71 V)
-        - 193.1 mV
+        - 193.1 mV (``benches/store.py --dark`` run by hand on that commit's extracted netlists)
         - 214.1 mV
       * - memory_headroom at ss
         - 236.1 mV
@@ -1228,5 +1228,7 @@ CI time on another machine
    145.4 CPU-minutes and 1594 s on the same machine, against 88.7 and 1070 s where it was first
    measured, and the store bench at tt took 220 s of CPU on both commits (``signoff sim
    signoff/ascura.toml store --corner tt --samples 0``, timed by ``/usr/bin/time``). The design
-   changes therefore cost no CPU time, and the machine accounts for the excess. Nothing was
-   cut to bring it back under the budget.
+   changes therefore cost no CPU time, and the machine accounts for the excess. The run on
+   f728c0a, whose changes after 6226cbe are documents, gave the same figures in 155.9
+   CPU-minutes and 1737 s, so a run here spreads by about 10 %. Nothing was cut to bring it
+   back under the budget.

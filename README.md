@@ -176,7 +176,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 Both commands build what they need (the Icarus image of the sequencer, the GDS of the drawn
 blocks and the pixel's LEF, the Python packages). `.ci/run` calls `make test` and prints CI's
 CPU time (user plus system of every child) and wall time at its end. On a clean clone of
-6226cbe it took 141.9 CPU-minutes and 1535 s. That is over the budget of 110 CPU-minutes,
+6226cbe it took 141.9 CPU-minutes and 1535 s, and on f728c0a (documents only after it, with
+the same figures) 155.9 CPU-minutes and 1737 s. That is over the budget of 110 CPU-minutes,
 though inside the 30 minutes of wall time, and the machine sets it: the same run of b8813fb,
 whose figures were 88.7 CPU-minutes and 1070 s where they were first measured, took 145.4
 CPU-minutes and 1594 s on this machine. Outside CI, `make crossings` runs the crossings,
