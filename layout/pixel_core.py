@@ -57,7 +57,7 @@ def pixel_core():
     inverter_n = mos(cell, "n", -1.9, pfet_y, *size["XMin"])
     corner = tap(cell, "p", -2.85, middle_y - 0.5, 0.5, 1.0)
 
-    # sink and the output filter over its switch
+    # sink and the output filter over it
     latchup, enable, units, degenerations, middle, ground = degenerated_sink(cell, hole[2] + 2.03, row, size, 5)
     cap_w, cap_l = size["XCsf"]
     plate, landing = mim(cell, latchup[0] + 0.5, 1.5, cap_w, cap_l, "left", "left")

@@ -2,7 +2,7 @@
 
 * COUPLING AND CLAMP
 XCc x in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1  ; 100 fF, bottom plate on SF1's output so its parasitic stays off X
-XCx x gnd sky130_fd_pr__cap_mim_m3_1 W=3.66 L=3.66 MF=1  ; 29 fF divider, FD to memory 1.885 at sf, 1.89 V, 0 C with the passives low, limit 1.9
+XCx x gnd sky130_fd_pr__cap_mim_m3_1 W=3.66 L=3.66 MF=1  ; 29 fF divider, FD to memory 1.873 at sf, 1.89 V, 0 C with the passives low, limit 1.9
 XMcl x clamp_n vpre vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; switch pfet tt 1.6 V: 11 kOhm, keeps X under 5 fF
 
 * CDS FOLLOWER (own p-well in deep n-well)

@@ -178,7 +178,7 @@ XCS4 vbs gnd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCK vbs run sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1  ; 16 fF, 29 fC for 1.8 V on run
 
 * VPRE REPLICA
-* sr = Vgs of the CDS follower + 0.37 V + varactor threshold, from the untrimmed current,
+* sr = Vgs of the CDS follower + 0.345 V + varactor threshold, from the untrimmed current,
 * so the level shift is a resistor ratio and does not follow the trim code.
 XR1 sr pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 2.6 uA in weak inversion, keeps its current with 0.09 V across it at ss 0 C 1.71 V
 XCR sr sr a a sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; CDS follower replica, own p-well, 2.1 uA against 15 uA in W=6; W=1 reads 19 mV high, taken out of XRL
